@@ -149,5 +149,80 @@ severity, the fix and the test or run that covers it.
      - A vco_core configuration of kind analog with zero DRC errors and an
        LVS match, and every converter bench on the netlist extracted from
        that same layout.
-     - Not built yet. The layout and its configuration are on the pending
-       list.
+     - ``signoff run signoff/vco_core.toml``: zero DRC errors in the kit's
+       KLayout deck and in Magic's full rules, an LVS match, and the planted
+       ``dummy_kick`` fault caught by LVS.
+   * - D1
+     - The first CI run took 273 CPU-minutes and 39 minutes on eight cores.
+       On a two-core machine that is about 137 minutes against CI's 120,
+       before the extracted core adds its parasitics. The ``top`` bench alone
+       took 113 CPU-minutes, 11 a run.
+     - major
+     - Per-bench budgets, shorter settling and windows, a coarser time step
+       where the measurement allows it, and scenario 1 of the start-up run
+       once. ``.ci/run`` prints its CPU and wall time.
+     - The CI log.
+   * - D2
+     - The README gave about four minutes for ``signoff run``, which took 34
+       minutes for the rows and 5 for the planted fault.
+     - major
+     - The README gives the measured time and names its run.
+     - The README against the CI log.
+   * - D3
+     - The ``power`` bench added the 10 uA bias current to a supply current
+       that already held it, so ``power.analog_mw`` read 18 uW high.
+     - minor
+     - The bias current is counted once.
+     - ``power`` bench.
+   * - D4
+     - The ring's stand-in in the ``loop`` bench came from one probe
+       frequency, 5 MHz, near both the ring frequency and the crossover.
+     - held
+     - The probe frequency is a parameter, and ``make loop-probe`` runs the
+       bench at 2, 5 and 12 MHz.
+     - ``make loop-probe``, recorded in the README.
+   * - D5
+     - The samplers' kickback pulls the ring toward rational fractions of the
+       clock. Sweeps in 0.5 mV steps left residuals of 0.06 to 0.22% of span
+       against a straight line (schematic), which none of tune, span or ramp
+       can see.
+     - major
+     - ``make lock`` sweeps the input around 2.5, 3 and 3.5 steps at
+       tt_27C_1v80 and 4 steps at ff_0C_1v98 and prints the largest
+       residual. The samplers' kickback is reduced wherever it exceeds 0.3%
+       of span.
+     - ``make lock`` on the schematic and on the extracted core, recorded in
+       the README.
+   * - D6
+     - A tuning polynomial fitted to the converter itself reproduces the
+       converter's mean code whatever the circuit does, so the model's
+       agreement row could not see a 10 mV feed offset.
+     - major
+     - The model composes the feed's DC and AC response with the drawn
+       core's tuning polynomial, taken on a driven ring supply, and is
+       compared with a whole-converter run.
+     - Not built yet. The ``model`` bench, its agreement figure and its
+       planted fault are on the pending list.
+   * - D7
+     - A command bench at a corner gets no mismatch models, so sampler
+       offsets taken there are the systematic ones only.
+     - major
+     - The corner rows use the systematic offsets and say so. A project row
+       with mismatch samples at tt_27C_1v80 runs the model with real offset
+       draws.
+     - Not built yet. The model's mismatch row and its test are on the
+       pending list.
+   * - D8
+     - Two 4096-clock sums carry more gain uncertainty than a test window one
+       clock short causes, so a secant check alone cannot see a logic slip.
+     - major
+     - The logic bench checks every frame bit for bit against the model's own
+       code sum over the same window, and the frame's timing exactly.
+     - Not built yet. The ``logic`` bench and its planted fault are on the
+       pending list.
+   * - D9
+     - The tester's procedure and the abort and resume latencies were not
+       defined, so a frame could straddle two input levels or a reset.
+     - minor
+     - The procedure and the latencies in clocks are fixed and documented.
+     - Not built yet. The test mode and its bench are on the pending list.

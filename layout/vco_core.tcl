@@ -93,12 +93,18 @@ proc row {db x0 gap items} {
 # Channels of horizontal metal3 tracks
 proc channel {name y0 nets} {
     global tracks
-    set k 0
-    foreach net $nets {
-        set tracks($name/$net) [list [expr {$y0 + 0.35 + 0.7 * $k}] 1e9 -1e9]
-        incr k
+    set y [expr {$y0 + 0.18}]
+    foreach item $nets {
+        lassign [split $item :] nets width
+        if {$width eq ""} { set width 0.34 }
+        set y [expr {$y + $width / 2.0}]
+        # Nets joined by | share one level, one on each side of the cell's axis
+        foreach net [split $nets |] {
+            set tracks($name/$net) [list $y 1e9 -1e9 $width]
+        }
+        set y [expr {$y + $width / 2.0 + 0.36}]
     }
-    return [expr {$y0 + 0.35 + 0.7 * $k}]
+    return [expr {$y - 0.18}]
 }
 
 proc track_y {ch net} {
@@ -109,8 +115,31 @@ proc track_y {ch net} {
 
 proc reach {ch net x} {
     global tracks
+    lassign $tracks($ch/$net) y lo hi width
+    set tracks($ch/$net) [list $y [expr {min($lo, $x)}] [expr {max($hi, $x)}] $width]
+}
+
+# Give the tracks of a differential pair the same extent
+proc balance {ch a b} {
+    global tracks
+    foreach net [list $a $b] {
+        lassign $tracks($ch/$net) y lo hi
+        if {$lo > $hi} { continue }
+        reach $ch $a $lo
+        reach $ch $a $hi
+        reach $ch $b $lo
+        reach $ch $b $hi
+    }
+}
+
+# Stretch a ground track over the extent of a signal track
+proc cover {ch ground net} {
+    global tracks
     lassign $tracks($ch/$net) y lo hi
-    set tracks($ch/$net) [list $y [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    if {$lo <= $hi} {
+        reach $ch $ground $lo
+        reach $ch $ground $hi
+    }
 }
 
 # Vertical metal2 stub from a pin to its track
@@ -176,12 +205,13 @@ proc rail {ch net kind x1 x2 y} {
 }
 
 # Tie a rail up to a track of the same net
-proc tie {ch net x {to ""}} {
+proc tie {ch net x {to ""} {track ""}} {
     global rails
     if {$to eq ""} { set to $ch }
+    if {$track eq ""} { set track $net }
     set y [expr {$rails($ch/$net) + 0.265}]
     via1 $x $y
-    stub $to $net $x $y
+    stub $to $track $x $y
 }
 
 # Vertical metal4 spine through the tracks of one net
@@ -205,11 +235,11 @@ proc pin {name layer x y} {
     port make
 }
 
-# Draw the tracks and check that no two stubs of different nets touch
+# Draw the tracks and check that no two tracks or stubs of different nets touch
 proc finish {{full {}} {x1 0} {x2 0}} {
     global tracks stubs
     foreach key [array names tracks] {
-        lassign $tracks($key) y lo hi
+        lassign $tracks($key) y lo hi width
         if {[lsearch $full $key] >= 0} {
             set lo $x1
             set hi $x2
@@ -220,7 +250,22 @@ proc finish {{full {}} {x1 0} {x2 0}} {
             set lo [expr {$mid - 0.3}]
             set hi [expr {$mid + 0.3}]
         }
-        rect metal3 [expr {$lo - 0.2}] [expr {$y - 0.17}] [expr {$hi + 0.2}] [expr {$y + 0.17}]
+        set tracks($key) [list $y $lo $hi $width]
+    }
+    foreach a [array names tracks] {
+        foreach b [array names tracks] {
+            lassign $tracks($a) ya loa hia
+            lassign $tracks($b) yb lob hib
+            if {$a < $b && [lindex [split $a /] 0] eq [lindex [split $b /] 0] && $ya == $yb
+                && $loa < $hib + 0.7 && $lob < $hia + 0.7} {
+                error "tracks $a and $b overlap"
+            }
+        }
+    }
+    foreach key [array names tracks] {
+        lassign $tracks($key) y lo hi width
+        set half [expr {$width / 2.0}]
+        rect metal3 [expr {$lo - 0.2}] [expr {$y - $half}] [expr {$hi + 0.2}] [expr {$y + $half}]
     }
     foreach ch [array names stubs] {
         set list $stubs($ch)
@@ -228,6 +273,8 @@ proc finish {{full {}} {x1 0} {x2 0}} {
             lassign [lindex $list $i] xa loa hia neta
             for {set j [expr {$i + 1}]} {$j < [llength $list]} {incr j} {
                 lassign [lindex $list $j] xb lob hib netb
+                set neta [lindex [split $neta .] 0]
+                set netb [lindex [split $netb .] 0]
                 if {$neta ne $netb && abs($xa - $xb) < 0.42 && $loa < $hib + 0.4 && $lob < $hia + 0.4} {
                     error "stubs of $neta and $netb collide in $ch at x $xa and $xb"
                 }
@@ -252,7 +299,7 @@ proc ring_stage {} {
     set n nfet_01v8_lvt
 
     # Gate channel
-    set top [channel ch0 0 {vss inp inn kickp kickn}]
+    set top [channel ch0 0 {kickp inp vss inn kickn}]
 
     # Pair between dummies, kick devices at the ends
     set db 4.7
@@ -262,7 +309,7 @@ proc ring_stage {} {
         "b2 sky130_fd_pr__$n 4 2 1" "a2 sky130_fd_pr__$n 4 2 1" "dr sky130_fd_pr__$n 4 2 1" \
         {kn sky130_fd_pr__nfet_01v8 0.42 0.15 1}]
     rail ch1 vss p -1 49 9.05
-    set top [channel ch1 9.9 {vss outp outn}]
+    set top [channel ch1 9.9 {outp vss:0.8 outn}]
 
     # Cross-coupled loads
     set dbp 13.1
@@ -271,15 +318,15 @@ proc ring_stage {} {
         {m4 sky130_fd_pr__pfet_01v8_lvt 1 0.35 1}}
     rect nwell -1 12.3 49 15.3
     rail ch2 vring n -1 49 14.45
-    channel ch2 15.4 {outp outn}
+    channel ch2 15.4 {outp vring:0.8 outn}
 
     # Output loads
     # The left capacitor is mirrored, so both bottom-plate contacts sit at the outer edges.
     set cap [kind sky130_fd_pr__cap_mim_m3_1 15.6 15.6 1]
-    box [u 14.6] [u 25.8] [u 14.6] [u 25.8]
-    getcell $cap h child 0 0 parent [u 14.6] [u 25.8]
-    box [u 33.4] [u 25.8] [u 33.4] [u 25.8]
-    getcell $cap child 0 0 parent [u 33.4] [u 25.8]
+    box [u 14.6] [u 27.0] [u 14.6] [u 27.0]
+    getcell $cap h child 0 0 parent [u 14.6] [u 27.0]
+    box [u 33.4] [u 27.0] [u 33.4] [u 27.0]
+    getcell $cap child 0 0 parent [u 33.4] [u 27.0]
 
     # Pair and kick devices
     foreach {name net} {kp outp kn outn} {
@@ -305,17 +352,23 @@ proc ring_stage {} {
     gate m4 ch1 outn
 
     # Spines to the capacitors and the pins below
-    tie ch1 vss 5.0
-    tie ch1 vss 43.0
-    spine outp 22.0 {ch1 ch2} 0 26.0
-    spine outn 26.0 {ch1 ch2} 0 26.0
+    # Rails and their wide tracks run the full width, so abutted stages share them.
+    foreach x {1.0 5.0 43.0 47.0} {
+        tie ch1 vss $x
+        tie ch2 vring $x
+    }
+    spine outp 22.0 {ch1 ch2} 0 27.0
+    spine outn 26.0 {ch1 ch2} 0 27.0
     spine inp 21.0 {ch0} 0
     spine inn 27.0 {ch0} 0
     spine kickp 20.0 {ch0} 0
     spine kickn 28.0 {ch0} 0
-    spine vss 6.13 {ch0 ch1} "" 18.5
-    spine vss 41.87 {ch0 ch1} "" 18.5
-    finish
+    spine vss 6.13 {ch0 ch1} "" 19.7
+    spine vss 41.87 {ch0 ch1} "" 19.7
+    balance ch0 inp inn
+    balance ch1 outp outn
+    balance ch2 outp outn
+    finish {ch1/vss ch2/vring} -1 49
 
     # Pins
     foreach {name x} {kickp 20.0 inp 21.0 outp 22.0 outn 26.0 inn 27.0 kickn 28.0} {
@@ -326,44 +379,63 @@ proc ring_stage {} {
 }
 
 # Sampler with its clock branch
+# The StrongARM and its latch are mirrored about x = 43, devices, tracks and
+# spines alike, because a fraction of a femtofarad between its two halves is
+# worth millivolts of offset. Every track level near the core holds either a
+# common net or a left and right pair of mirror nets, so the cross-coupled
+# nets change sides only on the crossing levels at the foot of the cell, and
+# ground tracks sit between the levels.
 proc sampler {} {
+    global sampler_geometry tracks
     open_cell sampler
     set p sky130_fd_pr__pfet_01v8
     set n sky130_fd_pr__nfet_01v8
 
-    # Gate channel of the NMOS row
-    channel ch0 0 {clkc clk0 clkd1 clkd2 late1 late2 lateb clkb outp outn q qb}
+    # Crossing levels and the gate channel of the NMOS row
+    set top [channel ch0 0 {g0a outp.x g0b q.x g0c qb.x g0d outn.x g0e clkc clk0 clkd1 clkd2
+                             late1 late2 lateb clkb g0f outp.a|outn.a g0g outn.b|outp.b g0h q|qb g0i}]
 
-    # NMOS row
-    row 9.5 1.0 0.4 [list \
+    # NMOS row, the clock chain first and then the mirrored core
+    set db [expr {$top + 1.1}]
+    row $db 1.0 0.4 [list \
         "m24 $n 0.42 1.5 1" "m26 $n 0.42 1.5 1" "m28 $n 0.42 0.15 1" \
         "m30 $n 0.42 4 1" "m32 $n 0.42 4 1" "m34 $n 0.84 0.15 1" "m14 $n 0.84 0.15 1" \
-        "mbn $n 0.42 0.15 1" "m9 $n 0.84 0.3 1" "m10 $n 0.84 0.3 1" "m11 $n 0.84 0.3 1" \
-        "m12 $n 0.84 0.3 1" "m7 $n 0.42 0.15 1" "m8 $n 0.42 0.15 1" "m17 $n 0.42 0.15 1" \
-        "m18 $n 0.42 0.15 1" "m21 $n 0.42 0.15 1" "m22 $n 0.42 0.15 1"]
-    rail ch1 vss p 0 50 10.69
-    channel ch1 11.5 {stack xp xn clk0 clkd1 late1 late2 lateb outp outn q qb clkb clkd2 clkc pbias inp inn}
+        "mbn $n 0.42 0.15 1"]
+    row $db 37.15 0.4 [list \
+        "m22 $n 0.42 0.15 1" "m21 $n 0.42 0.15 1" "m8 $n 0.42 0.15 1" \
+        "m11 $n 0.84 0.3 1" "m9 $n 0.84 0.3 1"]
+    row $db 43.3 0.4 [list \
+        "m10 $n 0.84 0.3 1" "m12 $n 0.84 0.3 1" "m7 $n 0.42 0.15 1" \
+        "m17 $n 0.42 0.15 1" "m18 $n 0.42 0.15 1"]
+    set vss_y [expr {$db + 1.19}]
+    rail ch1 vss p 0 50 $vss_y
+    set top [channel ch1 [expr {$vss_y + 0.81}] {stack xp|xn g1a clk0 clkd1 late1 late2 lateb clkb clkd2
+                                                 g1b qb.a|q.a g1c outp|outn g1d q.b|qb.b g1e clkc pbias inp|inn}]
 
-    # PMOS row and the input pair in its own well
-    row 25.2 1.0 0.4 [list \
+    # PMOS row, the input pair in its own well at the axis
+    set db [expr {$top + 1.2}]
+    row $db 1.0 0.4 [list \
         "m23 $p 0.84 1.5 1" "m25 $p 0.84 1.5 1" "m27 $p 0.84 0.15 1" \
         "m29 $p 0.84 4 1" "m31 $p 0.84 4 1" "m33 $p 0.84 0.15 1" "m13 $p 0.84 0.15 1" \
         "mbp $p 0.84 0.15 1" "m1 $p 2 1 8" "m2a $p 2 0.15 1" "m2b $p 2 0.15 1" \
-        "m2c $p 2 0.15 1" "m2d $p 2 0.15 1" "m5 $p 0.42 0.15 1" \
-        "m6 $p 0.42 0.15 1" "m15 $p 0.84 0.15 1" "m16 $p 0.84 0.15 1" \
-        "m19 $p 0.84 0.15 1" "m20 $p 0.84 0.15 1"]
-    row 25.2 44.3 0.84 [list "m3 $p 1.6 0.6 1" "m4 $p 1.6 0.6 1"]
-    rect nwell 0.6 24.2 42.6 28.4
-    rect nwell 43.9 24.2 48.4 28.4
-    rail ch2 vdd n 0.6 42.6 27.55
-    rail island tail n 43.9 48.4 27.55
-    channel ch2 28.5 {vdd tail source xp xn outp outn stackq stackqb q qb clk0 clkd1 clkd2 late1 late2 lateb clkb}
+        "m2c $p 2 0.15 1" "m2d $p 2 0.15 1"]
+    row $db 36.475 0.4 [list "m20 $p 0.84 0.15 1" "m19 $p 0.84 0.15 1" "m5 $p 0.42 0.15 1"]
+    row $db 41.4 0.84 [list "m3 $p 1.6 0.6 1" "m4 $p 1.6 0.6 1"]
+    row $db 46.535 0.4 [list "m6 $p 0.42 0.15 1" "m15 $p 0.84 0.15 1" "m16 $p 0.84 0.15 1"]
+    set vdd_y [expr {$db + 2.35}]
+    foreach {x1 x2} {0 39.7 41.0 45.0 46.3 50} {
+        rect nwell $x1 [expr {$db - 1.0}] $x2 [expr {$vdd_y + 0.85}]
+    }
+    rail ch2 vdd n 0 39.7 $vdd_y
+    rail ch2 vdd n 46.3 50 $vdd_y
+    rail island tail n 41.0 45.0 $vdd_y
+    set top [channel ch2 [expr {$vdd_y + 0.95}] {vdd tail source g2a xp|xn g2b stackqb|stackq g2c qb|q g2d
+                                                 outn|outp g2e clk0 clkd1 clkd2 late1 late2 lateb clkb}]
+    set top [expr {$top + 0.1}]
 
-    # NMOS row straps and gates
+    # Clock chain straps and gates
     foreach {name right g} {m24 clkd1 clk0 m26 clkd2 clkd1 m28 late1 clkd2 m30 late2 late1
-                           m32 lateb late2 m34 stack lateb mbn clk0 clkc m9 xp clkb
-                           m10 xn clkb m11 outp clkb m12 outn clkb m7 outn outp
-                           m8 outp outn m17 q outn m18 q qb m21 qb outp m22 qb q} {
+                           m32 lateb late2 m34 stack lateb mbn clk0 clkc} {
         sd $name 0 ch1 vss
         sd $name 1 ch1 $right
         gate $name ch0 $g
@@ -371,17 +443,15 @@ proc sampler {} {
     sd m14 0 ch1 stack
     sd m14 1 ch1 clkb
     gate m14 ch0 clkd2
-
-    # PMOS row straps and gates
     foreach {name left right g} {m23 vdd clkd1 clk0 m25 vdd clkd2 clkd1 m27 vdd late1 clkd2
                                 m29 vdd late2 late1 m31 vdd lateb late2 m33 vdd clkb lateb
-                                m13 clkb vdd clkd2 mbp vdd clk0 clkc m5 xp outn outp
-                                m6 outp xn outn m15 vdd stackq outn m16 stackq q qb
-                                m19 vdd stackqb outp m20 stackqb qb q} {
+                                m13 clkb vdd clkd2 mbp vdd clk0 clkc} {
         sd $name 0 ch2 $left
         sd $name 1 ch2 $right
         gate $name ch1 $g
     }
+
+    # Tail source and switch
     for {set i 0} {$i <= 8} {incr i} {
         sd m1 $i ch2 [expr {$i % 2 ? "source" : "vdd"}]
     }
@@ -394,7 +464,18 @@ proc sampler {} {
         gate $name ch1 clkb
     }
 
-    # Input pair
+    # Mirrored core, each device beside its mirror image
+    foreach {name left right g ch chg} {
+        m22 vss qb.a q ch1 ch0  m21 vss qb.a outp.a ch1 ch0  m8 vss outp outn.b ch1 ch0
+        m11 vss outp clkb ch1 ch0  m9 vss xp clkb ch1 ch0
+        m10 xn vss clkb ch1 ch0  m12 outn vss clkb ch1 ch0  m7 outn vss outp.b ch1 ch0
+        m17 q.a vss outn.a ch1 ch0  m18 q.a vss qb ch1 ch0
+        m20 qb stackqb q.b ch2 ch1  m19 stackqb vdd outp ch2 ch1  m5 outn xp outp ch2 ch1
+        m6 xn outp outn ch2 ch1  m15 vdd stackq outn ch2 ch1  m16 stackq q qb.b ch2 ch1} {
+        sd $name 0 $ch $left
+        sd $name 1 $ch $right
+        gate $name $chg $g
+    }
     sd m3 0 island tail
     sd m3 1 ch2 xp
     gate m3 ch1 inp
@@ -402,29 +483,73 @@ proc sampler {} {
     sd m4 1 island tail
     gate m4 ch1 inn
 
-    # Rail ties and spines
+    # Rail ties and the clock chain's spines
     tie ch2 vdd 0.9
-    tie island tail 48.2 ch2
-    set all {ch0 ch1 ch2}
-    foreach {net x} {clk0 3.0 clkd1 4.0 clkd2 5.5 late1 7.5 late2 11.0 lateb 15.5
-                     clkb 21.5 outp 26.5 outn 28.5 qb 30.0} {
-        spine $net $x $all
+    tie ch2 vdd 49.85
+    tie island tail 43.0 ch2
+    foreach {net x} {clk0 3.0 clkd1 4.0 clkd2 5.5 late1 7.5 late2 11.0 lateb 15.5 clkb 21.5} {
+        spine $net $x {ch0 ch1 ch2}
     }
-    spine q 33.0 $all -1.0
-    spine xp 34.5 {ch1 ch2}
-    spine xn 36.0 {ch1 ch2}
     spine clkc 19.0 {ch0 ch1} -1.0
     spine pbias 24.0 {ch1} -1.0
-    spine inp 45.9 {ch1} "" 41.6
-    spine inn 47.4 {ch1} "" 41.6
+
+    # Mirrored spines of the core, each left one at 43 - d and its image at 43 + d
+    foreach {x net levels} {
+        42.5 xp {ch1/xp ch2/xp}                       43.5 xn {ch1/xn ch2/xn}
+        41.5 outp {ch0/outp.a ch0/outp.x ch1/outp}     44.5 outn {ch0/outn.a ch0/outn.x ch1/outn}
+        40.5 outn {ch0/outn.b ch0/outn.x ch2/outn}     45.5 outp {ch0/outp.b ch0/outp.x ch2/outp}
+        39.5 q {ch0/q ch0/q.x ch1/q.b}                 46.5 qb {ch0/qb ch0/qb.x ch1/qb.b}
+        38.5 qb {ch1/qb.a ch2/qb ch0/qb.x}             47.5 q {ch1/q.a ch2/q ch0/q.x}} {
+        set ys {}
+        foreach level $levels {
+            lassign [split $level /] ch track
+            set y [track_y $ch $track]
+            via3 $x $y
+            reach $ch $track $x
+            lappend ys $y
+        }
+        # Run every crossing spine down to the cell's foot, so the mirror
+        # images have the same length and q reaches its pin.
+        if {$net ni {xp xn}} { lappend ys -1.0 }
+        rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+    }
+    spine inp 37.5 {ch1} "" $top
+    spine inn 48.5 {ch1} "" $top
+    reach ch1 xp 41.8
+    reach ch1 xn 44.2
+
+    # Ground tracks over the whole core, on two spines and tied to the rail
+    reach ch2 tail 46.9
+    reach ch0 clkb 49.7
+    set grounds {}
+    foreach key [array names tracks] {
+        if {[regexp {^(ch[012])/(g[0-9][a-z])$} $key -> ch g]} {
+            lappend grounds $ch $g
+            reach $ch $g 36.3
+            reach $ch $g 49.7
+        }
+    }
+    foreach x {36.5 49.5} {
+        set ys {}
+        foreach {ch g} $grounds {
+            set y [track_y $ch $g]
+            via3 $x $y
+            lappend ys $y
+        }
+        rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+    }
+    tie ch1 vss 30.0 ch1 g1a
+    set vdd_track [track_y ch2 vdd]
     finish ch2/vdd 0 50
 
     # Pins
-    foreach {name x y} {clkc 19.0 -0.8 pbias 24.0 -0.8 q 33.0 -0.8 inp 45.9 41.4 inn 47.4 41.4} {
+    foreach {name x y} [list clkc 19.0 -0.8 pbias 24.0 -0.8 q 47.5 -0.8 \
+                            inp 37.5 [expr {$top - 0.2}] inn 48.5 [expr {$top - 0.2}]] {
         pin $name metal4 $x $y
     }
-    pin vss metal1 0.05 10.955
-    pin vdd metal3 0.05 28.85
+    pin vss metal1 0.05 [expr {$vss_y + 0.265}]
+    pin vdd metal3 0.05 $vdd_track
+    set sampler_geometry [list $top [expr {$vss_y + 0.265}] $vdd_track]
 }
 
 # Shared clock inverter
@@ -463,7 +588,10 @@ proc vco_core {} {
     open_cell vco_core
     set pitch 50.0
     set width [expr {4 * $pitch}]
-    set stage_y 55.4
+    global sampler_geometry
+    lassign $sampler_geometry sampler_top sampler_vss sampler_vdd
+    set channel_y [expr {$sampler_top + 0.5}]
+    set stage_y [expr {$channel_y + 13.3}]
 
     # Cells
     for {set k 0} {$k < 4} {incr k} {
@@ -474,7 +602,7 @@ proc vco_core {} {
         getcell sampler child 0 0 parent [u $x] 0
     }
     set clock_x [expr {94.0 - 5.0}]
-    set clock_y -14.1
+    set clock_y -14.5
     box [u $clock_x] [u $clock_y] [u $clock_x] [u $clock_y]
     getcell clock_buffer child 0 0 parent [u $clock_x] [u $clock_y]
 
@@ -484,7 +612,7 @@ proc vco_core {} {
     # the same wiring and no node couples to its complement.
     set nodes {vss0 p1 vss1 n1 vss2 p2 vss3 n2 vss4 p3 vss5 n3 vss6 p4 vss7 n4 vss8 kick}
     set grounds {vss0 vss1 vss2 vss3 vss4 vss5 vss6 vss7 vss8}
-    set top [channel nc 42.1 $nodes]
+    set top [channel nc $channel_y $nodes]
     set low [expr {[track_y nc vss0] - 0.2}]
     set high [expr {[track_y nc kick] + 0.2}]
     set inputs {{n4 p4} {p1 n1} {p2 n2} {p3 n3}}
@@ -495,24 +623,33 @@ proc vco_core {} {
         set stage [expr {$k + 1}]
         lassign [lindex $inputs $k] inp inn
         foreach {pinx net} [list 20 vss8 21 $inp 22 p$stage 26 n$stage 27 $inn 28 [lindex $kicks $k]] {
-            spine $net [expr {$x + $pinx}] {nc} $low [expr {$stage_y + 0.2}]
+            if {$net eq "kick"} {
+                # End the kick riser at its track and ground the rest, because the
+                # kick line reaches no diffusion inside the core.
+                set ky [track_y nc kick]
+                spine kick [expr {$x + $pinx}] {nc} "" [expr {$stage_y + 0.2}]
+                spine vss8 [expr {$x + $pinx}] {nc} $low [expr {$ky - 0.5}]
+            } else {
+                spine $net [expr {$x + $pinx}] {nc} $low [expr {$stage_y + 0.2}]
+            }
         }
         lassign [lindex $sampled $k] inp inn
-        spine $inp [expr {$x + 45.9}] {nc} 41.4 $high
-        spine $inn [expr {$x + 47.4}] {nc} 41.4 $high
+        spine $inp [expr {$x + 37.5}] {nc} [expr {$sampler_top - 0.2}] $high
+        spine $inn [expr {$x + 48.5}] {nc} [expr {$sampler_top - 0.2}] $high
     }
 
     # Clock tree and bias line under the samplers
     # The tree has two levels, so every sampler sees the same wire from the inverter.
     global tracks
-    channel cc -3.45 {clka clkl pbias}
+    # A ground track keeps the bias line clear of the clock.
+    channel cc -4.15 {clka clkl vssc pbias}
     set tracks(cc/clkr) $tracks(cc/clkl)
     for {set k 0} {$k < 4} {incr k} {
         set x [expr {$k * $pitch}]
         spine [expr {$k < 2 ? "clkl" : "clkr"}] [expr {$x + 19.0}] {cc} -0.8
         spine pbias [expr {$x + 24.0}] {cc} -0.8
-        rect metal4 [expr {$x + 32.8}] -4.0 [expr {$x + 33.2}] -1.0
-        pin q$k metal4 [expr {$x + 33.0}] -3.8
+        rect metal4 [expr {$x + 47.3}] -4.8 [expr {$x + 47.7}] -1.0
+        pin q$k metal4 [expr {$x + 47.5}] -4.6
     }
     spine clka 94.0 {cc} [expr {$clock_y + 10.3}]
     set ya [track_y cc clka]
@@ -528,22 +665,23 @@ proc vco_core {} {
     # Power straps at the sides
     set left -3.0
     set right [expr {$width + 3.0}]
-    foreach y [list [expr {$stage_y + 9.315}] 10.955 [expr {$clock_y + 3.265}]] end [list 0 0 $clock_x] {
+    foreach y [list [expr {$stage_y + 9.315}] $sampler_vss [expr {$clock_y + 3.265}]] end [list 0 0 $clock_x] {
         rect metal1 [expr {$left - 0.2}] [expr {$y - 0.145}] $end [expr {$y + 0.145}]
         stack $left $y
     }
     rect metal1 [expr {$clock_x + 6}] [expr {$clock_y + 8.48}] [expr {$right + 0.2}] [expr {$clock_y + 8.77}]
     stack $right [expr {$clock_y + 8.625}]
-    rect metal3 $width 28.68 [expr {$right + 0.2}] 29.02
-    via3 $right 28.85
+    rect metal3 $width [expr {$sampler_vdd - 0.17}] [expr {$right + 0.2}] [expr {$sampler_vdd + 0.17}]
+    via3 $right $sampler_vdd
     foreach net $grounds {
         set y [track_y nc $net]
         via3 $left $y
         reach nc $net $left
     }
+    via3 $left [track_y cc vssc]
     rect metal4 [expr {$left - 0.2}] [expr {$clock_y + 3.0}] [expr {$left + 0.2}] [expr {$stage_y + 9.6}]
-    rect metal4 [expr {$right - 0.2}] [expr {$clock_y + 8.4}] [expr {$right + 0.2}] 29.1
-    set full {cc/pbias}
+    rect metal4 [expr {$right - 0.2}] [expr {$clock_y + 8.4}] [expr {$right + 0.2}] [expr {$sampler_vdd + 0.25}]
+    set full {cc/pbias cc/vssc}
     foreach net $nodes { lappend full nc/$net }
     set labels {}
     foreach net {p1 n1 p2 n2 p3 n3 p4 n4 kick} {

@@ -223,3 +223,67 @@ The final sampler has a 1.6/0.6 pair and reset switches of 0.84/0.3, whose
 mismatch had added to the offset. ``make offset`` gives a mean of 0.4 mV and
 13.7 mV rms over 24 mismatch samples, so the mean plus and minus three sigma
 lies between -40.6 and 41.4 mV, inside the 50 mV of the slip measure.
+
+Ring nodes coupled to their complements in the node channel
+-----------------------------------------------------------
+
+The first drawn core ran each node's track beside its complement's over
+the full 200 um width of the node channel. Extraction gave 25 fF between
+the two nodes of every stage and about 90 fF of wiring per node, against
+the 6 fF that the schematic had estimated. Because the two nodes swing in
+opposite directions, the coupling counts twice, and the ``core`` bench gave
+1.74 and 3.07 steps at tt_27C_1v80 (extracted, ring supply at 1.00 and
+1.30 V), against 2.11 and 3.74 from the schematic. A ground track now runs
+between every pair of node tracks. The coupling between complements fell to
+3 fF and the advance rose to 1.78 and 3.15 steps. Most of the remaining
+94 fF per node is the full-width track, which every node needs so that the
+crossed link is no longer than the others.
+
+Staggered gate contacts on a minimum-length switch
+--------------------------------------------------
+
+The sampler's clock switch (W=8, four fingers at L=0.15) was first drawn
+as one four-finger device. At that length the kit's generator places the
+gate contacts of alternate fingers at the top and the bottom, so two
+fingers had no contact below the channel where the script connects the
+gates, and Magic's DRC flagged the top contacts against the tap rail. The
+switch is now four single-finger devices in a row.
+
+Sampler offset from the layout
+------------------------------
+
+A bench of one extracted sampler with a slow input ramp (the
+``sampler_offset`` deck with the sampler's clock branch, tt_27C_1v80, no
+mismatch) measured the offset that the wiring adds. The schematic gives
+0.6 mV. The StrongARM's integrating nodes xp and xn carry only about 8 fF
+each, so a difference of 0.1 fF between them is worth several millivolts,
+and a full-swing net that couples to one side more than the other (the tail,
+the latch outputs, the clock) acts as an offset too. The attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout of the sampler core
+     - Offset, rising and falling ramp
+   * - Devices in netlist order, tracks in any order
+     - -4.1 mV (rising only)
+   * - The same with the tracks of each pair stretched to equal length
+     - -24 mV (rising only)
+   * - Ground tracks beside each pair and mirrored spines, pairs on two levels
+     - +56 and +41 mV (rising only)
+   * - Devices, spines and tracks mirrored about one axis, each level holding
+       a common net or a left and right mirror pair, the cross-coupled nets
+       changing sides only on crossing levels at the foot of the cell
+     - +3.5 and -1.0 mV
+
+The last layout leaves an offset of 1.3 mV and a hysteresis of 2.2 mV, both
+about 1 mV more than the schematic. It is the drawn sampler.
+
+Tracks shorted by their minimum length
+--------------------------------------
+
+A track shorter than 0.6 um is stretched about its centre to meet the
+metal3 area rule. On the first mirrored sampler this stretched the xp and
+xn pieces of one level into each other, and LVS found xp and xn merged. The
+script now checks every level for overlapping pieces after the stretch, and
+the two pieces are drawn long enough from the start.

@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it
 and saw only the requirements and the plan. They worked concrete cases by
 hand and reported only faults they could show. A second reading of the plan
-added cases C1 to C3. Each finding below names its failing case, its
-severity, the fix and the test or run that covers it.
+added cases C1 to C3, and a reading of the converter as first landed added
+D1 to D9. The floorplan of the drawn core was reviewed by reading its script
+and the capacitance extracted from its first cut, which had already been
+drawn, and that review added L1 to L7. Each finding below names its failing
+case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +229,65 @@ severity, the fix and the test or run that covers it.
      - minor
      - The procedure and the latencies in clocks are fixed and documented.
      - Not built yet. The test mode and its bench are on the pending list.
+   * - L1
+     - The first sampler layout was not mirrored. Its integrating nodes xp
+       and xn carried 10.8 and 10.3 fF of wiring, its outputs 15.9 and
+       14.5 fF, and the clock coupled three times more to one side. At the
+       input pair's I/gm of about 0.3 V each 1% of imbalance is worth about
+       3 mV, against a margin of 9 mV left by the random offset.
+     - major
+     - The StrongARM and its latch are mirrored about one axis, devices,
+       spines and track levels alike (see the design failures). The extracted
+       sampler's offset is 1.3 mV, with 2.2 mV of hysteresis.
+     - The sampler offset deck on the extracted sampler, rising and falling
+       ramps, recorded in the design failures. ``conversion_dc_mismatch`` on
+       the extracted core.
+   * - L2
+     - The neighbouring sampler's clock coupled 0.24 fF onto n1, p2 and n3
+       but not onto their complements or p4 and n4, which could add to the
+       pulling of D5.
+     - minor
+     - The samplers' input risers moved away from the cell edge, so no node
+       sits beside a neighbour's clock.
+     - ``make lock`` on the extracted core.
+   * - L3
+     - The bias line ran beside the clock tree for 100 um with 13.6 fF of
+       coupling, so each clock edge stepped pbias by 40 to 55 mV, and pbias
+       also sets the feed's bias.
+     - minor
+     - A ground track between the clock tree and the bias line. The coupling
+       is 1.6 fF.
+     - ``supply`` and ``loop`` benches on the extracted core.
+   * - L4
+     - The eight ring nodes carried 89.2 to 92.7 fF, the outp nodes 3 fF more
+       than the outn nodes, from the track order inside each stage.
+     - minor
+     - Equal extents for the tracks of each differential pair in the stage.
+       The nodes carry 94.3 to 95.4 fF.
+     - Extracted capacitance of vco_core.
+   * - L5
+     - vring and the ring's ground reached the stages only on 0.29 um
+       metal1 rails from the left end, about 22 ohm per stage, so stage 4
+       would sit about 9 mV below the feed's output. Extraction is
+       capacitance only, so no run shows it.
+     - minor
+     - Wide metal3 tracks for vring and vss along the whole stage row, tied
+       to the rails at four points in every stage.
+     - Not simulated, because extraction is capacitance only.
+   * - L6
+     - Magic extracts the n-well's area capacitance but not its edge, which
+       leaves out about 7.5 fF on each sampler tail and about 0.18 pF on
+       VRING, worth about 1 deg of the loop's margin.
+     - minor
+     - No fix in the layout. The ``loop`` bench's margin is about 11 deg
+       above its limit, which covers it.
+     - ``loop`` bench.
+   * - L7
+     - Each kick riser was 16 um of metal4 on a gate of 0.063 um2, an
+       antenna ratio of 448 against 400, and the kick line reaches no
+       diffusion inside the core.
+     - minor
+     - The kick riser ends at the kick track, and the rest of the riser is
+       grounded.
+     - Not checked, because the sign-off runs no antenna rules.
+

@@ -513,8 +513,9 @@ proc sampler {} {
         if {$net ni {xp xn}} { lappend ys -1.0 }
         rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
     }
-    spine inp 37.5 {ch1} "" $top
-    spine inn 48.5 {ch1} "" $top
+    # The inputs keep a ground spine between them and the latch outputs.
+    spine inp 36.5 {ch1} "" $top
+    spine inn 49.5 {ch1} "" $top
     reach ch1 xp 41.8
     reach ch1 xn 44.2
 
@@ -529,7 +530,7 @@ proc sampler {} {
             reach $ch $g 49.7
         }
     }
-    foreach x {36.5 49.5} {
+    foreach x {37.5 48.5} {
         set ys {}
         foreach {ch g} $grounds {
             set y [track_y $ch $g]
@@ -539,12 +540,17 @@ proc sampler {} {
         rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
     }
     tie ch1 vss 30.0 ch1 g1a
+
+    # Ground spine at the cell's edge, between one sampler's input and the
+    # next one's clock
+    stack 0.5 [expr {$vss_y + 0.265}]
+    rect metal4 0.3 [expr {$vss_y + 0.265}] 0.7 $top
     set vdd_track [track_y ch2 vdd]
     finish ch2/vdd 0 50
 
     # Pins
     foreach {name x y} [list clkc 19.0 -0.8 pbias 24.0 -0.8 q 47.5 -0.8 \
-                            inp 37.5 [expr {$top - 0.2}] inn 48.5 [expr {$top - 0.2}]] {
+                            inp 36.5 [expr {$top - 0.2}] inn 49.5 [expr {$top - 0.2}]] {
         pin $name metal4 $x $y
     }
     pin vss metal1 0.05 [expr {$vss_y + 0.265}]
@@ -634,8 +640,8 @@ proc vco_core {} {
             }
         }
         lassign [lindex $sampled $k] inp inn
-        spine $inp [expr {$x + 37.5}] {nc} [expr {$sampler_top - 0.2}] $high
-        spine $inn [expr {$x + 48.5}] {nc} [expr {$sampler_top - 0.2}] $high
+        spine $inp [expr {$x + 36.5}] {nc} [expr {$sampler_top - 0.2}] $high
+        spine $inn [expr {$x + 49.5}] {nc} [expr {$sampler_top - 0.2}] $high
     }
 
     # Clock tree and bias line under the samplers

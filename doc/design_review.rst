@@ -247,8 +247,9 @@ case, its severity, the fix and the test or run that covers it.
        but not onto their complements or p4 and n4, which could add to the
        pulling of D5.
      - minor
-     - The samplers' input risers moved away from the cell edge, so no node
-       sits beside a neighbour's clock.
+     - A ground spine at each sampler's edge, between its input riser and
+       the next sampler's clock, and another between the inputs and the
+       latch outputs. No ring node couples more than 0.01 fF to a clock.
      - ``make lock`` on the extracted core.
    * - L3
      - The bias line ran beside the clock tree for 100 um with 13.6 fF of

@@ -3,7 +3,9 @@ Feed loop phase margin and output impedance
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/vco_core.spice
 .param vlevel=1.0 gring=45u cring=2p iring=45u
-.param probe_freq=5meg probe_amp=10m
+.param probe_freq=5meg probe_amp=10m probe_from=0.6u probe_span=2u
+.csparam probe_freq={probe_freq} probe_amp={probe_amp}
+.csparam probe_from={probe_from} probe_to={probe_from + probe_span}
 .option noinit
 
 * Supply and bias the feed
@@ -50,10 +52,12 @@ xln3 ql3 q3 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=
 .save i(vdrive) v(p1) v(n1) v(vring) v(vin) v(xfeed.gate)
 
 .control
-set probe_freq = 5e6
-set probe_amp = 10e-3
-alterparam probe_freq = $probe_freq
-alterparam probe_amp = $probe_amp
+* Read the probe from its parameters, which signoff's --at can set
+set probe_freq = $&probe_freq
+set probe_amp = $&probe_amp
+set probe_from = $&probe_from
+set probe_to = $&probe_to
+echo "probe_hz = $probe_freq"
 set pm_worst = 1000
 set z_worst = 0
 set failed = 0
@@ -63,9 +67,9 @@ foreach level 1.00 1.15 1.30
   reset
 
 * Run the core with a small sine on its ring supply
-* The window starts 1.5 us in, after the kick and the ring's start-up, and spans ten probe periods
+* The window opens after the kick and the ring's start-up and spans 2 us (ten periods at 5 MHz)
 * under a Hann window, so the ring's own supply ripple leaks little into the probe bin.
-  tran 0.1n 3.5u 1.5u 0.1n
+  tran 0.1n $probe_to $probe_from 0.5n
   let d1 = v(p1) - v(n1)
   let ring_first = -1
   let ring_last = -1

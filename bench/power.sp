@@ -13,12 +13,11 @@ save vdd#branch ibias vdd
 tran 0.5n 4u 1.5u
 
 * Average the supply current over whole clocks after settling
-* The bias reference is counted as drawn from the same supply.
+* The fixture's ibias draws the 10 uA reference from vdd, so the supply current already holds it.
 meas tran supply_current avg vdd#branch from=2u to=4u
 meas tran supply_voltage avg v(vdd) from=2u to=4u
-let analog_mw = (10e-6 - supply_current) * supply_voltage * 1000
+let analog_mw = -supply_current * supply_voltage * 1000
 echo "analog_mw = $&analog_mw"
-
 
 rusage time
 .endc

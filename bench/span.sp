@@ -18,7 +18,7 @@ foreach level 1.00 1.30
   alterparam vin_level = $level
   reset
   save vin vring vdd p1 n1
-  tran 0.5n 5u 1.5u
+  tran 0.5n 3u 1u
   let d1 = v(p1) - v(n1)
   wrdata point_{$&index}.dat vin vring vdd d1
   let index = index + 1

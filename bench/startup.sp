@@ -6,15 +6,19 @@ Ring start-up after reset release and after a rail drop
 * The logic runs in Icarus through d_cosim, which cannot restart within one
 * ngspice run, so each scenario is a run of its own.
 * mark rises at the event: reset release, or the input's return.
+* A run ends 1.5 us after reset release, time for one watchdog retry, or 2 us
+* after the input returns, where the watchdog's phase sets the restart. A ring
+* that needs longer fails the row, because no full oscillation is recorded.
 .param vdd_level={vdd} scenario=1
 .param power_up={scenario == 0 ? 1 : 0}
-.param reset_end={scenario == 0 ? 2u : 290n}
+.param reset_end={scenario == 0 ? 1.5u : 290n}
 .param ic_odd={scenario == 2 ? 1.15 : 0}
 .param ic_even={scenario == 1 ? 1.15 : 0}
-.param drop_start={scenario == 3 ? 3u : 50u}
-.param drop_end={scenario == 3 ? 5u : 50u}
-.param saved_from={scenario == 3 ? 4u : 0}
-.param run_to={scenario == 0 ? 7u : scenario == 3 ? 12u : 5u}
+.param drop_start={scenario == 3 ? 1u : 50u}
+.param drop_end={scenario == 3 ? 3u : 60u}
+.param event={scenario == 3 ? drop_end : reset_end}
+.param saved_from={scenario == 3 ? drop_end - 1u : 0}
+.param run_to={event + (scenario == 3 ? 2u : 1.5u)}
 .csparam run_to={run_to} saved_from={saved_from}
 .include $ROOT/bench/adc_fixture.spice
 .include $ROOT/bench/logic_fixture.spice

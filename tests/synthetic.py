@@ -1,11 +1,25 @@
 """Synthetic bench waveforms."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 VDD = 1.8
 CLOCK_PERIOD = 50e-9
 FIRST_EDGE = 25e-9
 EDGE_TIME = 0.1e-9
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def top_clocks():
+    """Settled clocks at each input, as bench/top.sp sets them."""
+    text = (ROOT / "bench" / "top.sp").read_text()
+    match = re.search(r"^\.param clocks=(\d+)\b", text, re.M)
+    if not match:
+        raise ValueError("bench/top.sp sets no clocks parameter")
+    return int(match.group(1))
 
 
 def write_wrdata(path, columns):
@@ -55,14 +69,15 @@ def dout_waves(time, edges, codes, first_edge_index):
 
 
 def converter(frequency, clocks=150, phase0=0.03, sampler_delay=0.2e-9, latency=2,
-              dropped=None, window_from=None):
+              dropped=None, gained=None, window_from=None):
     """Waveforms of an ideal converter with a steady ring.
 
     The samplers look sampler_delay after each rising clock edge. The code of
     the interval between samples n and n + 1 appears latency clocks after
-    sample n + 1. dropped names an interval whose code is one step short.
-    The window column rises at window_from (default: half a clock before the
-    first edge) and stays high to the end.
+    sample n + 1. dropped names an interval whose code is one step short, and
+    gained one whose code is one step long. The window column rises at
+    window_from (default: half a clock before the first edge) and stays high
+    to the end.
     """
     stop = FIRST_EDGE + (clocks + 0.5) * CLOCK_PERIOD
     time = time_axis(stop)
@@ -72,6 +87,8 @@ def converter(frequency, clocks=150, phase0=0.03, sampler_delay=0.2e-9, latency=
     codes = np.mod(np.diff(sampled), 8).astype(int)
     if dropped is not None:
         codes[dropped] = (codes[dropped] - 1) % 8
+    if gained is not None:
+        codes[gained] = (codes[gained] + 1) % 8
     columns = {"time": time, "vin": np.full(time.size, 1.15), "vdd": np.full(time.size, VDD),
                "clk": clock_wave(time)}
     for k, stage in enumerate(ring_stages(phase), 1):

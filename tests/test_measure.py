@@ -175,6 +175,38 @@ def test_wrapped_increment_is_a_slip():
     assert result["slips"] == result["intervals"]
 
 
+# Slips in a window as long as the top bench's
+
+def settled_window(frequency=6.25e6, phase0=0.0, **options):
+    """At 2.5 steps a clock from phase 0, every instant sits a quarter step from a crossing."""
+    return synthetic.converter(frequency, clocks=synthetic.top_clocks(), phase0=phase0, **options)
+
+
+def test_bench_window_judges_every_clock():
+    columns, edges, codes = settled_window()
+    result = slips_of(columns)
+    assert result["slips"] == 0
+    assert result["intervals"] >= synthetic.top_clocks() - 5
+    assert result["judged"] == result["intervals"]
+
+
+@pytest.mark.parametrize("error", ["dropped", "gained"])
+@pytest.mark.parametrize("place", [0.0, 0.5, 1.0])
+def test_lost_or_gained_step_in_the_bench_window_is_one_slip(error, place):
+    columns, edges, codes = settled_window()
+    index = round(place * (slips_of(columns)["intervals"] - 1))
+    columns, edges, codes = settled_window(**{error: index})
+    assert slips_of(columns)["slips"] == 1
+
+
+@pytest.mark.parametrize("frequency, phase0", [(20.0e6, 1 / 16), (21.3e6, 0.0)])
+def test_wrapped_step_in_the_bench_window_is_a_slip_every_clock(frequency, phase0):
+    # Exactly 8 steps a clock reads as code 0, half a step from every crossing
+    columns, edges, codes = settled_window(frequency, phase0)
+    result = slips_of(columns)
+    assert result["slips"] == result["intervals"]
+
+
 # Reversals
 
 # Windows
@@ -258,6 +290,15 @@ def test_reverse_order_is_not_full_oscillation():
     waves = startup_waves(event=1.0e-6, onset=1.5e-6, reverse=True)
     with pytest.raises(MeasurementError):
         startup_of(waves)
+
+
+def test_onset_too_near_the_end_of_the_record_fails():
+    # 12 crossings at 8 MHz take 187.5 ns, and the record ends 100 ns after onset
+    waves = startup_waves(event=1.0e-6, onset=3.9e-6)
+    with pytest.raises(MeasurementError):
+        startup_of(waves)
+    waves = startup_waves(event=1.0e-6, onset=3.7e-6)
+    assert startup_of(waves) == pytest.approx(2.75e-6, abs=0.07e-6)
 
 
 def test_latched_ring_never_starts():

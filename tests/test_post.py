@@ -102,6 +102,19 @@ def test_top_counts_a_dropped_step(tmp_path):
     assert figures["slips"] == 1
 
 
+@pytest.mark.parametrize("error", ["dropped", "gained"])
+def test_top_counts_one_wrong_code_in_windows_of_the_bench(tmp_path, error):
+    clocks = synthetic.top_clocks()
+    write_top(tmp_path, 0, 5.3e6, clocks=clocks)
+    write_top(tmp_path, 1, 6.25e6, clocks=clocks, phase0=0.0, **{error: clocks // 2})
+    write_top(tmp_path, 2, 9.4e6, clocks=clocks)
+    code, figures, messages = post("top", tmp_path)
+    assert code == 0, messages
+    assert figures["slips"] == 1
+    assert figures["judged_01"] >= clocks - 5
+    assert figures["mean_code_01"] == pytest.approx(2.5, abs=0.1)
+
+
 def test_top_judges_only_inside_the_window(tmp_path):
     edge = synthetic.FIRST_EDGE + 80 * synthetic.CLOCK_PERIOD
     write_top(tmp_path, 0, 7.7e6, dropped=20, window_from=edge)

@@ -1,4 +1,7 @@
 Sampler hold and clock-to-q delay
+* The drawn core is extracted flat and holds no sampler to test alone, so
+* this bench includes the sampler's schematic.
+.include $ROOT/build/netlist/sampler.spice
 .param vcm=0.12 small=5m large=0.4
 
 * Power the sampler apart from the bench

@@ -29,7 +29,7 @@ rwindow window 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-save vin vdd xadc.xcore.xs0.clkb p1 n1 p2 n2 p3 n3 p4 n4 dout0 dout1 dout2 window
+save vin vdd xadc.xcore.xs0_clkb p1 n1 p2 n2 p3 n3 p4 n4 dout0 dout1 dout2 window
 
 * Keep the maximum step at 0.2 ns, because a coarser step misplaces the samplers'
 * decisions (at 1 ns the bench counted four false slips at ff_0C_1v98).
@@ -39,7 +39,7 @@ let d2 = v(p2) - v(n2)
 let d3 = v(p3) - v(n3)
 let d4 = v(p4) - v(n4)
 let window = v(window) * v(vdd)
-let clk = v(vdd) - v(xadc.xcore.xs0.clkb)
+let clk = v(vdd) - v(xadc.xcore.xs0_clkb)
 wrdata top_00.dat vin vdd clk d1 d2 d3 d4 dout0 dout1 dout2 window
 rusage time
 .endc

@@ -95,13 +95,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 
 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 T {NAND of clkd2 and lateb, minimum L for a sharp clkb edge} 360 -560 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -630 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l50 lab=clkd2}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l50 lab=clkd4}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l52 lab=clkb}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -480 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -510 0 1 {name=l53 lab=clkb}
-C {devices/lab_pin.sym} 280 -480 0 0 {name=l54 lab=clkd2}
+C {devices/lab_pin.sym} 280 -480 0 0 {name=l54 lab=clkd4}
 C {devices/lab_pin.sym} 320 -480 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 320 -450 0 1 {name=l56 lab=stack}
 T {NOR latch holds q while both outputs reset low} 600 -680 0 0 0.2 0.2 {}
@@ -194,13 +194,13 @@ T {ends evaluation once lateb falls} 500 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -820 0 0 {name=M27 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 -850 0 1 {name=l209 lab=vdd}
-C {devices/lab_pin.sym} 1380 -820 0 0 {name=l210 lab=clkd2}
+C {devices/lab_pin.sym} 1380 -820 0 0 {name=l210 lab=clkd4}
 C {devices/lab_pin.sym} 1420 -820 0 1 {name=l211 lab=vdd}
 C {devices/lab_pin.sym} 1420 -790 0 1 {name=l212 lab=late1}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -720 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 -750 0 1 {name=l213 lab=late1}
-C {devices/lab_pin.sym} 1380 -720 0 0 {name=l214 lab=clkd2}
+C {devices/lab_pin.sym} 1380 -720 0 0 {name=l214 lab=clkd4}
 C {devices/lab_pin.sym} 1420 -720 0 1 {name=l215 lab=vss}
 C {devices/lab_pin.sym} 1420 -690 0 1 {name=l216 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 -820 0 0 {name=M29 L=4 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -228,3 +228,28 @@ C {devices/lab_pin.sym} 1700 -720 0 0 {name=l230 lab=late2}
 C {devices/lab_pin.sym} 1740 -720 0 1 {name=l231 lab=vss}
 C {devices/lab_pin.sym} 1740 -690 0 1 {name=l232 lab=vss}
 T {a light first stage, then long L for an evaluation window of 8 to 16 ns} 1400 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1100 0 0 {name=M35 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 -1130 0 1 {name=l233 lab=vdd}
+C {devices/lab_pin.sym} 280 -1100 0 0 {name=l234 lab=clkd2}
+C {devices/lab_pin.sym} 320 -1100 0 1 {name=l235 lab=vdd}
+C {devices/lab_pin.sym} 320 -1070 0 1 {name=l236 lab=clkd3}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1000 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 -1030 0 1 {name=l237 lab=clkd3}
+C {devices/lab_pin.sym} 280 -1000 0 0 {name=l238 lab=clkd2}
+C {devices/lab_pin.sym} 320 -1000 0 1 {name=l239 lab=vss}
+C {devices/lab_pin.sym} 320 -970 0 1 {name=l240 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -1100 0 0 {name=M37 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.487 as=0.487 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 480 -1130 0 1 {name=l241 lab=vdd}
+C {devices/lab_pin.sym} 440 -1100 0 0 {name=l242 lab=clkd3}
+C {devices/lab_pin.sym} 480 -1100 0 1 {name=l243 lab=vdd}
+C {devices/lab_pin.sym} 480 -1070 0 1 {name=l244 lab=clkd4}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -1000 0 0 {name=M38 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 480 -1030 0 1 {name=l245 lab=clkd4}
+C {devices/lab_pin.sym} 440 -1000 0 0 {name=l246 lab=clkd3}
+C {devices/lab_pin.sym} 480 -1000 0 1 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 480 -970 0 1 {name=l248 lab=vss}
+T {minimum L to buffer the delayed clock, because the long-channel inverters cannot drive the wiring} 300 -1180 0 0 0.2 0.2 {}

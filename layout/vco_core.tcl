@@ -392,15 +392,19 @@ proc sampler {} {
     set n sky130_fd_pr__nfet_01v8
 
     # Crossing levels and the gate channel of the NMOS row
-    set top [channel ch0 0 {g0a outp.x g0b q.x g0c qb.x g0d outn.x g0e clkc clk0 clkd1 clkd2
-                             late1 late2 lateb clkb g0f outp.a|outn.a g0g outn.b|outp.b g0h q|qb g0i}]
+    # The clock chain's nets are grouped by the direction of their edges, so
+    # that no net's neighbour swings against it.
+    set top [channel ch0 0 {g0a outp.x g0b q.x g0c qb.x g0d outn.x g0e clkc clkd1 clkd3 late1 lateb clkb
+                             g0j clk0 clkd2 clkd4 late2 g0f outp.a|outn.a g0g outn.b|outp.b g0h q|qb g0i}]
 
     # NMOS row, the clock chain first and then the mirrored core
     set db [expr {$top + 1.1}]
+    # The buffer sits right after the delay inverters, because their long
+    # channels cannot drive wire.
     row $db 1.0 0.4 [list \
-        "m24 $n 0.42 1.5 1" "m26 $n 0.42 1.5 1" "m28 $n 0.42 0.15 1" \
-        "m30 $n 0.42 4 1" "m32 $n 0.42 4 1" "m34 $n 0.84 0.15 1" "m14 $n 0.84 0.15 1" \
-        "mbn $n 0.42 0.15 1"]
+        "m24 $n 0.42 1.5 1" "m26 $n 0.42 1.5 1" "m36 $n 0.42 0.15 1" "m38 $n 0.84 0.15 1" \
+        "m14 $n 0.84 0.15 1" "m34 $n 0.84 0.15 1" "m28 $n 0.42 0.15 1" "m30 $n 0.42 4 1" \
+        "m32 $n 0.42 4 1" "mbn $n 0.42 0.15 1"]
     row $db 37.15 0.4 [list \
         "m22 $n 0.42 0.15 1" "m21 $n 0.42 0.15 1" "m8 $n 0.42 0.15 1" \
         "m11 $n 0.84 0.3 1" "m9 $n 0.84 0.3 1"]
@@ -409,20 +413,20 @@ proc sampler {} {
         "m17 $n 0.42 0.15 1" "m18 $n 0.42 0.15 1"]
     set vss_y [expr {$db + 1.19}]
     rail ch1 vss p 0 50 $vss_y
-    set top [channel ch1 [expr {$vss_y + 0.81}] {stack xp|xn g1a clk0 clkd1 late1 late2 lateb clkb clkd2
+    set top [channel ch1 [expr {$vss_y + 0.81}] {stack xp|xn g1a clkb late1 lateb clkd1 g1f clkd4 late2 clk0 g1k clkd3 g1l clkd2
                                                  g1b qb.a|q.a g1c outp|outn g1d q.b|qb.b g1e clkc pbias inp|inn}]
 
     # PMOS row, the input pair in its own well at the axis
     set db [expr {$top + 1.2}]
     row $db 1.0 0.4 [list \
-        "m23 $p 0.84 1.5 1" "m25 $p 0.84 1.5 1" "m27 $p 0.84 0.15 1" \
-        "m29 $p 0.84 4 1" "m31 $p 0.84 4 1" "m33 $p 0.84 0.15 1" "m13 $p 0.84 0.15 1" \
-        "mbp $p 0.84 0.15 1" "m1 $p 2 1 8" "m2a $p 2 0.15 1" "m2b $p 2 0.15 1" \
-        "m2c $p 2 0.15 1" "m2d $p 2 0.15 1"]
+        "m23 $p 0.84 1.5 1" "m25 $p 0.84 1.5 1" "m35 $p 0.84 0.15 1" "m37 $p 1.68 0.15 1" \
+        "m13 $p 0.84 0.15 1" "m33 $p 0.84 0.15 1" "m27 $p 0.84 0.15 1" "m29 $p 0.84 4 1" \
+        "m31 $p 0.84 4 1" "mbp $p 0.84 0.15 1" "m1 $p 4 1 4" "m2a $p 2 0.15 1" \
+        "m2b $p 2 0.15 1" "m2c $p 2 0.15 1" "m2d $p 2 0.15 1"]
     row $db 36.475 0.4 [list "m20 $p 0.84 0.15 1" "m19 $p 0.84 0.15 1" "m5 $p 0.42 0.15 1"]
     row $db 41.4 0.84 [list "m3 $p 1.6 0.6 1" "m4 $p 1.6 0.6 1"]
     row $db 46.535 0.4 [list "m6 $p 0.42 0.15 1" "m15 $p 0.84 0.15 1" "m16 $p 0.84 0.15 1"]
-    set vdd_y [expr {$db + 2.35}]
+    set vdd_y [expr {$db + 4.35}]
     foreach {x1 x2} {0 39.7 41.0 45.0 46.3 50} {
         rect nwell $x1 [expr {$db - 1.0}] $x2 [expr {$vdd_y + 0.85}]
     }
@@ -430,29 +434,33 @@ proc sampler {} {
     rail ch2 vdd n 46.3 50 $vdd_y
     rail island tail n 41.0 45.0 $vdd_y
     set top [channel ch2 [expr {$vdd_y + 0.95}] {vdd tail source g2a xp|xn g2b stackqb|stackq g2c qb|q g2d
-                                                 outn|outp g2e clk0 clkd1 clkd2 late1 late2 lateb clkb}]
+                                                 outn|outp g2e clk0 clkd2 clkd4 late2 g2f clkd1 clkd3 late1 lateb clkb}]
     set top [expr {$top + 0.1}]
 
     # Clock chain straps and gates
-    foreach {name right g} {m24 clkd1 clk0 m26 clkd2 clkd1 m28 late1 clkd2 m30 late2 late1
-                           m32 lateb late2 m34 stack lateb mbn clk0 clkc} {
+    foreach {name right g} {m24 clkd1 clk0 m26 clkd2 clkd1 m36 clkd3 clkd2 m38 clkd4 clkd3
+                           m28 late1 clkd4 m30 late2 late1 m32 lateb late2 mbn clk0 clkc} {
         sd $name 0 ch1 vss
         sd $name 1 ch1 $right
         gate $name ch0 $g
     }
-    sd m14 0 ch1 stack
-    sd m14 1 ch1 clkb
-    gate m14 ch0 clkd2
-    foreach {name left right g} {m23 vdd clkd1 clk0 m25 vdd clkd2 clkd1 m27 vdd late1 clkd2
-                                m29 vdd late2 late1 m31 vdd lateb late2 m33 vdd clkb lateb
-                                m13 clkb vdd clkd2 mbp vdd clk0 clkc} {
+    sd m14 0 ch1 clkb
+    sd m14 1 ch1 stack
+    gate m14 ch0 clkd4
+    sd m34 0 ch1 stack
+    sd m34 1 ch1 vss
+    gate m34 ch0 lateb
+    foreach {name left right g} {m23 vdd clkd1 clk0 m25 vdd clkd2 clkd1 m35 vdd clkd3 clkd2
+                                m37 vdd clkd4 clkd3 m27 vdd late1 clkd4 m29 vdd late2 late1
+                                m31 vdd lateb late2 m13 vdd clkb clkd4 m33 clkb vdd lateb
+                                mbp vdd clk0 clkc} {
         sd $name 0 ch2 $left
         sd $name 1 ch2 $right
         gate $name ch1 $g
     }
 
     # Tail source and switch
-    for {set i 0} {$i <= 8} {incr i} {
+    for {set i 0} {$i <= 4} {incr i} {
         sd m1 $i ch2 [expr {$i % 2 ? "source" : "vdd"}]
     }
     gate m1 ch1 pbias
@@ -487,18 +495,21 @@ proc sampler {} {
     tie ch2 vdd 0.9
     tie ch2 vdd 49.85
     tie island tail 43.0 ch2
-    foreach {net x} {clk0 3.0 clkd1 4.0 clkd2 5.5 late1 7.5 late2 11.0 lateb 15.5 clkb 21.5} {
+    # Spines of opposite edges stay 2 um or more apart.
+    foreach {net x} {clk0 1.5 clkd1 3.5 clkd2 5.5 clkd3 7.5 clkd4 9.5 late1 12.0 late2 14.5
+                     lateb 17.0 clkb 21.5} {
         spine $net $x {ch0 ch1 ch2}
     }
     spine clkc 19.0 {ch0 ch1} -1.0
     spine pbias 24.0 {ch1} -1.0
 
-    # Mirrored spines of the core, each left one at 43 - d and its image at 43 + d
+    # Mirrored spines of the core, each left one at 43 - d and its image at 43 + d.
+    # A ground spine separates the two spines of outp and outn on each side.
     foreach {x net levels} {
         42.5 xp {ch1/xp ch2/xp}                       43.5 xn {ch1/xn ch2/xn}
-        41.5 outp {ch0/outp.a ch0/outp.x ch1/outp}     44.5 outn {ch0/outn.a ch0/outn.x ch1/outn}
-        40.5 outn {ch0/outn.b ch0/outn.x ch2/outn}     45.5 outp {ch0/outp.b ch0/outp.x ch2/outp}
-        39.5 q {ch0/q ch0/q.x ch1/q.b}                 46.5 qb {ch0/qb ch0/qb.x ch1/qb.b}
+        41.7 outp {ch0/outp.a ch0/outp.x ch1/outp}     44.3 outn {ch0/outn.a ch0/outn.x ch1/outn}
+        40.1 outn {ch0/outn.b ch0/outn.x ch2/outn}     45.9 outp {ch0/outp.b ch0/outp.x ch2/outp}
+        39.3 q {ch0/q ch0/q.x ch1/q.b}                 46.7 qb {ch0/qb ch0/qb.x ch1/qb.b}
         38.5 qb {ch1/qb.a ch2/qb ch0/qb.x}             47.5 q {ch1/q.a ch2/q ch0/q.x}} {
         set ys {}
         foreach level $levels {
@@ -514,8 +525,8 @@ proc sampler {} {
         rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
     }
     # The inputs keep a ground spine between them and the latch outputs.
-    spine inp 36.5 {ch1} "" $top
-    spine inn 49.5 {ch1} "" $top
+    spine inp 36.9 {ch1} "" $top
+    spine inn 49.1 {ch1} "" $top
     reach ch1 xp 41.8
     reach ch1 xn 44.2
 
@@ -530,7 +541,12 @@ proc sampler {} {
             reach $ch $g 49.7
         }
     }
-    foreach x {37.5 48.5} {
+    foreach {ch g} {ch0 g0j ch1 g1f ch1 g1k ch1 g1l ch2 g2f} {
+        foreach net {clk0 clkd1 clkd2 clkd3 clkd4 late1 late2 lateb clkb} {
+            if {[info exists tracks($ch/$net)]} { cover $ch $g $net }
+        }
+    }
+    foreach x {37.7 40.9 45.1 48.3} {
         set ys {}
         foreach {ch g} $grounds {
             set y [track_y $ch $g]
@@ -550,7 +566,7 @@ proc sampler {} {
 
     # Pins
     foreach {name x y} [list clkc 19.0 -0.8 pbias 24.0 -0.8 q 47.5 -0.8 \
-                            inp 36.5 [expr {$top - 0.2}] inn 49.5 [expr {$top - 0.2}]] {
+                            inp 36.9 [expr {$top - 0.2}] inn 49.1 [expr {$top - 0.2}]] {
         pin $name metal4 $x $y
     }
     pin vss metal1 0.05 [expr {$vss_y + 0.265}]
@@ -640,8 +656,8 @@ proc vco_core {} {
             }
         }
         lassign [lindex $sampled $k] inp inn
-        spine $inp [expr {$x + 36.5}] {nc} [expr {$sampler_top - 0.2}] $high
-        spine $inn [expr {$x + 49.5}] {nc} [expr {$sampler_top - 0.2}] $high
+        spine $inp [expr {$x + 36.9}] {nc} [expr {$sampler_top - 0.2}] $high
+        spine $inn [expr {$x + 49.1}] {nc} [expr {$sampler_top - 0.2}] $high
     }
 
     # Clock tree and bias line under the samplers

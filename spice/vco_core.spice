@@ -25,22 +25,4 @@ xs0 p1 n1 clk0 pbias q0 vdd vss sampler
 xs1 n2 p2 clk1 pbias q1 vdd vss sampler
 xs2 p3 n3 clk2 pbias q2 vdd vss sampler
 xs3 n4 p4 clk3 pbias q3 vdd vss sampler
-
-* Estimated wire loads
-* Each link runs about 40 um between neighbouring stages, and the crossed link
-* is routed to the same length, so every ring node carries the same load.
-cw_p1 p1 vss 6f
-cw_n1 n1 vss 6f
-cw_p2 p2 vss 6f
-cw_n2 n2 vss 6f
-cw_p3 p3 vss 6f
-cw_n3 n3 vss 6f
-cw_p4 p4 vss 6f
-cw_n4 n4 vss 6f
-* The clock tree spans the four samplers, about 60 um
-cw_clkb clkb vss 10f
-cw_clk0 clk0 vss 4f
-cw_clk1 clk1 vss 4f
-cw_clk2 clk2 vss 4f
-cw_clk3 clk3 vss 4f
 .ends

@@ -142,7 +142,9 @@ def test_steady_ring_has_no_slip():
     columns, edges, codes = synthetic.converter(7.7e6)
     result = slips_of(columns)
     assert result["slips"] == 0
-    assert result["judged"] > 100
+    # A crossing anywhere in either aperture leaves an interval unjudged, which
+    # at 3.1 steps a clock is about a third of them.
+    assert result["judged"] > 90
     assert result["mean_code"] == pytest.approx(advance_steps(7.7e6), abs=0.05)
 
 
@@ -155,6 +157,24 @@ def test_crossing_just_before_the_clock_is_not_a_slip():
     result = slips_of(columns)
     assert result["slips"] == 0
     assert result["judged"] < result["intervals"]
+
+
+def test_late_sampler_inside_the_aperture_is_not_a_slip():
+    # A sampler that looks 1 ns after its clock sees each crossing that falls
+    # in that nanosecond one clock early, and the aperture leaves those
+    # intervals unjudged.
+    columns, edges, codes = synthetic.converter(6.07e6, sampler_delay=1e-9)
+    at_edges = np.diff(np.floor(8 * (0.03 + 6.07e6 * edges)))
+    assert np.count_nonzero(codes != at_edges) > 0
+    result = slips_of(columns)
+    assert result["slips"] == 0
+    assert result["judged"] < result["intervals"]
+
+
+def test_sampler_later_than_the_aperture_slips():
+    # A sampler 5 ns late sees crossings that the aperture leaves judged.
+    columns, edges, codes = synthetic.converter(6.07e6, sampler_delay=5e-9)
+    assert slips_of(columns)["slips"] > 0
 
 
 def test_dropped_step_is_one_slip():

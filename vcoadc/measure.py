@@ -17,6 +17,11 @@ LATENCY_CLOCKS = 2
 SETTLED_STAGE_V = 0.05
 BLOCK_CLOCKS = 64
 
+# The drawn sampler decides 0.5 to 1.25 ns after its clock edge (0.14 to
+# 0.28 ns on the schematic), so a sampling instant is known only to lie in
+# this span after the edge.
+APERTURE_S = 1.5e-9
+
 
 class MeasurementError(ValueError):
     """Waveforms that do not hold what a measurement needs."""
@@ -144,13 +149,14 @@ def interval_codes(time, bits, vdd, instants):
 def slip_count(time, clock, vdd, stages, bits):
     """Clock intervals whose code departs from the ring's true phase increment.
 
-    The true increment of the interval between sampling instants t_n and t_n+1
-    is the number of zero crossings of all four stage outputs in that interval,
-    each crossing being one eighth of a cycle. An interval is judged only where
-    every stage is at least 50 mV from its crossing at both instants, because a
-    crossing right at a sampling instant may fall on either side of it. An
-    increment of 8 or more wraps the code and is a slip wherever it happens.
-    Returns a dict of slips, judged intervals, intervals and mean code.
+    The sampling instant t_n lies somewhere from the sampler's clock edge to
+    APERTURE_S after it. The true increment of the interval between t_n and
+    t_n+1 is the number of zero crossings of all four stage outputs in that
+    interval, each crossing being one eighth of a cycle. An interval is judged
+    only where every stage stays at least 50 mV from its crossing over both
+    spans, because a crossing at a sampling instant may fall on either side of
+    it. An increment of 8 or more wraps the code and is a slip wherever it
+    happens. Returns a dict of slips, judged intervals, intervals and mean code.
     """
     instants = clock_instants(time, clock, vdd)
     codes = interval_codes(time, bits, vdd, instants)
@@ -164,7 +170,7 @@ def slip_count(time, clock, vdd, stages, bits):
     for stage in stages:
         crossings = crossing_times(time, stage, 0.0, "both")
         increment += np.diff(np.searchsorted(crossings, edges, side="right"))
-        settled &= np.abs(np.interp(edges, time, stage)) >= SETTLED_STAGE_V
+        settled &= settled_over_aperture(time, stage, edges)
     judged = settled[:-1] & settled[1:]
 
     slips = (judged & (codes != increment)) | (increment >= STEPS_PER_CYCLE)
@@ -174,6 +180,19 @@ def slip_count(time, clock, vdd, stages, bits):
         "intervals": int(codes.size),
         "mean_code": float(np.mean(codes)),
     }
+
+
+def settled_over_aperture(time, stage, edges):
+    """Whether the stage stays 50 mV or more from zero from each edge to APERTURE_S after it."""
+    time = np.asarray(time, dtype=float)
+    stage = np.asarray(stage, dtype=float)
+    settled = np.empty(len(edges), dtype=bool)
+    for k, edge in enumerate(edges):
+        inside = (time > edge) & (time < edge + APERTURE_S)
+        values = np.concatenate((np.interp([edge, edge + APERTURE_S], time, stage), stage[inside]))
+        settled[k] = np.all(np.abs(values) >= SETTLED_STAGE_V) and (
+            np.all(values > 0) or np.all(values < 0))
+    return settled
 
 
 def windows(time, window, vdd):

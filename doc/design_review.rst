@@ -238,7 +238,7 @@ case, its severity, the fix and the test or run that covers it.
      - major
      - The StrongARM and its latch are mirrored about one axis, devices,
        spines and track levels alike (see the design failures). The extracted
-       sampler's offset is 1.3 mV, with 2.2 mV of hysteresis.
+       sampler's offset is 0.03 mV, with 1.0 mV of hysteresis.
      - The sampler offset deck on the extracted sampler, rising and falling
        ramps, recorded in the design failures. ``conversion_dc_mismatch`` on
        the extracted core.

@@ -353,3 +353,14 @@ A compact layout of the StrongARM, with its two rows beside each other
 rather than across the sampler's full channel, would shorten the outputs
 and bring the decision back toward the edge.
 
+
+False slips at a coarse time step
+---------------------------------
+
+To shorten the ``top`` bench its maximum time step was raised to 1 ns. The
+bench then counted 4 slips at ff_0C_1v98 (schematic, 40 clocks, 1.15 V
+window), two +1 and -1 pairs in which a sampler reported a stage 2 crossing
+about 5 ns early, while the stage was 0.36 V from it at the sampling instant.
+The coarse step misplaces the samplers' decisions while the ring nodes slew
+at about 75 mV/ns. The same deck counted no slip at 0.5 ns and at 0.2 ns, and
+the bench keeps its 0.2 ns step.

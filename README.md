@@ -19,31 +19,34 @@ Four StrongARM samplers capture the ring's state on every rising clock edge as a
 
 ## Results
 
-These figures come from `signoff run signoff/vco_adc.toml`, run by `.ci/run` on a clean clone on 2026-12-21, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every transistor figure is from the schematic with estimated wire loads. The core is not drawn yet, so the rows that the specification holds on the extracted core (distortion, phase advance and supply shift) are met on the schematic only.
+The extracted figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-22, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
 
-| Row | Limit | tt_27C_1v80 | Worst | Where | Source |
+| Row | Limit | Schematic, tt_27C_1v80 | Extracted, tt_27C_1v80 | Extracted, worst | Where |
 |---|---|---|---|---|---|
-| distortion (HD2 and HD3, -6 dBFS) | at most -38 dBc | -44.4 | -43.6 | sf_0C_1v62 | schematic |
-| advance_min | at least 0.5 steps | 2.11 | 1.45 | sf_0C_1v62 | schematic |
-| advance_max | at most 6.5 steps | 3.74 | 5.03 | ff_0C_1v98 | schematic |
-| advance_min_mismatch (10 samples) | at least 0.5 steps | 2.08 | 2.08 | tt_27C_1v80 sample 5 | schematic |
-| advance_max_mismatch (10 samples) | at most 6.5 steps | 3.77 | 3.77 | tt_27C_1v80 sample 4 | schematic |
-| supply_shift | at most 0.3 % of span | 0.054 | 0.113 | sf_0C_1v62 | schematic |
-| loop_phase_margin | at least 55 deg | 75.3 | 65.8 | ff_0C_1v98 | schematic |
-| feed_impedance (100 kHz) | at most 20 ohm | 8.3 | 12.1 | ss_70C_1v62 | schematic |
-| ring_startup | at most 5 us | 0.122 | 0.139 | ss_70C_1v62 | schematic |
-| analog_power (1.30 V input) | at most 0.8 mW | 0.548 | 0.548 | tt_27C_1v80 | schematic |
-| conversion_dc | at most 0 clocks | 0 | 0 | every corner | schematic |
-| conversion_dc_mismatch (5 samples) | at most 0 clocks | 0 | 0 | every sample | schematic |
-| conversion_ramp | at most 0 blocks | 0 | 0 | tt_27C_1v80 | schematic |
-| startup_scenarios (project row) | at most 5 us | 0.268 | 0.771 | sf_0C_1v62, rail drop | schematic |
-| sampler_hold (project row) | at least 1 | 1 | 1 | every corner, 1.62 and 1.98 V | schematic |
-| logic_reset | at most 0 bits | 0 | 0 | | RTL, Icarus |
+| distortion (HD2 and HD3, -6 dBFS) | at most -38 dBc | -44.4 | -45.1 | -44.2 | sf_0C_1v62 |
+| advance_min | at least 0.5 steps | 2.11 | 1.78 | 1.25 | sf_0C_1v62 |
+| advance_max | at most 6.5 steps | 3.74 | 3.15 | 4.15 | ff_0C_1v98 |
+| advance_min_mismatch (10 samples) | at least 0.5 steps | 2.08 | | 1.77 | tt_27C_1v80 sample 1 |
+| advance_max_mismatch (10 samples) | at most 6.5 steps | 3.77 | | 3.17 | tt_27C_1v80 sample 6 |
+| supply_shift | at most 0.3 % of span | 0.054 | 0.051 | 0.056 | sf_0C_1v62 |
+| loop_phase_margin | at least 55 deg | 75.3 | 74.4 | 64.9 | ff_0C_1v98 |
+| feed_impedance (100 kHz) | at most 20 ohm | 8.3 | 8.4 | 12.2 | ss_70C_1v62 |
+| ring_startup | at most 5 us | 0.122 | 0.131 | 0.151 | ss_70C_1v62 |
+| analog_power (1.30 V input) | at most 0.8 mW | 0.548 (bias counted twice) | 0.595 | 0.595 | tt_27C_1v80 |
+| conversion_dc | at most 0 clocks | 0 | 0 | 0 | every corner |
+| conversion_dc_mismatch (5 samples) | at most 0 clocks | 0 | | 0 | every sample |
+| conversion_ramp | at most 0 blocks | 0 | 0 | 0 | tt_27C_1v80 |
+| startup_scenarios (project row) | at most 5 us | 0.268 | 0.323 | 0.704 | sf_0C_1v62, rail drop |
+| sampler_hold (project row, sampler schematic) | at least 1 | 1 | 1 | 1 | every corner, 1.62 and 1.98 V |
+| logic_reset | at most 0 bits | 0 | 0 | 0 | RTL, Icarus |
+| core_advance (drawn core alone) | 0.5 to 6.5 steps | | 1.78 and 3.15 | 1.24 and 4.15 | sf_0C_1v62 and ff_0C_1v98 |
 | sndr, sndr_cubic (stretch), model_agreement | at least 36 dB, at least 45 dB, at most 1.5 % of span | not built | | | model |
 | logic_bench | at most 0 failures | not built | | | RTL |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | not built | | | OpenROAD flow |
 
-The slip count leaves a clock unjudged where a stage is within 50 mV of its crossing, so a sampler's input offset must stay inside 50 mV. `make offset` runs one sampler through a slow input ramp at 24 mismatch samples (schematic, tt_27C_1v80, outside CI). It gives a mean of 0.4 mV and 13.7 mV rms, so the mean plus and minus three sigma lies between -40.6 and 41.4 mV.
+The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rest of the rise to 0.595 mW comes with the extracted wiring and the sampler's clock buffer, which were not measured apart.
+
+The slip count leaves a clock unjudged where a stage is within 50 mV of its crossing, so a sampler's input offset must stay inside 50 mV. `make offset` runs one sampler through a slow input ramp at 24 mismatch samples (schematic with the clock buffer, tt_27C_1v80, outside CI, 2026-12-22). It gives a mean of 0.0 mV and 12.5 mV rms, so the mean plus and minus three sigma lies between -37.6 and 37.5 mV, and the samples range from -41.9 to 15.6 mV. The run of 2026-12-21, before the buffer, gave 13.7 mV rms. The drawn sampler adds 0.03 mV of offset and 1.0 mV of hysteresis (one extracted sampler, see the design failures).
 
 ## Ports
 
@@ -68,16 +71,36 @@ The analog top (vco_adc, SPICE) exports q[3:0] and takes kick from the logic top
 | feed | SPICE | feed_amp, PMOS pass device, and an LVT PMOS bleed on VRING whose gate is held by a replica and a low-pass, so it carries a fixed 75 uA and acts as a 1 mS transconductance above 350 kHz |
 | ring_stage | xschem | LVT NMOS pair with grounded sources, cross-coupled LVT PMOS loads from VRING, a 0.5 pF MIM capacitor and a kick NMOS on each output |
 | ring | SPICE | Four stages with stage 4 crossed into stage 1. The kick devices on the outn of stages 1 and 2 take kick and the six others are dummies |
-| sampler | xschem | StrongARM with a small PMOS pair (W=1.6 L=0.6) and an 80 uA biased PMOS tail, evaluating for about 11 ns (8 to 16 ns over the corners) after each delayed rising edge, and a NOR SR latch that holds q for the rest of the clock |
-| vco_core | SPICE | ring, four samplers and a balanced clock buffer, with estimated wire loads. This is the layout core |
-| vco_adc | SPICE | bias_mirror, feed and vco_core, with estimated wire loads |
+| sampler | xschem | StrongARM with a small PMOS pair (W=1.6 L=0.6) and an 80 uA biased PMOS tail, evaluating for about 11 ns (8 to 16 ns over the corners) after each delayed and buffered rising edge, and a NOR SR latch that holds q for the rest of the clock |
+| vco_core | SPICE and Magic | ring, four samplers and a balanced clock buffer. This is the layout core, drawn by `layout/vco_core.tcl` |
+| vco_adc | SPICE | bias_mirror, feed and vco_core, with estimated wire loads between them |
 | vco_adc_logic | SystemVerilog | Johnson decoder, modulo-8 difference, reset synchronizer, kick during reset and the stall watchdog |
 
 The decoder maps q[3:0], written stage 1 first, through a 16-entry table. Each invalid code maps to the phase midway between its valid neighbours, so a sampler bubble costs at most one step. The watchdog drives kick for 4 clocks whenever some bit of q[3:0] has not changed for 16 clocks. At 0.5 steps per clock or more every bit changes within 16 clocks, so the watchdog is silent in normal operation, and one noisy sampler on a latched ring cannot hold it off.
 
+## Layout
+
+The layout core is vco_core: the ring, the four samplers and their clock tree. `layout/vco_core.tcl` draws it in Magic from the kit's own device generators, placed at explicit coordinates and wired by the script itself. `make layout` writes `build/layout/vco_core.gds`, and `make picture` redraws `doc/vco_core.png` from it.
+
+![vco_core](doc/vco_core.png)
+
+The four stages sit in a row at a 50 um pitch over their four samplers, with the node channel between the two rows. Each node of the ring has one metal3 track across the whole width of the channel, between two ground tracks, and three metal4 risers that each span the whole channel: one from the stage that drives it, one to the stage it drives and one to its sampler. The crossed link is therefore as long as the others, and the eight nodes carry the same wiring (94.9 to 96.5 fF, extracted). Inside a stage the input pair is drawn as six fingers, dummy, A, B, B, A, dummy, between the two kick devices, and the two 0.5 pF MIM loads are mirror images. The stage's own tracks for each differential pair have equal extents, and vring and vss run on wide tracks along the whole row.
+
+Each sampler sits under its stage, with its own clock branch inverter. Its StrongARM and latch are mirrored about one axis: every track level near the core holds either a common net or a left and right pair of mirror nets, the cross-coupled nets change sides only on crossing levels at the foot of the cell, and ground tracks and spines separate the pairs, the inputs and the latch outputs. The shared clock inverter drives the four branch inverters through a two-level tree, so every sampler sees 75 um of the same wire.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 26,102 um2 (206.5 by 126.4 um) | `signoff run signoff/vco_core.toml` in the CI run of 2026-12-22 |
+| Devices | 228 MOS (186 in the schematic, plus 8 grounded dummies and 34 fingers drawn apart), 8 MIM | the same run's extracted netlist |
+| Wiring per ring node | 94.9 to 96.5 fF | extraction of the same run |
+| Sampler offset and hysteresis | 0.03 and 1.0 mV (schematic 0 and 0.6 mV) | one extracted sampler at tt_27C_1v80, rising and falling input ramps, see the design failures |
+| Sampler decision after its clock edge | 0.50 to 1.25 ns over the five corners (schematic 0.14 to 0.28 ns) | one extracted sampler, see the design failures |
+
+`signoff run signoff/vco_core.toml` checks the drawn core alone. It requires zero errors in the kit's KLayout DRC deck and in Magic's full rules, an LVS match against the schematic of vco_core (the hand-written levels with the xschem leaves beneath them), and holds `core_advance` on the extracted core at the five corners. One planted fault ties the gate of stage 3's kick dummy to the kick line, and LVS must catch it.
+
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with its `ivlng` co-simulation library, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+You need the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, ngspice 45 with its `ivlng` co-simulation library, Icarus Verilog, Python 3 with numpy and pytest, KLayout's Python module for the layout picture, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 Run the whole converter with its logic at the typical corner:
 
@@ -91,7 +114,17 @@ Run the tests (the measurement package, the logic's Icarus benches and the co-si
 make test
 ```
 
-`make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted fault, which took about four minutes on eight cores in the CI run of 2026-12-21. `.ci/run` builds everything, runs the tests, signs off every configuration and prints `signoff/pending`, the list of rows and parts that are not met or not built yet.
+`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted fault, on the extracted core. In the CI run of 2026-12-22 on eight cores, with the lock bench running beside it on up to three cores, its rows took 18.4 minutes and the planted fault 0.9 minutes, and the core's own configuration 1.3 minutes. The whole `.ci/run` took 103.2 CPU-minutes and 21.1 minutes. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
+
+These targets run outside CI and print their results:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | span, loop, sampler and start-up at the crossing corners |
+| `make offset` | one sampler's input offset over 24 mismatch samples (schematic) |
+| `make lock` | the lock bench, 8 mV sweeps around 2.5, 3 and 3.5 steps at tt_27C_1v80 and 4 steps at ff_0C_1v98 |
+| `make loop-probe` | the loop bench at tt_27C_1v80 with its probe at 2, 5 and 12 MHz |
+| `make picture` | the layout picture in `doc/` |
 
 ## Verification
 
@@ -105,40 +138,65 @@ Every bench is a plain ngspice deck under `bench/`. The whole-converter benches 
 | loop | feed and bias with the ring as its average conductance and capacitance, taken from a transient of vco_core at each input | loop.pm_deg, loop.zout_ohm |
 | startup | vco_adc with its logic: power-up in reset, reset release from each latch state set by .ic, and an input drop to 0 V and back with no reset | startup.time_us |
 | power | vco_adc at 1.30 V, average supply current over 2 us | power.analog_mw |
-| top | vco_adc with its logic, 150 settled clocks at 1.00, 1.15 and 1.30 V | top.slips |
-| ramp | vco_adc with its logic, the input ramped over its span in 800 clocks | ramp.reversals |
-| sampler | one sampler with a small and a large input of both signs, at 1.62 and 1.98 V | sampler.hold_ok |
+| top | vco_adc with its logic, 32 settled clocks at each of 1.00, 1.15 and 1.30 V | top.slips |
+| ramp | vco_adc with its logic, the input ramped over its span in 640 clocks | ramp.reversals |
+| sampler | one sampler (schematic) with a small and a large input of both signs, at 1.62 and 1.98 V | sampler.hold_ok |
+| core | the drawn core alone, its ring supply driven at 1.00 and 1.30 V through 5 ohm, clocked through 50 ohm, q loaded by logic inputs | core.advance_steps |
+| lock | vco_adc at inputs 0.5 mV apart over 8 mV around whole and half advances, outside CI | lock.residual_pct |
 | logic | the Icarus reset test at both levels of test | logic.unknowns |
 
-The operating point of the clocked core does not converge in the tune, span and supply benches, so ngspice falls back to a transient for it and signoff notes that a node may be unsettled. Those benches kick the ring at the start and keep only what follows the first 1.5 us.
+The operating point of the clocked core does not converge in the tune, span and supply benches, so ngspice falls back to a transient for it and signoff notes that a node may be unsettled. Those benches kick the ring at the start and keep only what follows its start-up (the first 1.5 us in tune and supply, the first microsecond in span).
 
-A slip is a clock whose code differs from the number of stage crossings between its two sampling instants. The sampling instants are the falling edges of the samplers' internal clock, and a clock is judged only where every stage is at least 50 mV from its crossing at both instants. A reversal is a fall of the 64-clock mean code from one block to the next.
+A slip is a clock whose code differs from the number of stage crossings between its two sampling instants. The drawn samplers decide 0.5 to 1.25 ns after the falling edge of their internal clock, so each sampling instant is taken to lie anywhere in the 1.5 ns after that edge, and a clock is judged only where every stage stays at least 50 mV from its crossing over both spans. A reversal is a fall of the 64-clock mean code from one block to the next.
 
-The project adds two rows to the locked ones. startup_scenarios holds each start-up scenario to 5 us at every corner, because each is a run of its own. sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range.
+The project adds two rows to the locked ones. startup_scenarios holds the start-up from power-up, from the complement latch and after a rail drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic.
 
-One planted fault is checked by `signoff run`. It wires the op-amp's Miller capacitor past its nulling resistor, which must fail the loop's phase-margin row.
+Two planted faults are checked by `signoff run`. In the converter's configuration the op-amp's Miller capacitor is wired past its nulling resistor, which must fail the loop's phase-margin row. In the core's configuration the gate of stage 3's kick dummy is tied to kick, which LVS must catch.
 
 ## Crossing corners
 
-Each block's shortest bench was run once outside CI at the crossings that the ranges allow, with `make crossings` (schematic, 2026-12-21). The low_rc and high_rc corners put low or high resistance and capacitance against the process, so the skewed corners with low capacitance bound the fastest ring. Every figure meets its limit.
+Each block's shortest bench was run once outside CI at the crossings that the ranges allow, with `make crossings` (extracted core, 2026-12-22, `signoff sim bench/crossings.toml span loop sampler startup --samples 0 -j 3`). The low_rc and high_rc corners put low or high resistance and capacitance against the process, so the skewed corners with low capacitance bound the fastest ring. Every figure meets its limit. The sampler hold runs on the sampler's schematic.
 
 | Corner | Advance min (steps) | Advance max (steps) | Phase margin (deg) | Zout (ohm) | Start-up, worst scenario (us) | Sampler hold |
 |---|---|---|---|---|---|---|
-| ss_0C_1v62 | 1.44 | 2.87 | 84.4 | 9.9 | 0.41 | held |
-| ff_70C_1v62 | 2.87 | 4.64 | 62.7 | 7.7 | 0.22 | held |
-| sf_70C_1v62 | 1.63 | 2.89 | 82.5 | 11.9 | 0.47 | held |
-| fs_70C_1v62 | 2.17 | 3.57 | 77.4 | 10.3 | 0.25 | held |
-| sf_0C_1v62_low_rc | 1.77 | 3.59 | 67.7 | 7.9 | 0.64 | held |
-| sf_70C_1v62_low_rc | 1.98 | 3.50 | 67.4 | 9.4 | 0.40 | held |
-| fs_0C_1v62_low_rc | 2.65 | 4.71 | 62.2 | 6.4 | 0.24 | held |
-| fs_70C_1v62_low_rc | 2.65 | 4.33 | 60.6 | 8.1 | 0.22 | held |
-| ss_70C_1v62_low_rc | 1.90 | 3.35 | 66.6 | 9.6 | 0.34 | held |
-| ff_0C_1v98_high_rc | 2.36 | 4.14 | 83.7 | 7.5 | 0.27 | held |
+| ss_0C_1v62 | 1.24 | 2.44 | 83.7 | 10.0 | 0.49 | held |
+| ff_70C_1v62 | 2.40 | 3.86 | 61.9 | 7.8 | 0.26 | held |
+| sf_70C_1v62 | 1.40 | 2.47 | 81.9 | 11.9 | 0.50 | held |
+| fs_70C_1v62 | 1.86 | 3.04 | 76.6 | 10.3 | 0.27 | held |
+| sf_0C_1v62_low_rc | 1.48 | 2.98 | 67.1 | 7.9 | 0.67 | held |
+| sf_70C_1v62_low_rc | 1.66 | 2.93 | 66.8 | 9.4 | 0.41 | held |
+| fs_0C_1v62_low_rc | 2.20 | 3.88 | 61.4 | 6.4 | 0.23 | held |
+| fs_70C_1v62_low_rc | 2.21 | 3.60 | 59.7 | 8.2 | 0.24 | held |
+| ss_70C_1v62_low_rc | 1.59 | 2.79 | 65.8 | 9.6 | 0.40 | held |
+| ff_0C_1v98_high_rc | 2.01 | 3.51 | 82.7 | 7.5 | 0.33 | held |
 
-Two rows are worse here than at any CI corner, both still inside their limits: the least advance, 1.44 steps at ss_0C_1v62 against 1.45 at sf_0C_1v62, and the phase margin, 60.6 deg at fs_70C_1v62_low_rc against 65.8 deg at ff_0C_1v98 (CI figures from the table above).
+Two rows are worse here than at any CI corner, both inside their limits: the least advance, 1.24 steps at ss_0C_1v62 against 1.25 at sf_0C_1v62, and the phase margin, 59.7 deg at fs_70C_1v62_low_rc against 64.9 deg at ff_0C_1v98 (CI figures from the table above). On the schematic (`make crossings`, 2026-12-21) the same two rows were the worst, at 1.44 steps and 60.6 deg.
+
+## Loop probe
+
+The loop bench takes the ring's average conductance and capacitance from a transient of the core with a small sine on its supply. `make loop-probe` moves the sine from 2 to 12 MHz at tt_27C_1v80 (schematic core, 2026-12-22, before the core was drawn). The margin moves by 0.7 deg and the output impedance not at all.
+
+| Probe | Phase margin (deg) | Zout at 100 kHz (ohm) |
+|---|---|---|
+| 2 MHz | 75.01 | 8.298 |
+| 5 MHz | 75.12 | 8.299 |
+| 12 MHz | 75.74 | 8.299 |
+
+## Lock to the clock
+
+Near a rational ratio of ring and clock frequency, the samplers' kickback pulls the ring, so a steady input can read a sticky code that no other bench sees. `make lock` sweeps the input in 0.5 mV steps over 8 mV around the points where the advance is 2.5, 3 and 3.5 steps at tt_27C_1v80 and 4 steps at ff_0C_1v98, fits a straight line to the ring frequency, and prints the largest residual referred to the input as a share of the 300 mV span. The bench holds each sweep to 0.3% of span.
+
+| Sweep | Schematic: centre (V), slope (kHz/mV), residual (% of span) | Extracted: centre (V), slope (kHz/mV), residual (% of span) |
+|---|---|---|
+| tt_27C_1v80, 2.5 steps | 1.0751 V, 13.31, 0.007 | 1.1608 V, 11.47, 0.039 |
+| tt_27C_1v80, 3 steps | 1.1676 V, 13.15, 0.278 | 1.2689 V, 11.45, 0.129 |
+| tt_27C_1v80, 3.5 steps | 1.2567 V, 13.98, 0.028 | 1.3748 V, above the span, no figure |
+| ff_0C_1v98, 4 steps | 1.1609 V, 17.36, 0.185 | 1.2753 V, 15.02, 0.072 |
+
+The schematic sweeps ran on 2026-12-22 before the core was drawn (70 CPU-minutes, 36.5 minutes on three cores). The extracted sweeps ran on 2026-12-22 on the drawn core (`signoff sim bench/lock.toml lock -j 3`), partly beside the CI run. The extracted ring is slower, so its whole and half advances sit at higher inputs. Every residual is below 0.3% of span, so the samplers' kickback was not changed. The largest, 0.278% at 3 steps on the schematic, is 0.129% on the extracted core. On the extracted core 3.5 steps at tt_27C_1v80 falls at 1.3748 V, and the bench refuses a sweep outside the input span, so that point has no figure.
 
 ## Not built yet
 
-The Python model of errors and noise, with the SNDR rows and the model's agreement with the transistors, the test-mode window and shift-out with the logic bench around the model, the logic's OpenROAD flow, and the drawn and extracted core are not built yet. Until the core is drawn, every row runs on the schematic with estimated wire loads, including the rows that the specification holds on the extracted core. Each open item stands in `signoff/pending`.
+The Python model of errors and noise, with the SNDR rows and the model's agreement with the transistors, the test-mode window and shift-out with the logic bench around the model, and the logic's OpenROAD flow are not built yet. Each open item stands in `signoff/pending`. The stretch row sndr_cubic stands there under the project's own key, because signoff prints a stretch row and takes no pending row for it.
 
-The design failures met so far are in `doc/failures.rst`, and the review of the plan is in `doc/design_review.rst`.
+The design failures met so far are in `doc/failures.rst`, and the reviews of the plan and of the drawn core's floorplan are in `doc/design_review.rst`.

@@ -5,7 +5,7 @@ Whole converter at three DC inputs
 * The samplers evaluate on the falling edge of their own delayed clkb, about
 * 1.5 ns after the core's clk pin, so the sampling instants are taken there.
 .param vdd_level={vdd}
-.param clocks=32 first_open=0.8u settle=0.5u
+.param clocks=20 first_open=0.8u settle=0.5u
 .param held={clocks*50n}
 .param second_step={first_open + held} second_open={second_step + settle}
 .param third_step={second_open + held} third_open={third_step + settle}

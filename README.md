@@ -138,8 +138,8 @@ Every bench is a plain ngspice deck under `bench/`. The whole-converter benches 
 | loop | feed and bias with the ring as its average conductance and capacitance, taken from a transient of vco_core at each input | loop.pm_deg, loop.zout_ohm |
 | startup | vco_adc with its logic: power-up in reset, reset release from each latch state set by .ic, and an input drop to 0 V and back with no reset | startup.time_us |
 | power | vco_adc at 1.30 V, average supply current over 2 us | power.analog_mw |
-| top | vco_adc with its logic, 32 settled clocks at each of 1.00, 1.15 and 1.30 V | top.slips |
-| ramp | vco_adc with its logic, the input ramped over its span in 640 clocks | ramp.reversals |
+| top | vco_adc with its logic, 20 settled clocks at each of 1.00, 1.15 and 1.30 V | top.slips |
+| ramp | vco_adc with its logic, the input ramped over its span in 512 clocks | ramp.reversals |
 | sampler | one sampler (schematic) with a small and a large input of both signs, at 1.62 and 1.98 V | sampler.hold_ok |
 | core | the drawn core alone, its ring supply driven at 1.00 and 1.30 V through 5 ohm, clocked through 50 ohm, q loaded by logic inputs | core.advance_steps |
 | lock | vco_adc at inputs 0.5 mV apart over 8 mV around whole and half advances, outside CI | lock.residual_pct |

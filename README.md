@@ -114,7 +114,7 @@ Run the tests (the measurement package, the logic's Icarus benches and the co-si
 make test
 ```
 
-`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted fault, on the extracted core. In the CI run of 2026-12-22 on eight cores, with the lock bench running beside it on up to three cores, its rows took 18.4 minutes and the planted fault 0.9 minutes, and the core's own configuration 1.3 minutes. The whole `.ci/run` took 103.2 CPU-minutes and 21.1 minutes. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
+`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted fault, on the extracted core. In the last CI run of 2026-12-22 on eight cores its rows took 13.3 minutes and the planted fault 1.0 minute, and the core's own configuration 1.5 minutes. The whole `.ci/run` took 94.3 CPU-minutes and 16.2 minutes. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
 
 These targets run outside CI and print their results:
 

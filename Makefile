@@ -11,7 +11,7 @@ CELLS := bias_mirror feed_amp ring_stage sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist layout picture logic logic-reset test signoff sim crossings offset lock loop-probe clean
+.PHONY: all netlist layout picture logic logic-reset test signoff sim crossings offset lock loop-probe flow clean
 
 all: netlist layout logic
 
@@ -59,6 +59,10 @@ logic-reset: build/logic/tb_reset.vvp
 build/logic/tb_reset.vvp: $(RTL) tests/logic/tb_reset.sv $(wildcard tests/logic/*.svh)
 	@mkdir -p $(@D)
 	iverilog -g2012 -I tests/logic -o $@ -s tb_reset tests/logic/tb_reset.sv $(RTL)
+
+# Route the logic through the stock OpenROAD flow
+flow:
+	flow/run.sh build/flow
 
 test: all
 	$(PYTHON) -m pytest -q tests

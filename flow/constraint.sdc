@@ -1,0 +1,42 @@
+# VCO ADC logic constraints
+
+current_design vco_adc_logic
+
+# Clock at 20 MHz
+create_clock -name clk -period 50 [get_ports clk]
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [get_clocks clk]
+}
+
+# Drive every input from a small buffer
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+
+# Sampler outputs
+# They settle 1 to 5 ns after the samplers' own rising clock edge and are
+# captured on the next edge.
+set_input_delay -clock clk -min 1 [get_ports {q[*]}]
+set_input_delay -clock clk -max 5 [get_ports {q[*]}]
+
+# Reset and test request
+# Both are asynchronous to clk and enter through two-flop synchronizers, so
+# half a period bounds their wiring to the first flop and keeps the recovery,
+# removal and hold checks timed.
+set_input_delay -clock clk -min 0 [get_ports {rst_n test}]
+set_input_delay -clock clk -max 25 [get_ports {rst_n test}]
+
+# Outputs
+# dout is captured by the chip's own logic on the next rising edge of clk,
+# so a fifth of the period is left for its wiring and setup. kick drives the
+# two kick gates and the wire along the ring, about 50 fF, and has a whole
+# clock to act, so it gets the same budget.
+set_output_delay -clock clk -min 0 [all_outputs]
+set_output_delay -clock clk -max 10 [all_outputs]
+set_load 0.05 [all_outputs]
+
+# Derate cells and nets by 5%
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05

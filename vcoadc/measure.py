@@ -23,6 +23,17 @@ BLOCK_CLOCKS = 64
 APERTURE_S = 1.5e-9
 
 
+# Phase index of each q[3:0], written stage 1 first as in the RTL's decoder
+# Each invalid code takes the phase midway between its two valid neighbours.
+PHASE_OF_CODE = {
+    "0000": 0, "1000": 1, "1100": 2, "1110": 3, "1111": 4, "0111": 5, "0011": 6, "0001": 7,
+    "1001": 0, "0100": 1, "1010": 2, "1101": 3, "0110": 4, "1011": 5, "0101": 6, "0010": 7,
+}
+_PHASE_TABLE = np.zeros(16, dtype=int)
+for _written, _phase in PHASE_OF_CODE.items():
+    _PHASE_TABLE[sum(int(bit) << k for k, bit in enumerate(_written))] = _phase
+
+
 class MeasurementError(ValueError):
     """Waveforms that do not hold what a measurement needs."""
 
@@ -272,3 +283,17 @@ def _swing_ok(time, stages, vring, instants, order, j, count):
         return False
     peak = np.max(np.abs(stage[inside]))
     return peak >= 0.5 * np.interp((begin + end) / 2, time, vring)
+
+
+def decode_phase(q):
+    """Phase index 0 to 7 of each row of q, where q[..., k] is bit q[k] (stage k + 1)."""
+    q = np.asarray(q)
+    if q.shape[-1] != 4 or not np.all((q == 0) | (q == 1)):
+        raise MeasurementError("q must hold rows of four bits, 0 or 1")
+    return _PHASE_TABLE[q[..., 0] + 2 * q[..., 1] + 4 * q[..., 2] + 8 * q[..., 3]]
+
+
+def code_increments(phase):
+    """Modulo-8 differences of successive phase indices, the first being 0."""
+    phase = np.asarray(phase, dtype=int)
+    return np.concatenate(([0], np.mod(np.diff(phase), STEPS_PER_CYCLE))).astype(int)

@@ -1,0 +1,40 @@
+Whole converter at three DC inputs
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/feed.spice
+.include @ROOT@/spice/vco_adc.spice
+
+* Supply, bias and clock
+vsupply vdd 0 {vdd}
+ibias vdd ibias 10u
+vclock clock_drive 0 pulse(0 {vdd} 10n 0.3n 0.3n 24.7n 50n)
+rclock clock_drive clk 50
+
+* Kick the ring as in reset, then step the input through its three levels
+vkick kick_drive 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+rkick kick_drive kick 200
+vsource source 0 pwl(@STEPS@)
+rsource source vin 1k
+
+xadc vin ibias clk kick q0 q1 q2 q3 p1 n1 p2 n2 p3 n3 p4 n4 vring vdd 0 vco_adc
+
+* Load q with the logic inputs
+cq0 q0 0 2f
+cq1 q1 0 2f
+cq2 q2 0 2f
+cq3 q3 0 2f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk vin vring q0 q1 q2 q3 p1 n1 p2 n2 p3 n3 p4 n4
+tran 0.5n @STOP@ @START@ 0.5n
+let d1 = v(p1) - v(n1)
+let d2 = v(n2) - v(p2)
+let d3 = v(p3) - v(n3)
+let d4 = v(n4) - v(p4)
+wrdata converter.dat clk vin vring q0 q1 q2 q3 d1 d2 d3 d4
+rusage time
+.endc
+.end

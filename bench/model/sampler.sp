@@ -1,0 +1,32 @@
+Sampler offsets
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/build/netlist/sampler.spice
+.param vcm=@VCM@ span=60m ramp=6u
+
+* Supply, bias and clock
+vsupply vdd 0 {vdd}
+ibias vdd ibias 10u
+xbias ibias nbias pbias vdd 0 bias_mirror
+vclock clock_drive 0 pulse(0 {vdd} 10n 0.3n 0.3n 24.7n 50n)
+
+* Ramp the input about the ring's crossing level
+* The ramp moves 1 mV a clock, so the turn is known to half a millivolt.
+vcm cm 0 {vcm}
+vdiff dp cm pwl(0 {-span} 0.2u {-span} {0.2u + ramp} {span})
+edn dn cm dp cm -1
+
+* One sampler for each offset drawn, each clocked through its own resistance
+@SAMPLERS@
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clock_drive dp dn @SAVED@
+tran 0.5n @STOP@
+let differential = v(dp) - v(dn)
+wrdata sampler.dat clock_drive differential @SAVED@
+rusage time
+.endc
+.end

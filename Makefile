@@ -11,7 +11,7 @@ CELLS := bias_mirror feed_amp ring_stage sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist layout picture logic logic-reset test signoff sim crossings offset lock loop-probe flow clean
+.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings offset lock loop-probe flow clean
 
 all: netlist layout logic
 
@@ -43,6 +43,12 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 # Picture of the core for the documents
 picture: build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/vco_core.png
+
+# Datasheet plots from a sign-off run's spec folder, which need matplotlib
+SPEC ?= build/signoff/vco_adc/spec
+plots:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { echo "make plots needs matplotlib (python3 -m pip install matplotlib)"; exit 1; }
+	$(PYTHON) doc/plots.py $(SPEC)
 
 # Compile the logic for d_cosim
 logic: build/logic/vco_adc_logic.vvp

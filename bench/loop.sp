@@ -52,6 +52,9 @@ xln3 ql3 q3 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=
 .save i(vdrive) v(p1) v(n1) v(vring) v(vin) v(xfeed.gate)
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * Read the probe from its parameters, which signoff's --at can set
 set probe_freq = $&probe_freq
 set probe_amp = $&probe_amp
@@ -135,6 +138,11 @@ foreach level 1.00 1.15 1.30
   let loop = -{$first}.forward * v(vring) / v(xfeed.gate)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+
+* Write the loop gain and the output impedance for the plots
+  let zout = {$first}.zout
+  wrdata loop_{$level}.dat loop_db loop_deg zout
+
   let crossover = -1
   let phase = 0
   meas ac crossover when loop_db=0 fall=last

@@ -18,6 +18,9 @@ for part in logs objects reports results; do
   rm -rf "$work/$part/sky130hd/vco_adc_logic"
 done
 
+# Keep TMPDIR short, because Yosys's abc can hang on a long one when TERM is unset
+export TMPDIR=/tmp
+
 # Run every step up to the final report
 # NUM_CORES is fixed at 2 so that the run costs the same on every machine and
 # leaves the other cores to the benches that run beside it.

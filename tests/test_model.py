@@ -173,16 +173,39 @@ def test_continuous_phase_of_a_known_ramp():
     assert np.diff(phase).min() == 1
 
 
+def ring_stages(time, frequency, phase0=0.3):
+    steps = 8 * frequency * time + phase0
+    return np.sin(np.pi * (steps[None, :] - np.arange(1, 5)[:, None]) / 4)
+
+
+def test_whole_cycles_of_a_slow_ring():
+    time = np.linspace(0, 1.1e-6, 22001)
+    start, stop, frequency = blocks.whole_cycles(time, ring_stages(time, 2.4e6))
+    assert frequency == pytest.approx(2.4e6, rel=1e-4)
+    assert stop - start == pytest.approx(2 / 2.4e6, rel=1e-4)
+
+
+def test_less_than_a_cycle_fails():
+    time = np.linspace(0, 0.3e-6, 6001)
+    with pytest.raises(MeasurementError):
+        blocks.whole_cycles(time, ring_stages(time, 2.4e6))
+
+
 def test_agreement_picks_the_worst_input_in_either_order():
     transistors = [2.0, 2.5, 3.0]
-    assert agreement.agreement_pct([2.01, 2.5, 3.0], transistors) == pytest.approx(1.0)
-    assert agreement.agreement_pct([2.0, 2.5, 2.97], transistors) == pytest.approx(3.0)
-    assert agreement.agreement_pct([2.0, 2.48, 3.01], transistors) == pytest.approx(2.0)
+    assert agreement.agreement_pct([2.01, 2.5, 3.0], transistors, 1.0) == pytest.approx(1.0)
+    assert agreement.agreement_pct([2.0, 2.5, 2.97], transistors, 1.0) == pytest.approx(3.0)
+    assert agreement.agreement_pct([2.0, 2.48, 3.01], transistors, 1.0) == pytest.approx(2.0)
+    assert agreement.agreement_pct([2.01, 2.5, 3.0], transistors, 0.5) == pytest.approx(2.0)
+
+
+def test_agreement_of_wrapped_codes_stays_defined():
+    assert agreement.agreement_pct([6.5, 1.0], [6.5, 0.9], 2.4) == pytest.approx(100 * 0.1 / 2.4)
 
 
 def test_agreement_needs_a_rising_span():
     with pytest.raises(MeasurementError):
-        agreement.agreement_pct([3.0, 2.0], [3.0, 2.0])
+        agreement.agreement_pct([3.0, 2.0], [3.0, 2.0], -1.0)
 
 
 def test_window_sum_and_its_edges():
@@ -254,3 +277,25 @@ def test_unfilled_deck_field_fails(tmp_path):
     with pytest.raises(DataError):
         blocks.fill(template, {"HEADER": "/a"})
     assert "/b" in blocks.fill(template, {"HEADER": "/a", "NETLIST": "/b"})
+
+
+def test_transistor_windows_of_a_known_ring():
+    frequency = 6.1e6
+    time = np.arange(0, 12e-6, 0.25e-9)
+    stages = ring_stages(time, frequency, phase0=0.0)
+    clock = np.where((time - 10e-9) % 50e-9 < 25e-9, 1.8, 0.0) * (time >= 10e-9)
+    vdd = np.full(time.size, 1.8)
+
+    # Hold each decision from 3 ns after its edge until 3 ns after the next
+    edges = 10e-9 + 50e-9 * np.arange(240)
+    decided = np.searchsorted(edges + 3e-9, time) - 1
+    held = np.clip(decided, 0, None)
+    bits = [np.where((decided >= 0) & (np.interp(edges[held] + agreement.SAMPLE_DELAY_S, time, stage) > 0),
+                     1.8, 0.0) for stage in stages]
+
+    result = agreement.transistor_windows(time, clock, vdd, bits, stages, [1e-6, 6e-6], 80)
+    advance = 8 * frequency / 20e6
+    for total, phase0, measured in result:
+        assert measured == pytest.approx(advance, rel=1e-3)
+        assert abs(total - 80 * advance) <= 1
+        assert 0 <= phase0

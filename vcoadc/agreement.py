@@ -69,11 +69,13 @@ def window_sum(codes, first, clocks):
 
 
 def transistor_windows(time, clock, vdd, bits, stages, opens, clocks):
-    """Code sum and starting phase of the converter over each settled window.
+    """Code sum, starting phase and mean advance of the converter over each settled window.
 
     opens holds the time at which each window opens. A window starts at the
-    first clock edge after it and holds the codes of the next clocks.
-    Returns a list of (sum, phase at the first sampling instant).
+    first clock edge after it and holds the codes of the next clocks. The
+    mean advance is the continuous phase's, in steps a clock, which no wrap
+    of the codes can hide. Returns a list of (sum, phase at the first
+    sampling instant, mean advance).
     """
     edges = clock_instants(time, clock, vdd)
     if edges.size < 3:
@@ -84,21 +86,22 @@ def transistor_windows(time, clock, vdd, bits, stages, opens, clocks):
     for start in opens:
         first = int(np.searchsorted(edges, start))
         total = window_sum(codes, first, clocks)
-        results.append((total, float(phase_at(instants, phase, edges[first] + SAMPLE_DELAY_S))))
+        ends = phase_at(instants, phase, edges[[first, first + clocks]] + SAMPLE_DELAY_S)
+        results.append((total, float(ends[0]), float(ends[1] - ends[0]) / clocks))
     return results
 
 
-def agreement_pct(model_means, transistor_means):
-    """Largest difference of mean codes as a share of the transistors' span.
+def agreement_pct(model_means, transistor_means, span):
+    """Largest difference of mean codes as a share of the span, in steps a clock.
 
-    Both lists run from the lowest input to the highest, whose difference in
-    the transistors' mean code is the span.
+    The span is the transistors' advance at the highest input less that at
+    the lowest, from their continuous phase, so that it stays defined when
+    the codes wrap.
     """
     model_means = np.asarray(model_means, dtype=float)
     transistor_means = np.asarray(transistor_means, dtype=float)
-    if model_means.size != transistor_means.size or model_means.size < 2:
-        raise MeasurementError("agreement needs the same two or more inputs on both sides")
-    span = transistor_means[-1] - transistor_means[0]
-    if span <= 0:
-        raise MeasurementError("the transistors' mean code does not rise over the inputs")
+    if model_means.size != transistor_means.size or model_means.size < 1:
+        raise MeasurementError("agreement needs the same inputs on both sides")
+    if not span > 0:
+        raise MeasurementError("the transistors' advance does not rise over the inputs")
     return float(np.max(np.abs(model_means - transistor_means)) / span * 100)

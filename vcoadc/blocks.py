@@ -10,13 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
+from vcoadc.agreement import continuous_phase
 from vcoadc.measure import (
     MeasurementError,
+    STEPS_PER_CYCLE,
     SPAN_HIGH,
     SPAN_LOW,
     SPAN_MID,
     crossing_times,
-    ring_frequency,
 )
 from vcoadc.model import Parameters
 from vcoadc.wrdata import DataError, read_wrdata, require
@@ -127,12 +128,19 @@ def crossing_level(time, positive, negative):
     return float(np.mean(np.interp(instants, time, positive)))
 
 
-def whole_periods(time, differential):
-    """First and last rising crossing, which bound a whole number of periods."""
-    rising = crossing_times(time, differential, 0.0, "rising")
-    if rising.size < 3:
-        raise MeasurementError(f"{rising.size} rising crossings, at least 3 needed")
-    return rising[0], rising[-1]
+def whole_cycles(time, stages):
+    """Start, end and frequency of the whole ring cycles in a record.
+
+    Every stage crossing is one step of the phase, so the record's first
+    crossing and the last one a whole number of cycles later bound those
+    cycles, even when a slow ring gives fewer than three periods of one stage.
+    """
+    instants, phase = continuous_phase(time, stages)
+    cycles = int((phase[-1] - phase[0]) // STEPS_PER_CYCLE)
+    if cycles < 1:
+        raise MeasurementError("the record holds less than one ring cycle")
+    end = int(np.argmax(phase >= phase[0] + cycles * STEPS_PER_CYCLE))
+    return instants[0], instants[end], cycles / (instants[end] - instants[0])
 
 
 def mean_between(time, signal, start, stop):
@@ -147,14 +155,14 @@ def mean_between(time, signal, start, stop):
 def read_core_point(path):
     """Frequency, mean ring supply and current, slew and crossing level of one run."""
     data = read_wrdata(path)
-    time, ring, p1, n1, current = require(data, ["time", "ring", "p1", "n1", "current"], path.name)
-    d1 = p1 - n1
-    start, stop = whole_periods(time, d1)
+    names = ["time", "ring", "p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4", "current"]
+    time, ring, p1, n1, p2, n2, p3, n3, p4, n4, current = require(data, names, path.name)
+    start, stop, frequency = whole_cycles(time, [p1 - n1, n2 - p2, p3 - n3, n4 - p4])
     return CoreRun(
         vring=mean_between(time, ring, start, stop),
-        frequency=ring_frequency(time, d1),
+        frequency=frequency,
         current=mean_between(time, current, start, stop),
-        slew=crossing_slope(time, d1),
+        slew=crossing_slope(time, p1 - n1),
         crossing=crossing_level(time, p1, n1),
     )
 

@@ -45,13 +45,15 @@ def model_agreement(folder, parameters):
     windows = agreement.transistor_windows(time, clock, vdd, bits, stages, opens, clocks)
 
     model_means, transistor_means = [], []
-    for level, (total, phase0) in zip(blocks.AGREEMENT_LEVELS, windows):
+    for level, (total, phase0, advance) in zip(blocks.AGREEMENT_LEVELS, windows):
         record = model.simulate(parameters, np.full(clocks + 1, level), phase0=phase0)
         model_means.append(record.codes[1:].sum() / clocks)
         transistor_means.append(total / clocks)
         report(f"mean_code_model_{level:.2f}", model_means[-1])
         report(f"mean_code_transistors_{level:.2f}", transistor_means[-1])
-    return agreement.agreement_pct(model_means, transistor_means)
+        report(f"advance_transistors_{level:.2f}", advance)
+    span = windows[-1][2] - windows[0][2]
+    return agreement.agreement_pct(model_means, transistor_means, span)
 
 
 def main(arguments):

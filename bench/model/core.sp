@@ -42,10 +42,10 @@ let index = 0
 foreach level @LEVELS@
   alterparam vlevel = $level
   reset
-  save ring p1 n1 i(vdrive)
+  save ring p1 n1 p2 n2 p3 n3 p4 n4 i(vdrive)
   tran 0.5n @STOP@ @START@ 0.5n
   let current = -i(vdrive)
-  wrdata core_{$&index}.dat ring p1 n1 current
+  wrdata core_{$&index}.dat ring p1 n1 p2 n2 p3 n3 p4 n4 current
   let index = index + 1
 end
 

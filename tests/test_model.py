@@ -11,7 +11,7 @@ from vcoadc.measure import (
     decode_phase,
     harmonic_distortion_dbc,
 )
-from vcoadc.wrdata import DataError
+from vcoadc.wrdata import DataError, read_wrdata
 from synthetic import write_wrdata
 
 LEVELS = np.linspace(0.98, 1.32, 9)
@@ -238,15 +238,46 @@ def test_integrated_noise_of_a_flat_density():
     assert blocks.integrated_noise(frequency, np.full(101, 1e-6)) == pytest.approx(1e-3)
 
 
-def test_probe_capacitance_of_a_known_load(tmp_path):
-    time = np.arange(0, 2e-6, 0.25e-9)
+def test_probe_capacitance_of_a_known_load():
+    time = np.arange(0, 1.6e-6, 0.25e-9)
     drive = 1.15 + 0.01 * np.sin(2 * np.pi * 5e6 * time)
     current = 50e-6 + 200e-6 * (drive - 1.15) + 2e-12 * np.gradient(drive, time)
-    path = tmp_path / "probe.dat"
-    write_wrdata(path, {"time": time, "ring_drive": drive, "current": current})
-    conductance, capacitance = blocks.probe_capacitance(path)
+    data = {"time": time, "ring_drive": drive, "current": current}
+    conductance, capacitance = blocks.probe_capacitance(data)
     assert conductance == pytest.approx(200e-6, rel=0.02)
     assert capacitance == pytest.approx(2e-12, rel=0.02)
+
+
+def test_probe_without_its_sine_fails():
+    time = np.arange(0, 1.6e-6, 0.25e-9)
+    data = {"time": time, "ring_drive": np.full(time.size, 1.15), "current": np.ones(time.size)}
+    with pytest.raises(MeasurementError):
+        blocks.probe_capacitance(data)
+
+
+def test_core_schedule_keeps_each_level_apart():
+    points, windows, probe, stop = blocks.core_schedule()
+    assert len(windows) == len(blocks.TUNE_LEVELS) >= 9
+    times = [time for time, level in points]
+    assert np.all(np.diff(times) >= 0)
+    for (start, end), level in zip(windows, blocks.TUNE_LEVELS):
+        held = [t for t, value in points if value == level]
+        assert min(held) < start < end <= max(held)
+    assert windows[-1][1] < probe[0] < probe[1] == stop
+
+
+def test_core_point_of_a_known_ring():
+    time = np.linspace(0, 1e-6, 40001)
+    stages = ring_stages(time, 4e6)
+    data = {"time": time, "ring": np.full(time.size, 1.1), "current": np.full(time.size, 5e-5)}
+    for k, name in enumerate(["1", "2", "3", "4"]):
+        sign = 1 if k in (0, 2) else -1
+        data["p" + name] = 0.3 + sign * stages[k] / 2
+        data["n" + name] = 0.3 - sign * stages[k] / 2
+    point = blocks.core_point(data, "synthetic")
+    assert point.frequency == pytest.approx(4e6, rel=1e-4)
+    assert point.vring == pytest.approx(1.1) and point.current == pytest.approx(5e-5)
+    assert point.crossing == pytest.approx(0.3, abs=1e-3)
 
 
 def test_ring_standin_matches_the_current():
@@ -263,12 +294,13 @@ def test_garbled_and_missing_block_output_fails(tmp_path):
         blocks.parse_lines("feed_dc 1.0 x\n", "feed_dc", 2, "feed")
     with pytest.raises(DataError):
         blocks.parse_lines("nothing here\n", "feed_dc", 2, "feed")
+    time = np.linspace(0, 1e-6, 100)
     with pytest.raises(DataError):
-        blocks.read_core_point(tmp_path / "core_0.dat")
-    garbled = tmp_path / "core_1.dat"
+        blocks.core_point({"time": time, "ring": time}, "short of columns")
+    garbled = tmp_path / "core.dat"
     garbled.write_text(" time ring p1 n1 current\n 0 1 2 3 4\n 1e-9 1 2 three 4\n")
     with pytest.raises(DataError):
-        blocks.read_core_point(garbled)
+        read_wrdata(garbled)
 
 
 def test_unfilled_deck_field_fails(tmp_path):

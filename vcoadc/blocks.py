@@ -28,9 +28,10 @@ DECKS = ROOT / "bench" / "model"
 # Ring supply levels of the tuning runs, a little wider than the input span so
 # that the feed's offset stays inside the fit
 TUNE_LEVELS = np.linspace(SPAN_LOW - 0.02, SPAN_HIGH + 0.02, 9)
-TUNE_START = 0.5e-6
-TUNE_STOP = 1.6e-6
-PROBE_STOP = 2.1e-6
+FIRST_START = 0.5e-6
+LEVEL_HOLD = 1.0e-6
+LEVEL_SKIP = 0.15e-6
+PROBE_SPAN = 1.6e-6
 PROBE_HZ = 5e6
 PROBE_V = 10e-3
 
@@ -152,11 +153,38 @@ def mean_between(time, signal, start, stop):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
-def read_core_point(path):
-    """Frequency, mean ring supply and current, slew and crossing level of one run."""
-    data = read_wrdata(path)
+def core_schedule(levels=TUNE_LEVELS):
+    """The ring supply's steps and the window kept at each, then the probe's.
+
+    The first level also holds the ring's start-up after the kick. Each later
+    step is kept from LEVEL_SKIP after it, which the ring needs to settle on
+    its new supply. Returns the PWL points, the level windows, the probe's
+    window and the run's end.
+    """
+    points, windows = [], []
+    start = 0.0
+    for number, level in enumerate(levels):
+        stop = (FIRST_START if number == 0 else start) + LEVEL_HOLD
+        points += [(start, level), (stop, level)]
+        windows.append((FIRST_START if number == 0 else start + LEVEL_SKIP, stop))
+        start = stop + 1e-9
+    probe = (start + LEVEL_SKIP, start + LEVEL_SKIP + PROBE_SPAN)
+    points += [(start, SPAN_MID), (probe[1], SPAN_MID)]
+    return points, windows, probe, probe[1]
+
+
+def between(data, start, stop):
+    """The columns of a record from start to stop."""
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError(f"the record holds too few points from {start:.3g} to {stop:.3g} s")
+    return {name: column[inside] for name, column in data.items()}
+
+
+def core_point(data, source):
+    """Frequency, mean ring supply and current, slew and crossing level of one level."""
     names = ["time", "ring", "p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4", "current"]
-    time, ring, p1, n1, p2, n2, p3, n3, p4, n4, current = require(data, names, path.name)
+    time, ring, p1, n1, p2, n2, p3, n3, p4, n4, current = require(data, names, source)
     start, stop, frequency = whole_cycles(time, [p1 - n1, n2 - p2, p3 - n3, n4 - p4])
     return CoreRun(
         vring=mean_between(time, ring, start, stop),
@@ -167,15 +195,14 @@ def read_core_point(path):
     )
 
 
-def probe_capacitance(path, frequency=PROBE_HZ, amplitude=PROBE_V):
+def probe_capacitance(data, frequency=PROBE_HZ, amplitude=PROBE_V):
     """Ring conductance and capacitance seen on its supply, from the probe run.
 
     The supply current is projected on the probe sine under a Hann window.
     The in-phase part over the amplitude is the conductance (S) and the
     quadrature part over 2 pi f times the amplitude is the capacitance (F).
     """
-    data = read_wrdata(path)
-    time, drive, current = require(data, ["time", "ring_drive", "current"], path.name)
+    time, drive, current = require(data, ["time", "ring_drive", "current"], "probe")
     grid = np.linspace(time[0], time[-1], 8192)
     current = np.interp(grid, time, current)
     ring = np.interp(grid, time, drive)
@@ -187,7 +214,7 @@ def probe_capacitance(path, frequency=PROBE_HZ, amplitude=PROBE_V):
     drive_in = 2 * np.mean(ring * np.sin(arg) * window) / weight
     drive_q = 2 * np.mean(ring * np.cos(arg) * window) / weight
     if np.hypot(drive_in, drive_q) < 0.5 * amplitude:
-        raise MeasurementError(f"{path.name}: the probe sine is missing from the drive")
+        raise MeasurementError("the probe sine is missing from the drive")
     reference = np.exp(1j * np.arctan2(drive_q, drive_in))
     current_in = 2 * np.mean(current * np.sin(arg) * window) / weight
     current_q = 2 * np.mean(current * np.cos(arg) * window) / weight
@@ -197,17 +224,18 @@ def probe_capacitance(path, frequency=PROBE_HZ, amplitude=PROBE_V):
 
 def run_core(corner):
     """The drawn core at each ring supply level, and its capacitance at mid-span."""
-    values = common_paths(corner) | {
-        "LEVELS": spaced(TUNE_LEVELS),
-        "MID": f"{SPAN_MID:.4f}",
-        "START": f"{TUNE_START:.3g}",
-        "STOP": f"{TUNE_STOP:.3g}",
-        "PROBE_STOP": f"{PROBE_STOP:.3g}",
-    }
-    simulate(corner, "core", values)
-    points = [read_core_point(corner.folder / f"core_{k}.dat") for k in range(len(TUNE_LEVELS))]
-    conductance, capacitance = probe_capacitance(corner.folder / "probe.dat")
-    return points, conductance, capacitance
+    points, windows, probe, stop = core_schedule()
+    simulate(corner, "core", common_paths(corner) | {
+        "STEPS": " ".join(f"{time:.6g} {level:.4f}" for time, level in points),
+        "PROBE_FROM": f"{probe[0]:.6g}",
+        "START": f"{FIRST_START:.3g}",
+        "STOP": f"{stop:.6g}",
+    })
+    data = read_wrdata(corner.folder / "core.dat")
+    runs = [core_point(between(data, *window), f"core.dat level {number}")
+            for number, window in enumerate(windows)]
+    conductance, capacitance = probe_capacitance(between(data, *probe))
+    return runs, conductance, capacitance
 
 
 def ring_standin(points, level):

@@ -1,7 +1,6 @@
 Drawn core on a driven ring supply
 .include @HEADER@
 .include @NETLIST@
-.param vlevel=1.15 probe_amp=0
 .option noinit
 
 * Supply and bias
@@ -9,10 +8,11 @@ vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
 xbias ibias nbias pbias vdd 0 bias_mirror
 
-* Drive the ring supply through a low impedance
-* The probe sine is off except in the last run, which takes the ring's
-* capacitance for the feed's stand-in.
-vdrive ring_drive 0 dc {vlevel} sin({vlevel} {probe_amp} 5meg)
+* Step the ring supply through its levels, driven through a low impedance
+* A small sine joins the last step, at mid-span, for the ring's capacitance
+* on its supply, which the feed's stand-in takes.
+vdrive steps 0 pwl(@STEPS@)
+vprobe ring_drive steps sin(0 10m 5meg @PROBE_FROM@)
 rdrive ring_drive ring 5
 
 * Clock and kick through their drivers
@@ -36,27 +36,10 @@ xln3 ql3 q3 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let index = 0
-
-* Run each ring supply level and keep the settled part
-foreach level @LEVELS@
-  alterparam vlevel = $level
-  reset
-  save ring p1 n1 p2 n2 p3 n3 p4 n4 i(vdrive)
-  tran 0.5n @STOP@ @START@ 0.5n
-  let current = -i(vdrive)
-  wrdata core_{$&index}.dat ring p1 n1 p2 n2 p3 n3 p4 n4 current
-  let index = index + 1
-end
-
-* Probe the ring's capacitance at mid-span
-alterparam vlevel = @MID@
-alterparam probe_amp = 10m
-reset
-save ring p1 n1 i(vdrive) ring_drive
-tran 0.5n @PROBE_STOP@ @START@ 0.5n
+save ring ring_drive p1 n1 p2 n2 p3 n3 p4 n4 i(vdrive)
+tran 0.5n @STOP@ @START@ 0.5n
 let current = -i(vdrive)
-wrdata probe.dat ring ring_drive p1 n1 current
+wrdata core.dat ring ring_drive p1 n1 p2 n2 p3 n3 p4 n4 current
 rusage time
 .endc
 .end

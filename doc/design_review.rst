@@ -204,8 +204,9 @@ case, its severity, the fix and the test or run that covers it.
      - The model composes the feed's DC and AC response with the drawn
        core's tuning polynomial, taken on a driven ring supply, and is
        compared with a whole-converter run.
-     - Not built yet. The ``model`` bench, its agreement figure and its
-       planted fault are on the pending list.
+     - The ``model`` bench's agreement_pct at every corner, against a
+       100-clock window of the whole converter at 1.00, 1.15 and 1.30 V.
+       The planted fault small_mim must fail the sndr row.
    * - D7
      - A command bench at a corner gets no mismatch models, so sampler
        offsets taken there are the systematic ones only.
@@ -213,22 +214,25 @@ case, its severity, the fix and the test or run that covers it.
      - The corner rows use the systematic offsets and say so. A project row
        with mismatch samples at tt_27C_1v80 runs the model with real offset
        draws.
-     - Not built yet. The model's mismatch row and its test are on the
-       pending list.
+     - The project rows model_offsets and model_offset_spread (4 mismatch
+       samples at tt_27C_1v80). The second fails when the four drawn offsets
+       of a sample spread by less than 1 mV.
    * - D8
      - Two 4096-clock sums carry more gain uncertainty than a test window one
        clock short causes, so a secant check alone cannot see a logic slip.
      - major
      - The logic bench checks every frame bit for bit against the model's own
        code sum over the same window, and the frame's timing exactly.
-     - Not built yet. The ``logic`` bench and its planted fault are on the
-       pending list.
+     - The ``logic`` bench's failures figure, and the planted fault
+       short_window, which ends each window one clock early.
    * - D9
      - The tester's procedure and the abort and resume latencies were not
        defined, so a frame could straddle two input levels or a reset.
      - minor
      - The procedure and the latencies in clocks are fixed and documented.
-     - Not built yet. The test mode and its bench are on the pending list.
+     - The ``logic`` bench checks the entry, frame and exit latencies edge by
+       edge, aborts in a window and in a shift, and a reset with test high.
+       The datasheet gives the procedure and the latencies.
    * - L1
      - The first sampler layout was not mirrored. Its integrating nodes xp
        and xn carried 10.8 and 10.3 fF of wiring, its outputs 15.9 and

@@ -18,7 +18,18 @@ module vco_adc_logic (
   logic [2:0] phase;
   logic [2:0] phase_last;
   logic       phase_valid;
+  logic [2:0] code;
+  logic       serial;
+  logic       frame;
   logic       fire;
+
+  // Test window and frame
+  // A test pin that changes between edges k and k+1 takes effect on dout at
+  // edge k+3. The first window starts with the code of sample k+1, the one
+  // that edge would have put on dout, and a frame's MSB is on dout 3 edges
+  // after its window's last sampling edge.
+  localparam int unsigned WindowClocks = 4096;
+  localparam int unsigned FrameBits    = 16;
 
   // Synchronize reset release and the test pin
   // Reset asserts at once and releases on the second clock edge.
@@ -58,16 +69,37 @@ module vco_adc_logic (
   // Difference successive phases modulo 8
   // The first code after reset is zero, because there is no earlier phase to
   // take the difference from.
+  assign code = phase_valid ? phase - phase_last : 3'd0;
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       phase_last  <= '0;
       phase_valid <= 1'b0;
-      dout        <= '0;
     end else begin
       phase_last  <= phase;
       phase_valid <= q_valid;
-      dout        <= phase_valid ? phase - phase_last : 3'd0;
     end
+  end
+
+  // Sum the codes over test windows and shift each sum out
+  test_window #(
+    .Window(WindowClocks),
+    .Width (FrameBits)
+  ) u_window (
+    .clk    (clk),
+    .reset_n(reset_n),
+    .enable (test_sync),
+    .code   (code),
+    .serial (serial),
+    .frame  (frame)
+  );
+
+  // Register the code, or the frame in test mode
+  // In test mode dout[2] stays low, and dout[1:0] are low between frames.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) dout <= '0;
+    else if (test_sync) dout <= {1'b0, frame, serial};
+    else dout <= code;
   end
 
   // Restart a stalled ring

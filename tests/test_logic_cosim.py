@@ -54,7 +54,7 @@ def write_deck(folder, image):
         "vclk clkraw 0 pulse(0 {vdd} 24.95n 0.1n 0.1n 24.9n 50n)",
         "rclk clkraw clk 100",
         f"vrst rst_n 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {{vdd}})",
-        "vtest test 0 {vdd}",
+        "vtest test 0 0",
         *sampler_sources(),
     ]
     for k in range(4):

@@ -120,7 +120,7 @@ case, its severity, the fix and the test or run that covers it.
        sums over the same window, with the model started from the
        transistors' phase.
      - ``supply`` bench (``supply.shift_pct`` and the VRING shift),
-       ``model`` bench (``model.agreement_pct``, not built yet).
+       ``model`` bench (``model.agreement_pct``).
    * - C1
      - On a latched ring both outputs of stage 1 sit low and nearly equal, so
        a sampler with an offset within about 1 mV toggles its bit at random.

@@ -364,3 +364,32 @@ about 5 ns early, while the stage was 0.36 V from it at the sampling instant.
 The coarse step misplaces the samplers' decisions while the ring nodes slew
 at about 75 mV/ns. The same deck counted no slip at 0.5 ns and at 0.2 ns, and
 the bench keeps its 0.2 ns step.
+
+Core tuning timed on too few periods
+------------------------------------
+
+The model's first tuning runs took the ring frequency from the rising
+crossings of stage 1 over 1.1 us, and a ring with a regular-Vt pair at
+sf_0C_1v62 gave only two crossings at 0.98 V, so the bench stopped
+(``signoff sim`` of the model bench on a patched copy, outside CI). The
+normal ring at sf_0C_1v62 and 0.98 V gives about three, which was too close
+to the limit as well.
+
+The fix times the ring over whole cycles of its phase taken from all eight
+stage crossings a cycle, which needs one cycle in the window. The nine levels
+now follow each other in one transient, each kept 0.85 us after a 0.15 us
+settling time, which also cut the bench from about 3.5 to 3.3 CPU-minutes at
+tt_27C_1v80.
+
+Agreement stopped on wrapped codes
+----------------------------------
+
+With the planted small_mim fault the ring advanced up to 11 steps a clock at
+tt_27C_1v80, and the agreement took its span from the transistors' mean
+codes, which wrap at 8. The span came out negative and the bench exited with
+an error, which counts as a crash and not as a caught fault (``signoff sim``
+of the model bench on a patched copy, outside CI).
+
+The span is now the transistors' advance from their continuous phase, which
+no wrap can hide. The same run then printed an SNDR of -18.1 dB and an
+agreement of 0.42% of span.

@@ -19,7 +19,7 @@ Four StrongARM samplers capture the ring's state on every rising clock edge as a
 
 ## Results
 
-The extracted figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-22, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
+The extracted and model figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-22 (commit 4fd1d69), whose last lines were `SIGNOFF PASS` for both configurations, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
 
 | Row | Limit | Schematic, tt_27C_1v80 | Extracted, tt_27C_1v80 | Extracted, worst | Where |
 |---|---|---|---|---|---|
@@ -40,9 +40,14 @@ The extracted figures come from `signoff run signoff/vco_adc.toml` and `signoff 
 | sampler_hold (project row, sampler schematic) | at least 1 | 1 | 1 | 1 | every corner, 1.62 and 1.98 V |
 | logic_reset | at most 0 bits | 0 | 0 | 0 | RTL, Icarus |
 | core_advance (drawn core alone) | 0.5 to 6.5 steps | | 1.78 and 3.15 | 1.24 and 4.15 | sf_0C_1v62 and ff_0C_1v98 |
-| sndr, sndr_cubic (stretch), model_agreement | at least 36 dB, at least 45 dB, at most 1.5 % of span | not built | | | model |
-| logic_bench | at most 0 failures | not built | | | RTL |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | not built | | | OpenROAD flow |
+| sndr (model) | at least 36 dB | | 44.5 | 42.4 | sf_0C_1v62 |
+| sndr_cubic (model, stretch) | at least 45 dB | | 59.3 | 50.5 | ss_70C_1v62 |
+| model_agreement (model against the whole converter) | at most 1.5 % of span | | 0.73 | 0.79 | sf_0C_1v62 |
+| model_offsets (project row, model, 4 samples) | at least 36 dB | | | 44.5 | tt_27C_1v80 sample 2 |
+| model_offset_spread (project row, 4 samples) | at least 1 mV | | | 6.8 | tt_27C_1v80 sample 2 |
+| logic_bench | at most 0 failures | | 0 | 0 | RTL around the model |
+| flow_violations | 0 | | 0 | 0 | OpenROAD flow |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | | 0.55, 0.16 | 0.16 | fast library |
 
 The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rest of the rise to 0.595 mW comes with the extracted wiring and the sampler's clock buffer, which were not measured apart.
 
@@ -57,8 +62,8 @@ The slip count leaves a clock unjudged where a stage is within 50 mV of its cros
 | ibias | analog in | 10 uA into an NMOS diode |
 | clk | digital in | 20 MHz. The samplers evaluate for about 11 ns after each rising edge and hold their decision until the next |
 | rst_n | digital in | Active low. Asserts asynchronously and releases on clk |
-| test | digital in | Test-mode request, synchronized in the logic. Test mode is not built yet, so test is ignored |
-| dout[2:0] | digital out | Phase advance of the ring per clock, registered, two clocks after the sampling edge |
+| test | digital in | Test-mode request, asynchronous, synchronized in the logic. While it is high, dout carries the code sums of 4096-clock windows as serial frames (see the datasheet) |
+| dout[2:0] | digital out | Normal mode: phase advance of the ring per clock, registered, two clocks after the sampling edge. Test mode: dout[0] serial data, dout[1] frame, dout[2] low |
 
 The analog top (vco_adc, SPICE) exports q[3:0] and takes kick from the logic top (vco_adc_logic, SystemVerilog).
 
@@ -74,7 +79,7 @@ The analog top (vco_adc, SPICE) exports q[3:0] and takes kick from the logic top
 | sampler | xschem | StrongARM with a small PMOS pair (W=1.6 L=0.6) and an 80 uA biased PMOS tail, evaluating for about 11 ns (8 to 16 ns over the corners) after each delayed and buffered rising edge, and a NOR SR latch that holds q for the rest of the clock |
 | vco_core | SPICE and Magic | ring, four samplers and a balanced clock buffer. This is the layout core, drawn by `layout/vco_core.tcl` |
 | vco_adc | SPICE | bias_mirror, feed and vco_core, with estimated wire loads between them |
-| vco_adc_logic | SystemVerilog | Johnson decoder, modulo-8 difference, reset synchronizer, kick during reset and the stall watchdog |
+| vco_adc_logic | SystemVerilog | Johnson decoder, modulo-8 difference, reset and test synchronizers, kick during reset, the stall watchdog, and the test window with its 16-bit shift register (test_window) |
 
 The decoder maps q[3:0], written stage 1 first, through a 16-entry table. Each invalid code maps to the phase midway between its valid neighbours, so a sampler bubble costs at most one step. The watchdog drives kick for 4 clocks whenever some bit of q[3:0] has not changed for 16 clocks. At 0.5 steps per clock or more every bit changes within 16 clocks, so the watchdog is silent in normal operation, and one noisy sampler on a latched ring cannot hold it off.
 
@@ -114,7 +119,7 @@ Run the tests (the measurement package, the logic's Icarus benches and the co-si
 make test
 ```
 
-`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted fault, on the extracted core. In the last CI run of 2026-12-22 on eight cores its rows took 13.3 minutes and the planted fault 1.0 minute, and the core's own configuration 1.5 minutes. The whole `.ci/run` took 94.3 CPU-minutes and 16.2 minutes. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
+`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-22 (commit 4fd1d69) on eight cores its rows took 13.3 minutes and its three planted faults 10.4 minutes, and the core's own configuration about 2 minutes. The whole `.ci/run` took 128.5 CPU-minutes and 25.8 minutes. The model bench costs about 3.3 CPU-minutes a corner (`signoff sim`, tt_27C_1v80), and the planted ring fault about twice that, because its ring runs several times faster. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
 
 These targets run outside CI and print their results:
 
@@ -122,6 +127,8 @@ These targets run outside CI and print their results:
 |---|---|
 | `make crossings` | span, loop, sampler and start-up at the crossing corners |
 | `make offset` | one sampler's input offset over 24 mismatch samples (schematic) |
+| `make flow` | the logic through the stock OpenROAD flow in `build/flow`, as the `flow` bench runs it |
+| `make plots` | the datasheet's plots in `doc/` from a sign-off run's folders (needs matplotlib) |
 | `make lock` | the lock bench, 8 mV sweeps around 2.5, 3 and 3.5 steps at tt_27C_1v80 and 4 steps at ff_0C_1v98 |
 | `make loop-probe` | the loop bench at tt_27C_1v80 with its probe at 2, 5 and 12 MHz |
 | `make picture` | the layout picture in `doc/` |
@@ -143,7 +150,10 @@ Every bench is a plain ngspice deck under `bench/`. The whole-converter benches 
 | sampler | one sampler (schematic) with a small and a large input of both signs, at 1.62 and 1.98 V | sampler.hold_ok |
 | core | the drawn core alone, its ring supply driven at 1.00 and 1.30 V through 5 ohm, clocked through 50 ohm, q loaded by logic inputs | core.advance_steps |
 | lock | vco_adc at inputs 0.5 mV apart over 8 mV around whole and half advances, outside CI | lock.residual_pct |
-| logic | the Icarus reset test at both levels of test | logic.unknowns |
+| model | the model's block runs at the corner (the drawn core on a driven ring supply at 9 levels with a 5 MHz probe, the feed with the ring's stand-in, one sampler's offset, .noise of one ring stage), the model's spectra of 65,536 clocks, and the whole converter for 100 clocks at each of 1.00, 1.15 and 1.30 V | model.sndr_db, model.sndr_cubic_db, model.agreement_pct |
+| model_offsets | the same block runs with four samplers under mismatch, and the model's spectrum | model_offsets.sndr_db, model_offsets.offset_spread_mv |
+| logic | the whole converter at 1.00 and 1.30 V for the tuning secant, the model's q through the tester's procedure into the RTL in Icarus, and the reset test at both levels of test | logic.failures, logic.unknowns |
+| flow | vco_adc_logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | flow.violations, flow.slack_slow_ns, flow.slack_fast_ns |
 
 The operating point of the clocked core does not converge in the tune, span and supply benches, so ngspice falls back to a transient for it and signoff notes that a node may be unsettled. Those benches kick the ring at the start and keep only what follows its start-up (the first 1.5 us in tune and supply, the first microsecond in span).
 
@@ -151,7 +161,16 @@ A slip is a clock whose code differs from the number of stage crossings between 
 
 The project adds two rows to the locked ones. startup_scenarios holds the start-up from power-up, from the complement latch and after a rail drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic.
 
-Two planted faults are checked by `signoff run`. In the converter's configuration the op-amp's Miller capacitor is wired past its nulling resistor, which must fail the loop's phase-margin row. In the core's configuration the gate of stage 3's kick dummy is tied to kick, which LVS must catch.
+Four planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
+
+| Fault | Slip | Row that must fail | Caught in the CI run of 2026-12-22 |
+|---|---|---|---|
+| miller_bypass | the op-amp's Miller capacitor wired past its nulling resistor | loop_phase_margin | 28.2 deg at ff_0C_1v98, every corner below 55 |
+| small_mim | the ring stages' MIM loads drawn 5.6 um square instead of 15.6 um in the core's script, so they reach neither plate's wiring and the ring runs about 3.6 times faster | sndr | -18.1 dB at tt_27C_1v80, three corners below 36 |
+| short_window | each test window ends one clock early | logic_bench | 58 failures |
+| dummy_kick (core's configuration) | the gate of stage 3's kick dummy tied to kick | lvs | LVS mismatch |
+
+The feed cannot carry the fault that moves the model. With its pass device ten times too narrow, the feed's output at 1.30 V moved by 0.1 mV (the model's feed deck at ss_70C_1v62 with the stand-in of the ring at tt_27C_1v80, outside CI), because the loop gain absorbs it, and a sampler offset is shaped like the quantization error. So the fault sits in the ring, whose tuning sets the SNDR. At ff_0C_1v98 the faulty ring advances 7.9 to 13.5 steps over the span, but between 8 and 16 steps over the whole -6 dBFS sine, so every code there wraps by the same 8 and the model still reads 45.4 dB in the CI run's fault run. fs_0C_1v62 read 46.1 dB there too, and the three other corners 8.0 dB and below. A regular-Vt pair in the ring (HD of -41.9 dBc at sf_0C_1v62) and regular-Vt loads (the ring stalls at sf_0C_1v62 and tt_27C_1v80, a crash rather than a figure) were tried and not kept.
 
 ## Crossing corners
 
@@ -195,8 +214,6 @@ Near a rational ratio of ring and clock frequency, the samplers' kickback pulls 
 
 The schematic sweeps ran on 2026-12-22 before the core was drawn (70 CPU-minutes, 36.5 minutes on three cores). The extracted sweeps ran on 2026-12-22 on the drawn core (`signoff sim bench/lock.toml lock -j 3`), partly beside the CI run. The extracted ring is slower, so its whole and half advances sit at higher inputs. Every residual is below 0.3% of span, so the samplers' kickback was not changed. The largest, 0.278% at 3 steps on the schematic, is 0.129% on the extracted core. On the extracted core 3.5 steps at tt_27C_1v80 falls at 1.3748 V, and the bench refuses a sweep outside the input span, so that point has no figure.
 
-## Not built yet
+## Datasheet
 
-The Python model of errors and noise, with the SNDR rows and the model's agreement with the transistors, the test-mode window and shift-out with the logic bench around the model, and the logic's OpenROAD flow are not built yet. Each open item stands in `signoff/pending`. The stretch row sndr_cubic stands there under the project's own key, because signoff prints a stretch row and takes no pending row for it.
-
-The design failures met so far are in `doc/failures.rst`, and the reviews of the plan and of the drawn core's floorplan are in `doc/design_review.rst`.
+`doc/datasheet.rst` is written for the integrator: ports, operating conditions, every row with its best, typical and worst figure, the model's inputs, the test mode's procedure, frames and latencies, and the main curves. `make plots` redraws its PNGs in `doc/` from the run folders of a `signoff run` (by default `build/signoff/vco_adc/spec`) and needs matplotlib.

@@ -3,13 +3,13 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from vcoadc import ngspice
 from vcoadc.agreement import continuous_phase
 from vcoadc.measure import (
     MeasurementError,
@@ -72,22 +72,10 @@ def fill(template, values):
 
 
 def simulate(corner, name, values):
-    """Write one deck into the run folder, run ngspice on it and check the log."""
+    """Write one deck into the run folder from its template and run it."""
     deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
     deck.write_text(fill(DECKS / f"{name}.sp", values))
-    progress(f"simulating {name}")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
-                                stdout=output, stderr=subprocess.STDOUT, check=False)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise DataError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered:
-            raise DataError(f"{name}: {line.strip()}")
-    return text
+    return ngspice.run(corner.folder, deck)
 
 
 def common_paths(corner):

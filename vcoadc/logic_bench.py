@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from vcoadc import ngspice
 from vcoadc.measure import (
     MeasurementError,
     SPAN_HIGH,
@@ -376,18 +377,8 @@ def run_tuning(root, folder, header, netlist, levels=LEVELS):
     deck = folder / "tune.sp"
     deck.write_text(tuning_deck(root, Path(header).resolve(), netlist, levels))
 
-    # Run ngspice and check its log
     progress(f"simulating the analog top at {', '.join(f'{v:.2f}' for v in levels)} V")
-    log = folder / "tune.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, check=False)
-    for line in log.read_text().splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered:
-            raise BenchError(f"tuning run: {line.strip()}")
-    if result.returncode != 0:
-        raise BenchError(f"tuning run: ngspice exited with {result.returncode}, see {log}")
+    ngspice.run(folder, deck)
     return read_tuning(folder, levels)
 
 

@@ -24,10 +24,13 @@ xcore clk kick pbias q0 q1 q2 q3 p1 n1 p2 n2 p3 n3 p4 n4 ring vdd 0 vco_core
 * Load q with the logic inputs
 xload q0 q1 q2 q3 vdd 0 q_load
 
-.save v(p1) v(n1)
+.save v(p1) v(n1) v(clk) v(q0) v(q1) v(q2) v(q3)
 
 .control
 set failed = 0
+set wr_singlescale
+set wr_vecnames
+let index = 0
 
 foreach level 1.00 1.30
   alterparam vlevel = $level
@@ -35,6 +38,11 @@ foreach level 1.00 1.30
 
 * Time six ring periods after the start-up
   tran 0.2n 3.5u 1u
+
+* Keep the clock pin and q for their timing
+  wrdata core_{$&index}.dat clk q0 q1 q2 q3
+  let index = index + 1
+
   let d1 = v(p1) - v(n1)
   let first = -1
   let last = -1

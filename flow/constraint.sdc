@@ -14,10 +14,13 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
 # Sampler outputs
-# They settle 1 to 5 ns after the samplers' own rising clock edge and are
-# captured on the next edge.
-set_input_delay -clock clk -min 1 [get_ports {q[*]}]
-set_input_delay -clock clk -max 5 [get_ports {q[*]}]
+# q changes 4.9 to 16.2 ns after the clock pin on the drawn core over the
+# five corners, the slowest at ss_70C_1v62 (core bench, extracted). The
+# bench holds every change inside this window. A decision that resolves
+# late in the sampler's evaluation phase, which ends 24 ns after the pin at
+# tt_27C_1v80 and 33 ns at ss_70C_1v62, can still arrive later.
+set_input_delay -clock clk -min 4 [get_ports {q[*]}]
+set_input_delay -clock clk -max 20 [get_ports {q[*]}]
 
 # Reset and test request
 # Both are asynchronous to clk and enter through two-flop synchronizers, so

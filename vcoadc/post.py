@@ -21,7 +21,11 @@ from vcoadc.measure import (
     tuning_fit,
     windows,
 )
+from vcoadc.timing import q_timing, sdc_q_max_delay
 from vcoadc.wrdata import DataError, read_wrdata, require
+
+ROOT = Path(__file__).resolve().parents[1]
+SDC = ROOT / "flow" / "constraint.sdc"
 
 
 def progress(message):
@@ -137,7 +141,33 @@ def post_startup(folder):
     report("time_us", max(times))
 
 
+def post_core(folder, sdc=SDC):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise DataError("environment lacks SIGNOFF_VDD")
+    settle = sdc_q_max_delay(sdc)
+    columns = ["time", "clk", "q0", "q1", "q2", "q3"]
+    shortest, longest, held = [], [], True
+    for number, path in numbered(folder, "core"):
+        progress(f"reading {path.name}")
+        data = dict(zip(columns, require(read_wrdata(path), columns, path.name)))
+        bits = [data[f"q{k}"] for k in range(4)]
+        for k, (low, high, ok) in enumerate(q_timing(data["time"], data["clk"], vdd, bits, settle)):
+            if not ok:
+                progress(f"level {number} q{k} changes outside its window")
+            report(f"tcq_min_ns_q{k}", low * 1e9)
+            report(f"tcq_max_ns_q{k}", high * 1e9)
+            shortest.append(low)
+            longest.append(high)
+            held = held and ok
+    report("tcq_min_ns", min(shortest) * 1e9)
+    report("tcq_max_ns", max(longest) * 1e9)
+    report("settle_ns", settle * 1e9)
+    report("hold_ok", int(held))
+
+
 BENCHES = {
+    "core": post_core,
     "tune": post_tune,
     "span": post_span,
     "supply": post_supply,

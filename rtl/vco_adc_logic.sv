@@ -22,6 +22,7 @@ module vco_adc_logic (
   logic       serial;
   logic       frame;
   logic       fire;
+  logic [2:0] dout_held;
 
   // Test window and frame
   // A test pin that changes between edges k and k+1 takes effect on dout at
@@ -97,10 +98,17 @@ module vco_adc_logic (
   // Register the code, or the frame in test mode
   // In test mode dout[2] stays low, and dout[1:0] are low between frames.
   always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) dout <= '0;
-    else if (test_sync) dout <= {1'b0, frame, serial};
-    else dout <= code;
+    if (!reset_n) dout_held <= '0;
+    else if (test_sync) dout_held <= {1'b0, frame, serial};
+    else dout_held <= code;
   end
+
+  // Hold dout low while rst_n is low
+  // The register clears through the reset synchronizer, but a pin that is
+  // low from time zero gives the simulators no falling edge, so the register
+  // stays unknown until the first clock. The pin therefore also gates dout,
+  // as it drives kick below.
+  assign dout = rst_n ? dout_held : '0;
 
   // Restart a stalled ring
   stall_watchdog u_watchdog (

@@ -94,6 +94,8 @@ def test_codes_and_kick_through_d_cosim(tmp_path):
     # Check kick from time zero through reset and its release
     kick_during_reset = np.interp([1e-9, 150e-9], time, data["kick"])
     assert np.all(kick_during_reset > 1.7)
+    for k in range(3):
+        assert np.all(np.interp([1e-9, 20e-9, 150e-9], time, data[f"dout{k}"]) < 0.1)
     assert np.all(data["kick"][time > RELEASE + 2 * PERIOD] < 0.1)
 
     # Check every settled code against the ring

@@ -28,7 +28,7 @@ task automatic expect_true(input bit condition, input string message);
   checks++;
   if (!condition) begin
     failures++;
-    $display("FAIL at %0t: %s", $time, message);
+    $display("FAIL at %0t: %s", $realtime, message);
   end
 endtask
 

@@ -7,6 +7,9 @@ module tb_watchdog;
   `include "ring_model.svh"
   `include "top_harness.svh"
 
+  localparam int Window = 16;
+  localparam int Pulse = 4;
+
   string mode;
   real   advance;
   int    noisy_bit;
@@ -23,36 +26,39 @@ module tb_watchdog;
     clear_records();
   endtask
 
-  // Stall the ring and check the kick's delay and length
+  // Stall the ring and check every clock's kick
+  // The stalled code lies 4 steps from the last running one, so every bit
+  // changes at the first stalled sample. kick is then high from the 17th
+  // recorded clock, after 16 clocks without a change, for exactly 4 clocks,
+  // and again after each further 16.
   task automatic check_stall(input logic [3:0] code, input bit noisy);
     logic [3:0] sample;
     int first;
     int width;
-    int second;
+    bit wanted;
 
-    // Record clocks from the last change of the steady bits
     for (int n = 0; n < 60; n++) begin
       sample = code;
-      if (noisy) sample[noisy_bit] = $urandom(seed) & 1;
+      if (noisy && n > 0) sample[noisy_bit] = $urandom(seed) & 1;
       seed = seed + 1;
       clock_with(sample);
     end
 
-    // Find the first kick, its length and the next one
+    // Compare each clock with the watchdog's period of 16 quiet and 4 kicking
+    foreach (kicks[n]) begin
+      wanted = n > Window && (n - Window - 1) % (Window + Pulse) < Pulse;
+      expect_true(kicks[n] === wanted,
+                  $sformatf("clock %0d after the stall: kick %b, expected %b", n, kicks[n], wanted));
+    end
+
+    // Report the first kick
     first = -1;
     width = 0;
-    second = -1;
     foreach (kicks[n]) begin
       if (kicks[n] && first < 0) first = n;
-      if (first >= 0 && second < 0 && kicks[n] && n < first + 10) width = n - first + 1;
-      if (first >= 0 && second < 0 && kicks[n] && n > first + width) second = n;
+      if (first >= 0 && kicks[n] && n == first + width) width++;
     end
-    $display("kick after %0d clocks, %0d clocks long, again after %0d", first + 1, width,
-             second - first);
-    expect_true(first + 1 >= 16 && first + 1 <= 20,
-                $sformatf("kick came %0d clocks after the stall, expected 16 to 20", first + 1));
-    expect_true(width == 4, $sformatf("kick lasted %0d clocks, expected 4", width));
-    expect_true(second > first + width, "the watchdog did not fire again on a stalled ring");
+    $display("kick %0d clocks after the last change, %0d clocks long", first, width);
   endtask
 
   // Run the ring at a steady advance and expect no kick
@@ -99,11 +105,11 @@ module tb_watchdog;
     if (mode == "stall") begin
       $display("stalling the ring");
       start_ring(position);
-      check_stall(johnson($floor(position)), 1'b0);
+      check_stall(johnson($floor(position) + 4), 1'b0);
     end else if (mode == "noisy") begin
       $display("latching the ring with sampler bit %0d toggling at random", noisy_bit);
       start_ring(position);
-      check_stall(johnson($floor(position)), 1'b1);
+      check_stall(johnson($floor(position) + 4), 1'b1);
     end else if (mode == "running") begin
       $display("running the ring at a = %0.2f steps per clock", advance);
       check_running(advance);

@@ -21,10 +21,19 @@ set_input_delay -clock clk -max 5 [get_ports {q[*]}]
 
 # Reset and test request
 # Both are asynchronous to clk and enter through two-flop synchronizers, so
-# half a period bounds their wiring to the first flop and keeps the recovery,
-# removal and hold checks timed.
-set_input_delay -clock clk -min 0 [get_ports {rst_n test}]
-set_input_delay -clock clk -max 25 [get_ports {rst_n test}]
+# they carry no input delay.
+
+# Hold and removal against clk are false for them, because the
+# synchronizers take a change at any time and the next edge resolves it.
+set_false_path -hold -from [get_ports {rst_n test}]
+
+# Bound their wiring to the synchronizers to a fifth of a clock, so that a
+# pin that settles that long before an edge meets the datasheet's latencies.
+set_max_delay 10 -ignore_clock_latency -from [get_ports {rst_n test}]
+
+# Bound rst_n's gates to kick and dout to a fifth of a clock as well. The
+# outputs' own 10 ns budget is taken from this bound, so it is 20 ns.
+set_max_delay 20 -ignore_clock_latency -from [get_ports rst_n] -to [all_outputs]
 
 # Outputs
 # dout is captured by the chip's own logic on the next rising edge of clk,

@@ -67,6 +67,14 @@ def test_worst_group_and_check_at_each_corner():
     assert slacks[("fast", "max")] == pytest.approx(13.7936)
 
 
+def test_path_delay_group_counts():
+    slacks = corner_slacks(case("flow_corner_slack_path_delay.rpt"))
+    # The maximum delays on the asynchronous pins form a group named "path delay"
+    assert slacks[("slow", "max")] == pytest.approx(-0.849)
+    assert slacks[("fast", "max")] == pytest.approx(9.15)
+    assert slacks[("fast", "min")] == pytest.approx(-0.04)
+
+
 def test_clean_run_gives_zero():
     log = ("[INFO DRT-0199]   Number of violations = 0.\n"
            "[INFO DRT-0198] Complete detail routing.\n"

@@ -13,6 +13,7 @@ ROUTE_PASS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (.*)$", re
 ROUTE_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.$", re.M)
 ANTENNA_NETS = re.compile(r"^\[INFO ANT-0002\] Found (.*) net violations\.$", re.M)
 SECTION = re.compile(r"^finish report_checks -scenes (\S+) -path_delay (\S+)$")
+GROUP = re.compile(r"^[A-Za-z_]\w*(?: [A-Za-z_]\w*)*\s+(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 
 
 class ReportError(ValueError):
@@ -105,10 +106,11 @@ def corner_slacks(text):
                 break
             if not row or row.startswith("-") or row.split() == ["Group", "Slack"]:
                 continue
-            fields = row.split()
-            if len(fields) != 2:
+            # Group names may hold single spaces, such as "path delay"
+            group = GROUP.match(row)
+            if not group:
                 raise ReportError(f"corner slack report, {key[0]} {key[1]}: unreadable line '{row}'")
-            groups.append(slack(fields[1], f"corner slack report, {key[0]} {key[1]}"))
+            groups.append(slack(group.group(1), f"corner slack report, {key[0]} {key[1]}"))
         if not groups:
             raise ReportError(f"corner slack report: {key[0]} {key[1]} has no path groups")
         slacks[key] = min(groups)

@@ -8,27 +8,19 @@ import numpy as np
 import pytest
 
 from synthetic import write_wrdata
-from vcoadc import logic_bench
-from vcoadc.logic_bench import (
-    BenchError,
-    Frame,
-    PHASE_OF_CODE,
+from vcoadc.logic_bench import model_record
+from vcoadc.logic_icarus import Frame, parse_reset, parse_test_mode, run_test_mode
+from vcoadc.logic_report import BenchError
+from vcoadc.logic_secant import agreement_limit, gain_offset, secant_failures, tolerances
+from vcoadc.logic_session import (
     WINDOW_CLOCKS,
-    agreement_limit,
-    codes_of,
-    decode_phase,
     frames_at_levels,
-    gain_offset,
     johnson,
-    parse_reset,
-    parse_test_mode,
     plan_session,
-    read_tuning,
-    secant_failures,
-    tolerances,
-    tuning_deck,
     write_stimulus,
 )
+from vcoadc.logic_tuning import read_tuning, tuning_deck
+from vcoadc.measure import PHASE_OF_CODE, MeasurementError, code_increments, decode_phase
 from vcoadc.wrdata import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,10 +51,10 @@ class IdealModel:
     def simulate(cls, parameters, vin):
         phase = 0.37 + np.concatenate(([0.0], np.cumsum(cls.advance(vin)[:-1])))
         q = johnson(np.floor(phase).astype(int))
-        return Record(q=q, codes=codes_of(q))
+        return Record(q=q, codes=code_increments(decode_phase(q)))
 
 
-# Decoder
+# Decoder, the converter's own table in measure
 
 def test_table_is_the_rtl_decoder():
     text = (ROOT / "rtl" / "johnson_decoder.sv").read_text()
@@ -81,13 +73,13 @@ def test_johnson_round_trip():
 
 def test_codes_are_phase_differences():
     q = johnson([6, 1, 3, 3, 10])
-    assert codes_of(q).tolist() == [0, 3, 2, 0, 7]
+    assert code_increments(decode_phase(q)).tolist() == [0, 3, 2, 0, 7]
 
 
 def test_decoder_rejects_bad_bits():
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasurementError):
         decode_phase([[0, 1, 2, 0]])
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasurementError):
         decode_phase([[0, 1, 1]])
 
 
@@ -295,14 +287,14 @@ def test_deck_needs_a_core_in_the_netlist():
 
 def ideal_stimulus(folder):
     session = plan_session()
-    q, codes = logic_bench.model_record(IdealModel, folder, session)
+    q, codes = model_record(IdealModel, IdealModel.run_blocks, folder, session)
     return session, q, codes
 
 
 def test_testbench_passes_the_ideal_model(tmp_path):
     session, q, codes = ideal_stimulus(tmp_path)
     write_stimulus(tmp_path / "ideal.stim", q, codes, session.test, session.reset)
-    failures, frames = logic_bench.run_test_mode(ROOT, tmp_path, tmp_path / "ideal.stim")
+    failures, frames = run_test_mode(ROOT, tmp_path, tmp_path / "ideal.stim")
     assert failures == 0
     assert len(frames) == 4
     assert all(frame.read == frame.expected for frame in frames)
@@ -317,7 +309,7 @@ def test_testbench_counts_codes_that_the_logic_does_not_give(tmp_path):
     wrong[first + 100] = (wrong[first + 100] + 1) % 8
     wrong[first - 100] = (wrong[first - 100] + 1) % 8
     write_stimulus(tmp_path / "wrong.stim", q, wrong, session.test, session.reset)
-    failures, frames = logic_bench.run_test_mode(ROOT, tmp_path, tmp_path / "wrong.stim")
+    failures, frames = run_test_mode(ROOT, tmp_path, tmp_path / "wrong.stim")
     assert frames[0].read == frames[0].expected - 1
 
     # Count the wrong frame bits, the frame and the normal code
@@ -332,4 +324,4 @@ def test_testbench_refuses_a_garbled_stimulus(tmp_path):
     lines[50] = "01x1 2 0 1"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(BenchError):
-        logic_bench.run_test_mode(ROOT, tmp_path, path)
+        run_test_mode(ROOT, tmp_path, path)

@@ -163,13 +163,22 @@ def test_session_follows_the_procedure():
     bit = fall + 2 - (second + 3 + 2 * WINDOW_CLOCKS)
     assert 4 <= bit <= 12
 
-    # A later window is cut short, and a reset comes while test is high
+    # A later window is cut short
     rises = np.flatnonzero(np.diff(test) == 1) + 1
     falls = np.flatnonzero(np.diff(test) == -1) + 1
-    assert len(rises) == len(falls) == 4
+    assert len(rises) == len(falls) == 5
     assert falls[2] - rises[2] < WINDOW_CLOCKS
-    held = np.flatnonzero(reset == 0)
-    assert np.all(test[held[held > 4]] == 1) and held[-1] < falls[3] - WINDOW_CLOCKS
+
+    # Resets come inside a window, in normal mode and inside a frame's shift
+    starts = np.flatnonzero(np.diff(reset) == -1) + 1
+    assert len(starts) == 3
+    window, normal, shift = starts
+    assert np.all(test[window:window + 4] == 1) and np.all(reset[window:window + 4] == 0)
+    assert rises[3] < window < rises[3] + WINDOW_CLOCKS and window < falls[3] - WINDOW_CLOCKS
+    assert falls[3] < normal < rises[4] and np.all(test[normal - 100:normal + 104] == 0)
+    assert np.all(test[shift:shift + 4] == 1)
+    assert 4 <= shift - (rises[4] + 3 + WINDOW_CLOCKS) <= 12
+    assert reset[-1] == 1 and test[-1] == 0
 
 
 def test_stimulus_rows(tmp_path):

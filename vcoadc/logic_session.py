@@ -42,11 +42,13 @@ class Session:
 
 
 def plan_session(low=LEVELS[0], high=LEVELS[1]):
-    """The tester's procedure at two levels, then the aborts and a reset in test mode.
+    """The tester's procedure at two levels, then the aborts and the resets.
 
     The first level is read for two back-to-back frames. The second level's
-    test falls halfway through the shift of its second frame, a later test
-    falls in the middle of a window, and the last one sees a reset.
+    test falls halfway through the shift of its second frame, and a later test
+    falls in the middle of a window. Reset then comes with test high in a
+    window, with test low while normal codes run, and in the middle of a
+    frame's shift.
     """
     session = Session()
 
@@ -73,6 +75,15 @@ def plan_session(low=LEVELS[0], high=LEVELS[1]):
     session.hold(ABORT_CLOCKS, high, 1)
     session.hold(RESET_CLOCKS, high, 1, reset=0)
     session.hold(WINDOW_CLOCKS + 2 * ENTRY_LATENCY + FRAME_BITS + 10, high, 1)
+    session.hold(IDLE_CLOCKS, high, 0)
+
+    # Reset while normal codes run
+    session.hold(RESET_CLOCKS, high, 0, reset=0)
+    session.hold(IDLE_CLOCKS, high, 0)
+
+    # Reset in the middle of a frame's shift, then return to normal codes
+    session.hold(WINDOW_CLOCKS + ENTRY_LATENCY + FRAME_BITS // 2, high, 1)
+    session.hold(RESET_CLOCKS, high, 1, reset=0)
     session.hold(IDLE_CLOCKS, high, 0)
     return session
 

@@ -94,6 +94,13 @@ module tb_test_mode;
     return 1;
   endfunction
 
+  // Whether dout is held at zero when it is read after edge e
+  // A row's rst_n is applied before the read of its own edge, and a low
+  // rst_n clears dout at once.
+  function automatic bit cleared(input int e);
+    return !working(e) || !reset_rows[e];
+  endfunction
+
   // Code that normal mode puts on dout at edge e
   // The first code after reset is zero.
   function automatic int code_at(input int e);
@@ -121,13 +128,13 @@ module tb_test_mode;
     for (int e = 0; e < q_rows.size(); e++) begin
       // Follow the synchronized test pin, which restarts after reset
       mode = 0;
-      if (e >= ReleaseLatency + 2 && working(e) && working(e - 1) && working(e - 2)) begin
+      if (e >= ReleaseLatency + 2 && !cleared(e) && working(e - 1) && working(e - 2)) begin
         if (start >= 0) mode = test_rows[e - ExitLatency];
         else mode = test_rows[e - EntryLatency];
       end
       testing.push_back(mode);
 
-      if (!working(e)) begin
+      if (cleared(e)) begin
         expected.push_back(3'd0);
         start = -1;
       end else if (!mode) begin
@@ -169,7 +176,7 @@ module tb_test_mode;
     logic [2:0] wanted;
     for (int e = 0; e < outputs.size(); e++) begin
       wanted = expected[e];
-      if (!working(e)) kind = "reset";
+      if (cleared(e)) kind = "reset";
       else if (!testing[e]) kind = "normal code";
       else if (wanted[1]) kind = "frame bit";
       else kind = "test mode";
@@ -205,7 +212,7 @@ module tb_test_mode;
       if (test_rows[pin] && (pin == 0 || !test_rows[pin - 1]))
         check(code_at(start) != 0,
               $sformatf("edge %0d: a zero code hides the entry latency", start));
-      if (e < outputs.size() && working(e)) begin
+      if (e < outputs.size() && !cleared(e)) begin
         check(code_at(e) != 0, $sformatf("edge %0d: a zero code hides the exit latency", e));
         $display("test fell in clock %0d, normal codes from edge %0d", e - ExitLatency, e);
       end else if (e < outputs.size()) begin

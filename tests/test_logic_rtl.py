@@ -4,7 +4,19 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from vcoadc.logic_icarus import run_test_mode
+from vcoadc.logic_session import (
+    ENTRY_LATENCY,
+    FRAME_BITS,
+    RESET_CLOCKS,
+    WINDOW_CLOCKS,
+    Session,
+    johnson,
+    write_stimulus,
+)
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "tests" / "logic"
@@ -91,3 +103,28 @@ def test_no_kick_while_running(tmp_path, advance):
 def test_bench_rejects_unknown_mode(tmp_path):
     with pytest.raises(AssertionError):
         run_bench("tb_watchdog", tmp_path, "+mode=nomode")
+
+
+# Frames above 2^14
+
+def steady_ring(advance, clocks, start=0.37):
+    """q[3:0] and codes of an ideal ring that moves advance steps a clock."""
+    position = np.floor(start + advance * np.arange(clocks)).astype(int)
+    return johnson(position), np.concatenate(([0], np.diff(position)))
+
+
+@pytest.mark.parametrize("advance, total", [(6.5, 26624), (7.0, 28672)])
+def test_frames_above_fourteen_bits(tmp_path, advance, total):
+    session = Session()
+    session.hold(RESET_CLOCKS, 0.0, 0, reset=0)
+    session.hold(100, 0.0, 0)
+    session.hold(3 * WINDOW_CLOCKS + ENTRY_LATENCY + FRAME_BITS + 10, 0.0, 1)
+    session.hold(100, 0.0, 0)
+    q, codes = steady_ring(advance, session.clocks)
+    print(f"ring at {advance} steps a clock over {session.clocks} clocks")
+    write_stimulus(tmp_path / "steady.stim", q, codes, session.test, session.reset)
+
+    # Every edge and frame bit is checked in the testbench
+    failures, frames = run_test_mode(ROOT, tmp_path, tmp_path / "steady.stim")
+    assert failures == 0
+    assert [(frame.read, frame.expected) for frame in frames] == [(total, total)] * 3

@@ -49,8 +49,9 @@ module vco_adc_logic (
   );
 
   // Capture the samplers on the edge after they decide
-  // Their outputs settle 1 to 5 ns after the sampling edge and the NOR latch
-  // holds them through the reset half, so the next edge sees a stable code.
+  // On the drawn core their outputs settle 4.9 to 16.2 ns after the clock
+  // pin and the NOR latch holds them through the reset phase, so the next
+  // edge sees a stable code.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       q_held  <= '0;

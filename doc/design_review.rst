@@ -7,8 +7,10 @@ hand and reported only faults they could show. A second reading of the plan
 added cases C1 to C3, and a reading of the converter as first landed added
 D1 to D9. The floorplan of the drawn core was reviewed by reading its script
 and the capacitance extracted from its first cut, which had already been
-drawn, and that review added L1 to L7. Each finding below names its failing
-case, its severity, the fix and the test or run that covers it.
+drawn, and that review added L1 to L7. A reading of the converter as built,
+with its drawn core, model, test mode, flow and documents, added E1 to E18.
+Each finding below names its failing case, its severity, the fix and the
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -268,8 +270,11 @@ case, its severity, the fix and the test or run that covers it.
        than the outn nodes, from the track order inside each stage.
      - minor
      - Equal extents for the tracks of each differential pair in the stage.
-       The nodes carry 94.3 to 95.4 fF.
-     - Extracted capacitance of vco_core.
+       The nodes carry 94.9 to 96.5 fF, the outp nodes 95.95 fF and the outn
+       nodes 95.31 fF on average.
+     - Extracted capacitance of vco_core: the wiring capacitance on each ring
+       node, summed from the extracted netlist of ``signoff sim
+       signoff/vco_core.toml core`` at tt_27C_1v80.
    * - L5
      - vring and the ring's ground reached the stages only on 0.29 um
        metal1 rails from the left end, about 22 ohm per stage, so stage 4
@@ -284,8 +289,10 @@ case, its severity, the fix and the test or run that covers it.
        leaves out about 7.5 fF on each sampler tail and about 0.18 pF on
        VRING, worth about 1 deg of the loop's margin.
      - minor
-     - No fix in the layout. The ``loop`` bench's margin is about 11 deg
-       above its limit, which covers it.
+     - No fix in the layout. The ``loop`` bench's least margin is 64.9 deg
+       at ff_0C_1v98, 9.9 deg above its limit, and 59.7 deg at the crossing
+       corner fs_70C_1v62 with low resistance and capacitance, 4.7 deg above
+       it. Both cover the 1 deg.
      - ``loop`` bench.
    * - L7
      - Each kick riser was 16 um of metal4 on a gate of 0.063 um2, an
@@ -296,3 +303,187 @@ case, its severity, the fix and the test or run that covers it.
        grounded.
      - Not checked, because the sign-off runs no antenna rules.
 
+   * - E1
+     - The model's agreement compared code sums over 100 clocks, which move
+       in steps of 1/100 step, 0.73% of span at tt_27C_1v80 against the 1.5%
+       limit. The row could pass a true error of 2.2% at tt_27C_1v80 and fail
+       one of 0.8% at sf_0C_1v62, while the same run's whole ring cycles gave
+       the transistors' advance to 0.006% of span.
+     - major
+     - The agreement compares the model's advance with the transistors'
+       advance timed over whole ring cycles in each window. The code sums
+       stay as a consistency check.
+     - ``model`` bench (``model.agreement_pct``,
+       @@FIGURE: agreement at tt_27C_1v80 and at the worst corner, % of span, from the model bench's whole-cycle agreement (model against extracted core)@@),
+       and a test with a known advance.
+   * - E2
+     - The jitter deck held the stage's inputs at the ring's crossing level,
+       where its LVT pair carried 0.14 nA and its outputs sat at 1.138 V. Most
+       of the noise power lay below 10 kHz, so the figure (1.0 ps at
+       tt_27C_1v80) was set by where the sweep started. The deck used the
+       schematic stage with a typed-in node load.
+     - major
+     - The stage is biased where its own outputs cross, with inputs from the
+       core's transient and the balance asserted, loaded by the extracted
+       node capacitance, and its noise is integrated over the bandwidth that
+       a crossing sees and compared with the thermal bound of the ring's
+       power. The SNDR moved by less than 0.1 dB for 0 to 3 ps, so the row
+       stands.
+     - ``model`` bench's jitter figure
+       (@@FIGURE: jitter per crossing at tt_27C_1v80 and its thermal bound, ps rms, from the model bench (estimate, extracted loads)@@),
+       and a test.
+   * - E3
+     - On a slow ramp the sampler decides 1 from -27.6 mV and settles high
+       only at +30.4 mV at ss_70C_1v62 (-2.6 to +3.4 mV at tt_27C_1v80),
+       mirrored on a falling ramp. The model took the upper edge of this
+       band (29.4 mV) as an offset on all four samplers, and the datasheet
+       called it half the hysteresis.
+     - major
+     - The offset is the 50% point of a slow ramp in both directions, and
+       the band is reported apart and modelled as a random threshold. The
+       band itself is open, to be mended at its cause (incomplete reset or
+       kickback memory).
+     - Offset: the ``model`` bench's sampler run
+       (@@FIGURE: sampler offset as the 50% point and chatter band at tt_27C_1v80 and ss_70C_1v62, mV, from the model bench's sampler run (sampler schematic)@@)
+       and pytest. Band: open, covered by the sampler work still to come.
+   * - E4
+     - Six mutations of the model passed every test: the sample delay
+       negated, the starting phase shifted by 3 steps, the first turn of the
+       offset ramp taken for the last, the cubic fitted from the sine, the
+       feed response conjugated and the signal window narrowed.
+     - major
+     - Tests assert the starting phase exactly, a chattering ramp, a one-pole
+       feed response of known gain and phase, a cubic fitted from DC points
+       only, and tones at the band's edge bins.
+     - pytest.
+   * - E5
+     - dout was unknown from time zero to the first clock edge and nothing
+       checked it. The check that dout clears as rst_n falls ran while dout
+       was already 0, and the test-mode bench applied reset one edge late, so
+       a normal-mode reset in mid-run failed on the correct RTL.
+     - major
+     - kick and dout are monitored from time zero, reset is asserted while
+       dout is non-zero, the expected output clears at the reset edge, and
+       resets are added in normal mode and inside a frame.
+     - The logic's Icarus benches.
+   * - E6
+     - The largest frame that any bench read was about 12,905, so a 14-bit
+       accumulator passed every test, while ff_0C_1v98 reaches 4.15 steps a
+       clock, about 17,000 a frame.
+     - major
+     - Synthetic codes of 6.5 and 7 steps a clock, up to a frame of 28,672.
+     - The logic's Icarus benches.
+   * - E7
+     - The watchdog bench accepted a kick 16 to 20 clocks after a stall, so a
+       watchdog window of 19 clocks passed.
+     - minor
+     - The exact delay is checked.
+     - The logic's Icarus watchdog bench.
+   * - E8
+     - rst_n and test were timed as synchronous inputs with input delays of
+       0 to 25 ns, and the flow inserted hold buffers on them.
+     - minor
+     - Both are constrained as asynchronous inputs: no hold check and a
+       maximum delay.
+     - ``flow`` bench.
+   * - E9
+     - On the extracted core q changes 7.2 to 10.2 ns after the clock pin at
+       tt_27C_1v80 and 11.1 to 16.3 ns at ss_70C_1v62, against the 5 ns that
+       the logic's constraints and the sampler_hold row assume on the
+       schematic sampler. The drawn sampler's internal clock chain takes
+       4.35 ns against 1.2 ns. At 20 MHz q still settles 33 ns before the
+       capture edge, so no code is lost, but the constraint is false for the
+       drawn core.
+     - major
+     - The core bench measures the clock-to-q of all four drawn samplers at
+       every corner, and the logic's input delays on q are set from it.
+     - ``core`` bench's clock-to-q and its project row
+       (@@FIGURE: clock-to-q of the four drawn samplers, least and greatest over the five corners, ns, from the core bench (extracted)@@).
+   * - E10
+     - The drawn latch outputs run 0.4 um from the StrongARM outputs
+       (4.5 fF each), so the drawn sampler alternates over -0.07 to +1.53 mV
+       on a ramp of 0.1 mV a clock (0.2 mV on the schematic). The drawn
+       sampler's offset and hysteresis in the documents (0.03 and 1.0 mV)
+       were read with steps of 2.5 mV.
+     - minor
+     - Open. Ground spines between the two, and offsets measured with a ramp
+       of 0.1 mV a clock or finer in both directions.
+     - Open, covered by the sampler work still to come.
+   * - E11
+     - The extracted netlist is the same at every corner, so the rc corners
+       do not move the 95 fF of wiring on each ring node, and no check would
+       catch a drawn core with 25 fF between complements, which still met
+       core_advance (1.74 and 3.07 steps).
+     - minor
+     - Open. A wiring run outside CI with every extracted capacitance scaled
+       by plus and minus 15%, and a measurement of node spread and
+       complement coupling on each extracted netlist, with a test.
+     - Open, covered by the range and supply work still to come.
+   * - E12
+     - The ``top`` bench keeps 20 settled clocks at each input, and with the
+       1.5 ns aperture the slip check judges about 36 clocks a corner,
+       against about 1,300 before the benches were shortened.
+     - minor
+     - The model bench's whole-converter runs (100 clocks at each of three
+       inputs, at every corner) count slips on their own q as well, in a
+       project row.
+     - ``model`` bench's slip row
+       (@@FIGURE: slips and judged clocks per corner, from the model bench's whole-converter runs (extracted)@@)
+       and pytest.
+   * - E13
+     - The start-up scenario called a rail drop drops the input, not the
+       supply. No bench dips vdd, which a power-management chip will do.
+     - major
+     - Open. A supply dip joins the start-up scenarios.
+     - Open, covered by the supply work still to come.
+   * - E14
+     - The documents contradicted each other or named no run: the node
+       wiring, the loop's margin above its limit, the final sampler's offset,
+       failure notes without a run, the benches called plain decks beside the
+       command benches, and a comment that had the samplers reset with the
+       clock pin rather than their own delayed clock.
+     - minor
+     - Each figure corrected from its run, and a figure whose run is not
+       recorded says so.
+     - Reading.
+   * - E15
+     - A fresh machine needed more than the README said: the Makefile had no
+       default for PDK_ROOT, the package claimed Python 3.9 while it needs
+       3.11 for tomllib, and OpenROAD, Yosys and the flow went unmentioned.
+     - minor
+     - Defaults for PDK_ROOT and FLOW_HOME in the Makefile, Python 3.11 in the
+       package, and a list of what a fresh machine needs, with the versions
+       in use.
+     - Reading, and a clean clone.
+   * - E16
+     - The datasheet gave no DC transfer per corner, no calibration or
+       decimation guidance, no behaviour outside the input span, no clock
+       duty, minimum reset or supply ramp, no worst supply current and no
+       list of delivered views.
+     - major
+     - Those sections are added. The calibrated telemetry word joins them
+       when it is built.
+     - Reading.
+   * - E17
+     - At tt_27C_1v80 the -6 dBFS sine sweeps the advance from 2.11 to 2.80
+       steps and never crosses a whole step, so the main idle tone stays out
+       of band. With the tuning scaled by 0.95 the corrected SNDR is
+       50.1 dB, and by 1.10 it is 53.4 dB, while the uncorrected SNDR stays
+       between 43.6 and 44.6 dB.
+     - minor
+     - The datasheet gives the corrected SNDR over plus and minus 5% of
+       tuning.
+     - ``model`` bench outside CI
+       (@@FIGURE: least corrected SNDR over tuning scaled by 0.95 to 1.05, dB, and the scale where it falls, from the model bench outside CI (model)@@)
+       and pytest.
+   * - E18
+     - Two measurement modules did too much. The logic bench's module held
+       the decoder, the tester's plan, the stimulus, the Icarus build,
+       netlist parsing, generated SPICE, its own ngspice runner and the
+       limits reader, the block runs' module imported the model, which
+       imported it back, the phase table was written twice, and the same
+       q load sat in three decks.
+     - minor
+     - Each module does one job in about 300 lines or fewer, with one phase
+       table, one ngspice runner, and the q load in a fixture.
+     - Reading, and the tests staying green.

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while the converter was designed, with its cause and the
-fix. Figures name the run that showed them.
+fix. Figures name the run that showed them. Where the run that gave a
+figure was not recorded, the note says so, and such a figure describes the
+design of its day, not the design as it stands.
 
 Kick on stage 1 alone left one latch state standing
 ---------------------------------------------------
@@ -75,23 +77,27 @@ The first op-amp had 55 dB of DC gain with 0.5 um devices. Longer devices (a
 left with 0.11 to 0.14 V across it, because the LVT PMOS load's Vsg is high
 there. The gain fell to 62 to 65 dB and the offset drift over the supply range
 reached 102 uV. Wider loads (W/L of 16) and a longer pair gave 71 dB and
-57 uV.
+57 uV. The runs behind these figures (schematic) are not recorded. The
+``loop`` bench prints the op-amp's own DC gain as ``opamp_db``, and for the
+current design it gives @@OPAMP@@.
 
 Feed crossover too high
 -----------------------
 
 The first loop crossed over at 13 to 16 MHz with 61 deg of margin at
-tt_27C_1v80. The bleed device sat in moderate inversion and gave only
-0.67 mS at 73 uA. A wider bleed at the same current gives 1.0 mS, and the
-margin is 75 deg. The bleed replica first carried twice its intended current,
+tt_27C_1v80 (``loop`` bench, schematic, run not recorded). The bleed device
+sat in moderate inversion and gave only 0.67 mS at 73 uA. A wider bleed at
+the same current gives 1.0 mS (run not recorded), and the margin at
+tt_27C_1v80 is 75.3 deg with the schematic core (CI run of 2026-12-21) and
+74.4 deg with the extracted core (CI run of 2026-12-22, commit 4fd1d69). The bleed replica first carried twice its intended current,
 because its sink had the nbias unit's length at half its width. It was
 resized to 5 uA.
 
 Bias copy out of saturation at the skewed corner
 ------------------------------------------------
 
-The bias currents fell 9% at sf_0C_1v62. The NMOS that copies ibias into the
-pbias diode was out of saturation. Its drain sits at pbias, which is only
+The bias currents fell 9% at sf_0C_1v62 (schematic, run not recorded). The
+NMOS that copies ibias into the pbias diode was out of saturation. Its drain sits at pbias, which is only
 0.21 V there because the slow PMOS diode takes nearly all of the 1.62 V
 supply. The ibias diode and its copy are now W=16 L=4, with a saturation
 voltage of 0.12 V.
@@ -101,16 +107,21 @@ Pass device gm short of its budget
 
 The plan asks for 2 mS of pass-device gm at 95 uA. pfet_01v8 reaches only
 about 16.5 S/A in weak inversion, so that figure is out of reach at any
-width. The lowest pass gm is 1.40 mS (ss_70C_1v62, 1.00 V input, 109 uA).
-The loop's GBW times gm there is still about 8,500 S/s, above the 8,300 S/s
-that 12 ohm needs, and the ``loop`` bench gives 12.1 ohm at that corner.
+width. The lowest pass gm is 1.40 mS (ss_70C_1v62, 1.00 V input, 109 uA,
+schematic, run not recorded). The loop's GBW times gm there is still about
+8,500 S/s, above the 8,300 S/s that 12 ohm needs. The ``loop`` bench gives
+12.1 ohm at that corner with the schematic core and 12.2 ohm with the
+extracted core (CI run of 2026-12-22, commit 4fd1d69).
 
 Period measures too short at the slow corners
 ---------------------------------------------
 
-The ring runs at 3.7 to 4 MHz at ss and sf with a 1.00 V input, so a fixed
-window did not hold enough periods and the measure failed, which voided the
-run. The design benches now size their windows from the slowest ring.
+The ring ran at 3.7 to 4 MHz at ss and sf with a 1.00 V input on the
+schematic core (run not recorded), so a fixed window did not hold enough
+periods and the measure failed, which voided the run. The extracted core is
+slower still: the ``span`` bench gives 1.339 steps at ss_70C_1v62 and
+1.246 steps at sf_0C_1v62, which is 3.35 and 3.12 MHz (``signoff sim
+signoff/vco_adc.toml span``, extracted core, one run at each corner). The design benches now size their windows from the slowest ring.
 
 Kick low at time zero in co-simulation
 --------------------------------------
@@ -142,8 +153,11 @@ near-minimum pair (W=0.42 L=0.15). The pair's area sets the offset, but a
 larger pair loaded the ring in two ways. Its gate capacitance in the evaluate
 phase depends on vdd - V(ring), because the tail sits at vdd there, so the
 ring's frequency moved with the supply. A long channel also made the
-sampler's aperture later and broader. The attempts, all at tt_27C_1v80 with
-five mismatch samples unless stated:
+sampler's aperture later and broader. The attempts below are on the
+schematic, at tt_27C_1v80 unless stated. The offset is from the sampler
+offset bench over 24 mismatch samples, the slips from the ``top`` bench at
+the nominal point and over five mismatch samples, and the shift from the
+``supply`` bench. The logs of these runs are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +220,8 @@ five mismatch samples unless stated:
 
 A run with the samplers' clock held high gave a shift of 0.47% of span at
 ff_0C_1v98, against 0.064% with it held low, which showed that the evaluate
-phase was to blame. The evaluate phase is now a window after each rising
+phase was to blame (a patched copy of the converter, schematic, run not
+recorded). The evaluate phase is now a window after each rising
 edge, 11 ns at tt_27C_1v80, 8 ns at ff_0C_1v98 and 16 ns at ss_70C_1v62
 (measured on sampler 0's clkb in the ``top`` runs): three inverters (the last
 two with L=4) delay the clock, and a NAND of the clock and its delayed inverse
@@ -220,9 +235,12 @@ rule, the nominal codes match the crossing count exactly when the instants
 are taken 0.1 to 0.2 ns after the falling edge of clkb, so the aperture trails
 that edge by about 0.15 ns and uses part of the 50 mV at the ring's slope.
 The final sampler has a 1.6/0.6 pair and reset switches of 0.84/0.3, whose
-mismatch had added to the offset. ``make offset`` gives a mean of 0.4 mV and
-13.7 mV rms over 24 mismatch samples, so the mean plus and minus three sigma
-lies between -40.6 and 41.4 mV, inside the 50 mV of the slip measure.
+mismatch had added to the offset. Before its delayed clock was buffered
+(see below), ``make offset`` gave a mean of 0.4 mV and 13.7 mV rms over 24
+mismatch samples (schematic, 2026-12-21). With the buffer, the sampler as it
+stands, the same target gives a mean of 0.0 mV and 12.5 mV rms, so the mean
+plus and minus three sigma lies between -37.6 and 37.5 mV, inside the 50 mV
+of the slip measure (schematic, tt_27C_1v80, 2026-12-22).
 
 Ring nodes coupled to their complements in the node channel
 -----------------------------------------------------------
@@ -235,9 +253,11 @@ opposite directions, the coupling counts twice, and the ``core`` bench gave
 1.74 and 3.07 steps at tt_27C_1v80 (extracted, ring supply at 1.00 and
 1.30 V), against 2.11 and 3.74 from the schematic. A ground track now runs
 between every pair of node tracks. The coupling between complements fell to
-3 fF and the advance rose to 1.78 and 3.15 steps. Most of the remaining
-94 fF per node is the full-width track, which every node needs so that the
-crossed link is no longer than the others.
+3 fF and the advance rose to 1.78 and 3.15 steps. Each node now carries
+94.9 to 96.5 fF of wiring (the capacitance on each ring node summed from the
+extracted netlist of ``signoff sim signoff/vco_core.toml core`` at
+tt_27C_1v80). Most of it is the full-width track, which every node needs so
+that the crossed link is no longer than the others.
 
 Staggered gate contacts on a minimum-length switch
 --------------------------------------------------
@@ -254,7 +274,10 @@ Sampler offset from the layout
 
 A bench of one extracted sampler with a slow input ramp (the
 ``sampler_offset`` deck with the sampler's clock branch, tt_27C_1v80, no
-mismatch) measured the offset that the wiring adds. The schematic gives
+mismatch) measured the offset that the wiring adds. The extractions of the
+sampler alone and these runs are not kept in the project. The deck ramps
+the differential input by 2.5 mV a clock, so each figure below is known to
+about 2.5 mV, and the hysteresis of 1.0 mV is below that step. The schematic gives
 0.6 mV. The StrongARM's integrating nodes xp and xn carry only about 8 fF
 each, so a difference of 0.1 fF between them is worth several millivolts,
 and a full-swing net that couples to one side more than the other (the tail,
@@ -296,14 +319,15 @@ Sampler clock slowed by the drawn wiring
 
 On the extracted core the ``top`` bench first counted 4 slips at
 tt_27C_1v80 and 1.30 V. The samplers' internal clock clkb fell in 0.94 ns
-(10 to 90%), against 0.27 ns on the schematic. Its gate is driven by the
+(10 to 90%), against 0.27 ns on the schematic (sampler 0's clkb in the
+``top`` bench's waveforms). Its gate is driven by the
 delayed clock, which comes from an inverter with L=1.5 that sets the
 sampler's clock-to-q delay and cannot drive the 12 to 16 fF of wire that
 reaches the gate and the late chain. Moving the gate next to the delay
 inverters and spreading the chain's spines brought the delayed clock's rise
-only from 3.4 to 2.8 ns. Two minimum-length inverters now buffer the delayed
+only from 3.4 to 2.8 ns (extracted sampler, run not recorded). Two minimum-length inverters now buffer the delayed
 clock (M35 to M38 in the sampler), and clkb falls in 0.37 ns on the drawn
-sampler and 0.13 ns on the schematic. The window after each edge starts and
+sampler and 0.13 ns on the schematic (run not recorded). The window after each edge starts and
 ends through the same buffer, so its length is unchanged.
 
 Late decisions of the drawn sampler
@@ -312,7 +336,8 @@ Late decisions of the drawn sampler
 With the buffer the ``top`` bench still counted 4 slips at fs_0C_1v62 and
 1.30 V, each a +1 and -1 pair. A sampler bench that ramps the input through
 zero at a swept time found the instant at which the decision turns
-(one sampler with its clock branch, no mismatch):
+(one sampler with its clock branch, no mismatch, a deck outside the project
+that is not kept):
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +366,8 @@ where the schematic has only the devices, so the integration before the
 latch regenerates takes longer. Removing the outputs' wiring from the
 extracted netlist brought the tt figure to 0.40 ns, and the integrating
 nodes' to 0.58 ns. Doubling the tail current gave 0.53 ns, and doing so with
-a third less wire on the outputs 0.44 ns. A decision 0.5 to 1.25 ns after the
+a third less wire on the outputs 0.44 ns (the same deck on edited copies of
+the extracted sampler). A decision 0.5 to 1.25 ns after the
 edge is a common delay of all four samplers, which the codes do not see,
 but the slip measure took the clkb edge as the sampling instant and so
 counted crossings that fell between the edge and the decision. The slip

@@ -48,8 +48,10 @@ module vco_adc_logic (
   );
 
   // Capture the samplers on the edge after they decide
-  // Their outputs settle 1 to 5 ns after the sampling edge and the NOR latch
-  // holds them through the reset half, so the next edge sees a stable code.
+  // Each sampler evaluates in a short window of its own delayed and buffered
+  // clock after the edge, not while clk is high, and its NOR latch holds q
+  // from one decision to the next, so the next edge sees a stable
+  // code.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       q_held  <= '0;

@@ -51,7 +51,7 @@ The extracted and model figures come from `signoff run signoff/vco_adc.toml` and
 
 The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rest of the rise to 0.595 mW comes with the extracted wiring and the sampler's clock buffer, which were not measured apart.
 
-The slip count leaves a clock unjudged where a stage is within 50 mV of its crossing, so a sampler's input offset must stay inside 50 mV. `make offset` runs one sampler through a slow input ramp at 24 mismatch samples (schematic with the clock buffer, tt_27C_1v80, outside CI, 2026-12-22). It gives a mean of 0.0 mV and 12.5 mV rms, so the mean plus and minus three sigma lies between -37.6 and 37.5 mV, and the samples range from -41.9 to 15.6 mV. The run of 2026-12-21, before the buffer, gave 13.7 mV rms. The drawn sampler adds 0.03 mV of offset and 1.0 mV of hysteresis (one extracted sampler, see the design failures).
+The slip count leaves a clock unjudged where a stage is within 50 mV of its crossing, so a sampler's input offset must stay inside 50 mV. `make offset` runs one sampler through a slow input ramp at 24 mismatch samples (schematic with the clock buffer, tt_27C_1v80, outside CI, 2026-12-22). It gives a mean of 0.0 mV and 12.5 mV rms, so the mean plus and minus three sigma lies between -37.6 and 37.5 mV, and the samples range from -41.9 to 15.6 mV. The run of 2026-12-21, before the buffer, gave 13.7 mV rms. The drawn sampler adds 0.03 mV of offset and 1.0 mV of hysteresis (one extracted sampler, see the design failures), read with input steps of 2.5 mV a clock, so both lie below the step of the run.
 
 ## Ports
 
@@ -60,7 +60,7 @@ The slip count leaves a clock unjudged where a stage is within 50 mV of its cros
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 | vin | analog in | 1.00 to 1.30 V from a 1 kohm source |
 | ibias | analog in | 10 uA into an NMOS diode |
-| clk | digital in | 20 MHz. The samplers evaluate for about 11 ns after each rising edge and hold their decision until the next |
+| clk | digital in | 20 MHz, 50% duty in every bench. Each sampler evaluates on its own delayed and buffered copy of the clock, for about 11 ns (8 to 16 ns over the corners) from shortly after each rising edge, and its latch holds the decision until the next |
 | rst_n | digital in | Active low. Asserts asynchronously and releases on clk |
 | test | digital in | Test-mode request, asynchronous, synchronized in the logic. While it is high, dout carries the code sums of 4096-clock windows as serial frames (see the datasheet) |
 | dout[2:0] | digital out | Normal mode: phase advance of the ring per clock, registered, two clocks after the sampling edge. Test mode: dout[0] serial data, dout[1] frame, dout[2] low |
@@ -97,15 +97,31 @@ Each sampler sits under its stage, with its own clock branch inverter. Its Stron
 |---|---|---|
 | Area | 26,102 um2 (206.5 by 126.4 um) | `signoff run signoff/vco_core.toml` in the CI run of 2026-12-22 |
 | Devices | 228 MOS (186 in the schematic, plus 8 grounded dummies and 34 fingers drawn apart), 8 MIM | the same run's extracted netlist |
-| Wiring per ring node | 94.9 to 96.5 fF | extraction of the same run |
-| Sampler offset and hysteresis | 0.03 and 1.0 mV (schematic 0 and 0.6 mV) | one extracted sampler at tt_27C_1v80, rising and falling input ramps, see the design failures |
+| Wiring per ring node | 94.9 to 96.5 fF (outp nodes 95.95 fF and outn nodes 95.31 fF on average) | the capacitance on each ring node summed from the extracted netlist of `signoff sim signoff/vco_core.toml core --corner tt_27C_1v80` on 2026-12-22 (commit 7d7349c), which is the same as in the CI run |
+| Sampler offset and hysteresis | 0.03 and 1.0 mV (schematic 0 and 0.6 mV) | one extracted sampler at tt_27C_1v80, rising and falling input ramps in steps of 2.5 mV a clock, see the design failures |
 | Sampler decision after its clock edge | 0.50 to 1.25 ns over the five corners (schematic 0.14 to 0.28 ns) | one extracted sampler, see the design failures |
 
 `signoff run signoff/vco_core.toml` checks the drawn core alone. It requires zero errors in the kit's KLayout DRC deck and in Magic's full rules, an LVS match against the schematic of vco_core (the hand-written levels with the xschem leaves beneath them), and holds `core_advance` on the extracted core at the five corners. One planted fault ties the gate of stage 3's kick dummy to the kick line, and LVS must catch it.
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, ngspice 45 with its `ivlng` co-simulation library, Icarus Verilog, Python 3 with numpy and pytest, KLayout's Python module for the layout picture, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+A fresh machine needs the tools below. The versions are those of the machine on which the figures in this README were made. The Makefile takes the PDK from `PDK_ROOT` (default `/opt/pdk`) and the OpenROAD flow from `FLOW_HOME` (default `/opt/orfs/flow`), and exports both to the tools it starts.
+
+| Tool | Version in use | Used for |
+|---|---|---|
+| SKY130 PDK (sky130A) under `PDK_ROOT` | open_pdks 1.0.493 | device models, xschem and Magic set-up, DRC decks, standard cells |
+| xschem | 3.4.7 | netlists of the leaf cells |
+| Magic | 8.3.629 | the core's layout, its extraction and DRC |
+| ngspice with its `ivlng` library | 45 | every bench, `ivlng` co-simulating the logic in Icarus |
+| Icarus Verilog | 13.0 | the logic's benches and the co-simulation |
+| Yosys with `read_slang` built in | 0.69 | synthesis in the flow |
+| OpenROAD, and the OpenROAD flow under `FLOW_HOME` | 26Q2 | the logic's place and route (`make flow`) |
+| KLayout and its Python module | 0.30.8 (module 0.30.12) | the kit's DRC deck and the layout picture |
+| Netgen | 1.5.321 | LVS, run by signoff |
+| Python with numpy, pytest and matplotlib | 3.11.7, numpy 2.4.6, pytest 9.2.0, matplotlib 3.11.2 | measurements, the model, the tests and the plots (Python 3.11 or later, for `tomllib`) |
+| signoff | 1.6c | sign-off |
+
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 Run the whole converter with its logic at the typical corner:
 
@@ -135,7 +151,7 @@ These targets run outside CI and print their results:
 
 ## Verification
 
-Every bench is a plain ngspice deck under `bench/`. The whole-converter benches run the RTL in Icarus inside ngspice through d_cosim, one transient per ngspice run, because Icarus cannot be restarted within one run. Python post scripts in `vcoadc/` turn the waveforms into figures.
+Most benches are plain ngspice decks under `bench/`. The whole-converter benches run the RTL in Icarus inside ngspice through d_cosim, one transient per ngspice run, because Icarus cannot be restarted within one run. Python post scripts in `vcoadc/` turn the waveforms into figures. Four benches are commands rather than decks: `model` and `model_offsets` run the model and its block simulations, `logic` runs the logic around the model, and `flow` runs the OpenROAD flow.
 
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
@@ -159,7 +175,7 @@ The operating point of the clocked core does not converge in the tune, span and 
 
 A slip is a clock whose code differs from the number of stage crossings between its two sampling instants. The drawn samplers decide 0.5 to 1.25 ns after the falling edge of their internal clock, so each sampling instant is taken to lie anywhere in the 1.5 ns after that edge, and a clock is judged only where every stage stays at least 50 mV from its crossing over both spans. A reversal is a fall of the 64-clock mean code from one block to the next.
 
-The project adds two rows to the locked ones. startup_scenarios holds the start-up from power-up, from the complement latch and after a rail drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic.
+The project adds four rows to the locked ones. model_offsets and model_offset_spread run the model with four sampler offsets drawn from mismatch (see the results). startup_scenarios holds the start-up from power-up, from the complement latch and after a rail drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic, whose q changes @@SAMPLER_TCQ@@ after the clock pin. The drawn samplers' q changes later, @@FIGURE: clock-to-q of the four drawn samplers, least and greatest over the five corners, ns, from the core bench (extracted)@@, and the logic's input delays on q are set from the core bench.
 
 Four planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
 

@@ -12,12 +12,12 @@ A regulated feed copies the input onto the supply of a four-stage
 differential ring oscillator (VRING), so the ring's frequency follows the
 input. A two-stage Miller op-amp drives a PMOS pass device that holds VRING at
 the input with a low output impedance, and the input sees only the op-amp's
-gate. Four StrongARM samplers capture the ring's state at every rising clock
-edge as a 4-bit Johnson code. The logic decodes the phase and puts its
-modulo-8 difference from the previous clock on dout. The code is therefore
-the ring's phase advance per clock in eighths of a cycle, and its
-quantization error is first-order shaped. Decimation is left to your own
-logic.
+gate. Four StrongARM samplers capture the ring's state once a clock as a
+4-bit Johnson code. The logic decodes the phase and puts its modulo-8
+difference from the previous clock on dout. The code is therefore the ring's
+phase advance per clock in eighths of a cycle, and its quantization error is
+first-order shaped. You filter and decimate the codes in your own logic (see
+Decimation).
 
 Ports
 -----
@@ -27,31 +27,45 @@ Ports
 
    * - Port
      - Direction
+     - Levels
      - Description
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
+     - Analog supply of the feed, the bias, the ring and the samplers
    * - vin
      - analog in
-     - 1.00 to 1.30 V, from a source of 1 kohm or less. No signal current flows into it
+     - 1.00 to 1.30 V in the span (see Outside the input span)
+     - From a source of 1 kohm or less. No signal current flows into it
    * - ibias
      - analog in
-     - 10 uA into an NMOS diode
+     - set by its NMOS diode
+     - 10 uA
    * - clk
      - digital in
-     - 20 MHz. The samplers evaluate after each rising edge
+     - vss to vdd
+     - 20 MHz. Each sampler evaluates on its own delayed and buffered copy
+       of clk after each rising edge
    * - rst_n
      - digital in
-     - Active low. Asserts asynchronously and releases through a two-flop synchronizer
+     - vss to vdd
+     - Active low. Asserts asynchronously and releases through a two-flop
+       synchronizer
    * - test
      - digital in
+     - vss to vdd
      - Test-mode request, asynchronous, synchronized by two flops
    * - dout[2:0]
      - digital out
-     - Normal mode: the code. Test mode: dout[0] serial data, dout[1] frame, dout[2] low
+     - vss to vdd
+     - Normal mode: the code. Test mode: dout[0] serial data, dout[1] frame,
+       dout[2] low
 
 The analog top (vco_adc) exports q[3:0] and takes kick from the logic top
-(vco_adc_logic), which you place beside it.
+(vco_adc_logic), which you place beside it. Both run from the same vdd in
+every bench. The digital levels are those of the benches, which drive and
+read the pins between vss and vdd. Ratings beyond these ranges have not been
+simulated.
 
 Operating conditions
 --------------------
@@ -60,32 +74,69 @@ Operating conditions
    :header-rows: 1
 
    * - Condition
-     - Range
+     - Min
+     - Typical
+     - Max
+     - Note
    * - Supply
-     - 1.62 to 1.98 V
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+     -
    * - Temperature
-     - 0 to 70 C
+     - 0 C
+     - 27 C
+     - 70 C
+     -
    * - Input
-     - 1.00 to 1.30 V (full scale is a sine of 0.15 V amplitude about 1.15 V)
+     - 1.00 V
+     - 1.15 V
+     - 1.30 V
+     - Full scale is a sine of 0.15 V amplitude about 1.15 V
    * - Source resistance
+     -
      - 1 kohm
-   * - Clock
-     - 20 MHz, rising edges at least 0.3 ns
-   * - Bias
+     - 1 kohm
+     -
+   * - Clock frequency
+     -
+     - 20 MHz
+     -
+     -
+   * - Clock duty
+     - 40%
+     - 50%
+     - 60%
+     - See Interface timing
+   * - Clock edges
+     -
+     - 0.3 ns
+     -
+     - Driven through 50 ohm in the benches
+   * - Bias current
+     -
      - 10 uA
+     -
+     -
+   * - Process corners
+     -
+     - tt
+     -
+     - Signed off at tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and
+       fs_0C_1v62
 
 Performance
 -----------
 
 Every figure below comes from one run of ``signoff run
 signoff/vco_adc.toml`` by the project's CI on a clean clone on 2026-12-22
-(commit 4fd1d69), at the five sign-off corners tt_27C_1v80, ss_70C_1v62,
-ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62, with the mismatch samples at
-tt_27C_1v80. Every bench that holds the core simulated the netlist extracted
-from its layout (capacitance only). The bias mirror and the feed are
-schematics. Model figures come from the model of errors and noise, whose
-parameters the same run took from block simulations at each corner. The
-typical column is tt_27C_1v80 and the worst column names its corner.
+(commit 4fd1d69), at the five sign-off corners, with the mismatch samples at
+tt_27C_1v80, unless its row says otherwise. Every bench that holds the core
+simulated the netlist extracted from its layout (capacitance only). The bias
+mirror and the feed are schematics. Model figures come from the model of
+errors and noise, whose parameters the same run took from block simulations
+at each corner. The typical column is tt_27C_1v80 and the worst column names
+its corner.
 
 .. list-table::
    :header-rows: 1
@@ -108,11 +159,11 @@ typical column is tt_27C_1v80 and the worst column names its corner.
      - 59.3
      - 50.5 (ss_70C_1v62)
      - model
-   * - Model against transistors, mean code at 1.00, 1.15 and 1.30 V
+   * - Model against transistors at 1.00, 1.15 and 1.30 V
      - at most 1.5 % of span
-     - 0
-     - 0.73
-     - 0.79 (sf_0C_1v62)
+     -
+     - @@FIGURE: agreement at tt_27C_1v80, % of span, from the final CI run's model bench, whole ring cycles (model against extracted)@@
+     - @@FIGURE: worst agreement and its corner, % of span, from the final CI run's model bench (model against extracted)@@
      - model and extracted
    * - SNDR with four sampler offsets drawn from mismatch (4 samples)
      - at least 36 dB
@@ -176,10 +227,11 @@ typical column is tt_27C_1v80 and the worst column names its corner.
      - extracted
    * - Analog power at 1.30 V input
      - at most 0.8 mW at typical
-     -
+     - 0.473 (sf_0C_1v62)
      - 0.595
-     -
-     - extracted
+     - 0.733 (ff_0C_1v98)
+     - extracted. The corners other than tt_27C_1v80 are a run outside CI
+       (see Supply current)
    * - Slips at three DC inputs, corners and 5 mismatch samples
      - 0 clocks
      -
@@ -218,89 +270,280 @@ typical column is tt_27C_1v80 and the worst column names its corner.
      - OpenROAD flow, 5% derate
 
 One step is an eighth of a ring cycle. The span is the advance at 1.30 V
-less that at 1.00 V, 1.36 steps at tt_27C_1v80 (4.55 steps per volt). The
-agreement compares sums over 100 clocks, so it moves in quanta of 1 step in
-100 clocks, 0.73 % of span at tt_27C_1v80.
+less that at 1.00 V, 1.36 steps at tt_27C_1v80. The agreement compares the
+model's advance with the transistors' advance timed over whole ring cycles
+in the same windows.
 
-Model inputs
-------------
+DC transfer
+-----------
 
-At each corner the model takes the feed's DC transfer and closed-loop
-response (with the ring replaced by its average conductance and
-capacitance), the drawn core's frequency against a driven ring supply at nine
-levels from 0.98 to 1.32 V, one sampler's input offset, and a jitter from
-.noise of one ring stage held at its crossing point, divided by the stage's
-slew rate there.
+The mean code is the ring's phase advance a in steps per clock, and the ring
+frequency is a x 2.5 MHz. The table gives the advance at the ends of the span
+and the gain between them at each sign-off corner. It comes from ``signoff
+sim signoff/vco_adc.toml span --corner NAME --samples 0`` at each corner on
+2026-12-22 (commit 7d7349c, the extracted core with the schematic feed). The
+frame columns are 4096 a, what a test-mode frame reads at each end.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Feed offset, worst (mV)
-     - Sampler offset (mV)
-     - Stage noise (uV rms)
-     - Jitter per crossing (ps rms)
+     - Advance at 1.00 V (steps)
+     - Advance at 1.30 V (steps)
+     - Gain (steps per volt)
+     - Ring at 1.00 and 1.30 V (MHz)
+     - Frames at 1.00 and 1.30 V
    * - tt_27C_1v80
-     - -0.067
-     - 3.4
-     - 107
-     - 1.0
+     - 1.782
+     - 3.147
+     - 4.55
+     - 4.46 and 7.87
+     - 7301 and 12892
    * - ss_70C_1v62
-     - -0.064
-     - 29.4
-     - 199
-     - 2.6
+     - 1.339
+     - 2.358
+     - 3.40
+     - 3.35 and 5.90
+     - 5486 and 9659
    * - ff_0C_1v98
-     - -0.073
-     - 7.4
-     - 76
-     - 0.51
+     - 2.390
+     - 4.150
+     - 5.87
+     - 5.97 and 10.38
+     - 9789 and 17000
    * - sf_0C_1v62
-     - -0.125
-     - 1.4
-     - 22
-     - 0.31
+     - 1.246
+     - 2.518
+     - 4.24
+     - 3.12 and 6.30
+     - 5105 and 10315
    * - fs_0C_1v62
-     - -0.072
-     - -0.6
-     - 63
-     - 0.50
+     - 1.852
+     - 3.275
+     - 4.74
+     - 4.63 and 8.19
+     - 7585 and 13414
 
-The jitter is an estimate. ngspice has no periodic noise analysis and its
-devices are silent in transient, so the stage is linearized at its crossing
-point. At these levels jitter adds nothing visible to the SNDR.
+The same bench at tt_27C_1v80 with its 10 mismatch samples gave 1.773 to
+1.798 steps at 1.00 V (sigma 0.009) and 3.138 to 3.167 steps at 1.30 V (sigma
+0.010). Between the ends the transfer bends slightly (see the distortion row
+and the tuning curve), so the gain in the table is a secant. The gain varies
+by a factor of 1.7 over the corners, so every part must be calibrated (see
+Calibration).
 
-A corner loads no mismatch models, so the sampler offset in this table is
-the systematic one. It is read from a rising input ramp and so includes half
-the sampler's hysteresis, which is why it is not zero. The same offset is
-applied to all four samplers. The model_offsets row draws four offsets from
-mismatch in each of four samples at tt_27C_1v80. Their spread was 6.8 to
-19.4 mV rms, and the SNDR moved by less than 1 dB. Static threshold errors
-of this kind are shaped like the quantization error, because the code is a
-difference of phases. Note that the 29.4 mV at ss_70C_1v62 uses more than
-half of the 50 mV that the slip count leaves unjudged near a crossing.
+Supply current
+--------------
+
+The power bench holds the input at 1.30 V, where the ring draws most, and
+averages the supply current over 2 us after the start-up. The current
+includes the 10 uA bias reference, which the bench draws from vdd. The
+logic's own supply current is not included, because the logic runs as RTL
+in every bench. Each figure is one run of ``signoff sim signoff/vco_adc.toml
+power --corner NAME --samples 0`` on 2026-12-22 (extracted core, schematic
+feed and bias). CI judges the power row at tt_27C_1v80 alone. The other
+corners, and every corner at 1.98 V with ``--at vdd=1.98``, are runs outside
+CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current at the corner's supply
+     - Power at the corner's supply
+     - Current at 1.98 V
+     - Power at 1.98 V
+   * - tt_27C_1v80 (1.80 V)
+     - 331 uA
+     - 0.595 mW
+     - 341 uA
+     - 0.676 mW
+   * - ss_70C_1v62 (1.62 V)
+     - 297 uA
+     - 0.482 mW
+     - 319 uA
+     - 0.632 mW
+   * - ff_0C_1v98 (1.98 V)
+     - 370 uA
+     - 0.733 mW
+     - 370 uA
+     - 0.733 mW
+   * - sf_0C_1v62 (1.62 V)
+     - 292 uA
+     - 0.473 mW
+     - 315 uA
+     - 0.623 mW
+   * - fs_0C_1v62 (1.62 V)
+     - 335 uA
+     - 0.543 mW
+     - 358 uA
+     - 0.709 mW
+
+The worst supply current is 370 uA (0.733 mW) at ff_0C_1v98. Plan your
+supply for that figure. The converter has no power-down mode.
+
+Interface timing
+----------------
+
+Clock
+~~~~~
+
+Every bench drives clk at 20 MHz with 50% duty and 0.3 ns edges. clk drives
+one inverter in the core, which feeds one branch inverter per sampler. Inside
+each sampler a chain of inverters delays the clock, and a NAND of the
+delayed clock and a later, inverted copy opens an evaluation window of
+about 11 ns (8 ns at ff_0C_1v98, 16 ns at ss_70C_1v62). The NOR latch holds
+the decision from then until the next one. The window closes through the
+late chain, and the chain must recover while clk is low before the next
+window can open on time, so the duty matters.
+
+A copy of the ``sampler`` bench with the duty as a parameter (outside the
+project, schematic sampler, 2026-12-22) showed this at the sampler's own
+clock pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Duty
+     - Corners
+     - Result
+   * - 30 to 70%
+     - tt_27C_1v80, ss_70C_1v62, ff_0C_1v98
+     - q holds, and clock-to-q is within 0.01 ns of its value at 50%
+   * - 10 and 20%
+     - ss_70C_1v62
+     - q holds, clock-to-q unchanged. The window shortens to 5.6 and 10.6 ns
+   * - 80%
+     - ss_70C_1v62
+     - q holds, but the window opens 1.15 ns late and q changes 1.2 ns later
+   * - 90%
+     - ss_70C_1v62
+     - The sampler stops deciding
+
+Keep the duty between 40 and 60%. The drawn sampler's clock chain is slower
+than the schematic's, and it was not run at other duties. The logic uses
+rising edges only.
+
+Reset
+~~~~~
+
+rst_n low drives kick at once, without a clock, and clears every flop. kick
+pulls the outn nodes of stages 1 and 2 low, which moves the ring out of
+either of its common-mode latch states. When rst_n rises, kick falls on the second rising
+clock edge, and the first code after the release is zero. Hold rst_n low
+with the supply at its level and clk running for at least 300 ns (6 clocks).
+That is what the start-up benches apply from each latch state (290 ns, 6
+rising edges). Shorter resets have not been simulated. If the ring should
+still stand, the stall watchdog kicks it once a bit of q[3:0] has not
+changed for 16 clocks.
+
+Power-up
+~~~~~~~~
+
+The power-up scenario of the start-up bench ramps vdd from 0 V to the
+corner's supply in 1 us, with the input at 1.15 V, clk running from 10 ns,
+and rst_n low until 1.5 us, 0.5 us after the supply reaches its level. Hold
+rst_n low in the same way until your supply has settled. Slower ramps and a
+release during the ramp have not been simulated.
+
+The table gives the time from the event to the ring's full oscillation for
+each scenario of the start-up bench, one run of ``signoff sim
+signoff/vco_adc.toml startup --corner NAME --samples 0`` at each corner on
+2026-12-22 (extracted core with the RTL). The rail drop drops the input to
+0 V for 2 us and restores it with no reset, and its time counts from the
+input's return.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power-up, from reset release (us)
+     - Latch with stages 1 and 3 low, from reset release (us)
+     - Complement latch, from reset release (us)
+     - Rail drop, from the input's return (us)
+   * - tt_27C_1v80
+     - 0.114
+     - 0.131
+     - 0.103
+     - 0.323
+   * - ss_70C_1v62
+     - 0.131
+     - 0.151
+     - 0.113
+     - 0.382
+   * - ff_0C_1v98
+     - 0.101
+     - 0.117
+     - 0.095
+     - 0.266
+   * - sf_0C_1v62
+     - 0.132
+     - 0.150
+     - 0.115
+     - 0.704
+   * - fs_0C_1v62
+     - 0.110
+     - 0.128
+     - 0.100
+     - 0.303
+
+After a power-up the ring is therefore running within 0.14 us of the reset
+release at every corner, 1.64 us after the supply starts to rise in this
+scenario.
+
+Sampler outputs
+~~~~~~~~~~~~~~~
+
+q[3:0] leave the analog top and are captured by the logic on the next rising
+edge of clk. On the schematic sampler q changes 1.22 to 3.25 ns after the
+sampler's clock pin over the five corners at 1.62 and 1.98 V (``signoff sim
+signoff/vco_adc.toml sampler``, 2026-12-22). On the drawn core it changes
+@@FIGURE: clock-to-q of the four drawn samplers, least and greatest over the five corners, ns, from the core bench (extracted)@@
+after the core's clk pin. The logic's constraints take their input delays on
+q from the drawn core. Keep the wiring of q and kick between the two tops
+short, because the benches load each q with about 7 fF and kick drives two
+kick gates and about 50 fF of wire.
+
+Outputs
+~~~~~~~
+
+dout changes after each rising edge of clk and is meant to be captured by
+your logic on the next rising edge. The logic's constraints leave 10 ns of
+each period to your wiring and setup time, and the routed logic meets them
+at the slow and fast libraries with a 5% derate.
 
 Normal operation
 ----------------
 
-Hold rst_n low at power-up. While it is low, kick pulls the ring out of its
-common-mode latch. Kick falls on the second clock edge after rst_n rises,
-and the ring is in full oscillation within 0.16 us of the release at every
-corner. The first code after the release is zero, because there is no
-earlier phase to take the difference from.
-
 Each code is the phase advance of the ring over one clock, registered on dout
-two clocks after the sampling edge. Its mean over many clocks is 8 f / 20 MHz
-for a ring frequency f, and rises with the input. No code wraps, because the
-advance stays below 6.5 steps at every corner. A stall watchdog drives kick
-for 4 clocks whenever a bit of q[3:0] has not changed for 16 clocks, so the
-ring restarts after the rail drops and returns without a reset.
+two clocks after the sampling edge. Its mean over many clocks is
+8 f / 20 MHz for a ring frequency f, and rises with the input. No code wraps
+inside the span, because the advance stays below 6.5 steps at every corner.
+A stall watchdog drives kick for 4 clocks whenever a bit of q[3:0] has not
+changed for 16 clocks, so the ring restarts after the input drops and
+returns without a reset.
 
-To take the signal, low-pass filter and decimate the codes in your own
-logic. The quantization noise rises at 20 dB per decade, so a filter of
-second order or higher is needed. The static transfer is close to a straight
-line, and a cubic fitted to DC points removes most of what remains (see the
-stretch row above).
+Decimation
+----------
+
+The codes carry first-order shaped quantization noise, which rises at
+20 dB per decade, so you need a filter of second order or higher before you
+reduce the rate. The following is guidance. None of it is built into the
+logic yet.
+
+For DC telemetry, a plain sum of N codes divided by N gives the mean advance
+over those N clocks. The sum is within one step of the ring's continuous
+phase change, so the mean is within 1/N step of the ring's. With N = 1024
+(51.2 us) that is 0.072% of span at tt_27C_1v80 and 0.096% at ss_70C_1v62,
+the corner with the smallest span. Convert the mean to volts with your
+calibration.
+
+For waveforms, a third-order sinc filter decimating by 32 gives a value
+every 1.6 us (625 kS/s), droops by 1.1 dB at 100 kHz, and nulls the shaped
+noise at multiples of 625 kHz. Its kernel spans 94 clocks. When the advance
+sits near a whole step, the first-order loop makes a slow idle pattern of
+codes, and a single filtered value can then be off by up to the kernel's
+largest weight, 768/32,768 = 0.023 step (about 2% of span). Use the plain
+mean for DC readings.
 
 Test mode
 ---------
@@ -315,8 +558,8 @@ Procedure
 1. Set the first input level and let it settle. The whole-converter benches
    judge codes from 0.5 us (10 clocks) after each input step.
 2. Raise test and read one frame.
-3. Lower test, set the second level and let it settle.
-4. Raise test again and read one frame.
+3. Lower test, set the next level and let it settle.
+4. Raise test again and read one frame. Repeat for every level.
 
 A frame is shifted out while the next window runs, so a level change or a
 reset during a window spoils the frame that carries it. Discard such a frame.
@@ -353,34 +596,165 @@ is the code that normal mode puts on dout at edge n + 2.
 
 In test mode dout[2] is low, and dout[1:0] are low between frames. The first
 frame after test rises in clock k therefore occupies edges k + 4099 to
-k + 4114.
+k + 4114, and each level costs about 4115 clocks (206 us) after it settles.
 
-Arithmetic
+Calibration
+-----------
+
+There is no trim, so you calibrate each part from test-mode frames. A frame
+S read at input v gives the mean advance a = S / 4096 steps a clock. Each
+sum is within one step of the ring's continuous phase change over its
+window, so each mean carries up to 1/4096 step of error, 54 uV at
+tt_27C_1v80 and 72 uV at ss_70C_1v62 (0.018% and 0.024% of span).
+
+Two levels
 ~~~~~~~~~~
 
-A frame S at input v gives the mean advance a = S / 4096 steps a clock and the
-ring frequency f = a x 20 MHz / 8. From frames S1 at v1 and S2 at v2:
+From frames S1 at v1 and S2 at v2:
 
 * gain G = (S2 - S1) / (4096 (v2 - v1)) steps per volt,
 * offset a0 = S1 / 4096 - G v1 steps (the advance extrapolated to 0 V), or
   the advance at 1.00 V, a(1.00) = S1 / 4096 + G (1.00 - v1).
 
-Each sum is within one step of the ring's continuous phase change over its
-window, so each mean carries up to 1/4096 step of error.
+A reading a then gives v = (a - a0) / G. The straight line leaves the
+transfer's bend in the reading.
 
-The logic bench of the same CI run followed this procedure at 1.00 and
-1.30 V with the model's codes at tt_27C_1v80, and read frames of 7290 and
-12903. They give G = 4.568 steps per volt and a0 = -2.788 steps, against the
+The logic bench of the CI run followed this procedure at 1.00 and 1.30 V
+with the model's codes at tt_27C_1v80, and read frames of 7290 and 12903.
+They give G = 4.568 steps per volt and a0 = -2.788 steps, against the
 secant of the transistors' tuning curve at the same levels of 4.549 steps per
 volt and -2.767 steps (extracted core). The bench's tolerance, from the end
 error of the two sums and the 1.5% agreement limit, is 0.138 steps per volt
 and 0.159 steps.
 
+Four or more levels
+~~~~~~~~~~~~~~~~~~~
+
+To remove the bend, read frames at four or more levels across the span (for
+example 1.00, 1.10, 1.20 and 1.30 V) and fit the input voltage as a cubic in
+the mean advance by least squares:
+
+   v = b0 + b1 a + b2 a^2 + b3 a^3, with a = S / 4096 at each level.
+
+A reading a then gives v from the same cubic. With exactly four levels the
+cubic passes through every point, so a fifth level shows you the residual.
+The cubic is a static correction fitted from DC levels. Apply it to
+filtered or averaged values, never to the raw 3-bit codes, because the
+cubic would fold the shaped quantization noise into the band. The model's
+stretch row uses the same kind of cubic, fitted from DC points.
+
+For the tester, take the levels in turn with the procedure above: set the
+level, wait at least 0.5 us, raise test, read the first frame, lower test.
+Four levels take about 0.83 ms and their settling. Store the two or four coefficients where
+your logic or your host reads them.
+
+Outside the input span
+----------------------
+
+Defined behaviour outside the span is not built yet. What is known today
+comes from a probe run of the span deck on the extracted core at commit
+b538096, outside CI. Above 1.30 V the feed follows the input until its pass
+device runs out of headroom, about 20 mV below vdd. At ff_0C_1v98 the
+advance is 5.95 steps at 1.60 V, 7.09 steps at 1.80 V and 7.93 steps at
+1.98 V, so near the supply the advance passes the 6.5 steps at which the
+code is guaranteed not to wrap, and an over-voltage can read low. At the
+1.62 V corners VRING tops out at 1.60 V, which gives at most 5.34 steps
+(ff_70C_1v62). Below 1.00 V the ring slows, and near 0 V it stops and the
+watchdog kicks it. What the codes read from a stopped ring cannot be
+simulated, because ngspice's devices are silent in transient. Do not rely
+on a reading outside 1.00 to 1.30 V.
+
+Corrected SNDR over the tuning
+------------------------------
+
+The corrected SNDR depends on where the sine sits against whole-step
+advances. At tt_27C_1v80 the -6 dBFS sine sweeps the advance over about 2.1
+to 2.8 steps and never crosses a whole step, so the main idle tone stays out
+of the band. The model was run with the tuning scaled over plus and minus 5%
+at each corner (model bench outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Uncorrected SNDR, least and greatest (dB)
+     - Corrected SNDR, least and greatest (dB)
+     - Scale at the least corrected SNDR
+   * - tt_27C_1v80
+     - @@FIGURE: uncorrected SNDR range over tuning 0.95 to 1.05, tt_27C_1v80, from the model bench outside CI (model)@@
+     - @@FIGURE: corrected SNDR range over tuning 0.95 to 1.05, tt_27C_1v80, from the model bench outside CI (model)@@
+     - @@FIGURE: scale at the least corrected SNDR, tt_27C_1v80 (model)@@
+   * - Worst corner
+     - @@FIGURE: uncorrected SNDR range over tuning 0.95 to 1.05 at the worst corner, with its name (model)@@
+     - @@FIGURE: corrected SNDR range over tuning 0.95 to 1.05 at the worst corner (model)@@
+     - @@FIGURE: scale at the least corrected SNDR at the worst corner (model)@@
+
+Quote the least corrected figure, @@FIGURE: least corrected SNDR over tuning 0.95 to 1.05 and all corners, dB (model)@@,
+as the converter's corrected SNDR.
+
+Model inputs
+------------
+
+At each corner the model takes the feed's DC transfer and closed-loop
+response (with the ring replaced by its average conductance and
+capacitance), the drawn core's frequency against a driven ring supply at nine
+levels from 0.98 to 1.32 V, the sampler's input offset, and a jitter from
+.noise of one ring stage, divided by the stage's slew rate at its crossing.
+The figures below are those of the model bench in the final CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Feed offset, worst (mV)
+     - Sampler offset, 50% point (mV)
+     - Sampler chatter band (mV)
+     - Jitter per crossing (ps rms)
+   * - tt_27C_1v80
+     - -0.067
+     - @@FIGURE: sampler offset as the 50% point, tt_27C_1v80, from the model bench's sampler run (sampler schematic)@@
+     - @@FIGURE: chatter band, tt_27C_1v80 (sampler schematic)@@
+     - @@FIGURE: jitter, tt_27C_1v80, from the model bench (estimate, extracted loads)@@
+   * - ss_70C_1v62
+     - -0.064
+     - @@FIGURE: sampler offset as the 50% point, ss_70C_1v62 (sampler schematic)@@
+     - @@FIGURE: chatter band, ss_70C_1v62 (sampler schematic)@@
+     - @@FIGURE: jitter, ss_70C_1v62 (estimate)@@
+   * - ff_0C_1v98
+     - -0.073
+     - @@FIGURE: sampler offset as the 50% point, ff_0C_1v98 (sampler schematic)@@
+     - @@FIGURE: chatter band, ff_0C_1v98 (sampler schematic)@@
+     - @@FIGURE: jitter, ff_0C_1v98 (estimate)@@
+   * - sf_0C_1v62
+     - -0.125
+     - @@FIGURE: sampler offset as the 50% point, sf_0C_1v62 (sampler schematic)@@
+     - @@FIGURE: chatter band, sf_0C_1v62 (sampler schematic)@@
+     - @@FIGURE: jitter, sf_0C_1v62 (estimate)@@
+   * - fs_0C_1v62
+     - -0.072
+     - @@FIGURE: sampler offset as the 50% point, fs_0C_1v62 (sampler schematic)@@
+     - @@FIGURE: chatter band, fs_0C_1v62 (sampler schematic)@@
+     - @@FIGURE: jitter, fs_0C_1v62 (estimate)@@
+
+The feed offsets are those of the CI run of commit 4fd1d69. The jitter is an
+estimate. ngspice has no periodic noise analysis and its devices are silent
+in transient, so the stage is linearized where its own outputs cross. At
+these levels jitter adds nothing visible to the SNDR.
+
+The sampler's offset is the 50% point of slow input ramps in both
+directions. Near it the decision chatters over a band, which the model
+treats as a random threshold. A corner loads no mismatch models, so the
+offset in this table is the systematic one. The model_offsets row draws four
+offsets from mismatch in each of four samples at tt_27C_1v80. Their spread
+was 6.8 to 19.4 mV rms in the CI run of commit 4fd1d69, and the SNDR moved by
+less than 1 dB. Static threshold errors of this kind are shaped like the
+quantization error, because the code is a difference of phases.
+
 Curves
 ------
 
 The plots are drawn by ``doc/plots.py`` (``make plots``) from the run folders
-of the same CI run.
+of the CI run of commit 4fd1d69.
 
 .. figure:: tuning.png
 
@@ -419,8 +793,10 @@ The shortest bench of each block ran once outside CI at the crossings that
 the ranges allow (``make crossings``, extracted core, 2026-12-22). Every
 figure meets its limit. Two rows are worse there than at any sign-off
 corner: the least advance, 1.24 steps at ss_0C_1v62, and the phase margin,
-59.7 deg at fs_70C_1v62 with low resistance and capacitance. The README has
-the whole table. The model was not run at the crossings.
+59.7 deg at fs_70C_1v62 with low resistance and capacitance, 4.7 deg above
+its limit (rerun with ``signoff sim bench/crossings.toml loop`` on
+2026-12-22, same figure). The README has the whole table. The model was not
+run at the crossings.
 
 Lock to the clock
 -----------------
@@ -434,11 +810,72 @@ steps, 0.129% at 3 steps (tt_27C_1v80) and 0.072% at 4 steps
 (ff_0C_1v98), all below the 0.3% that the bench allows. The point of 3.5
 steps falls at 1.3748 V, above the input span, and was not swept.
 
+Delivered views
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+     - State
+   * - Schematics and symbols of the leaf cells (bias_mirror, feed_amp,
+       ring_stage, sampler)
+     - ``cells/``
+     - xschem, committed
+   * - SPICE netlists of the leaf cells
+     - ``build/netlist/`` from ``make netlist``
+     - generated by xschem, not committed
+   * - Hand-written SPICE levels (ring, feed, vco_core, vco_adc) and the
+       logic's co-simulation wrapper
+     - ``spice/``
+     - committed
+   * - Layout of the core
+     - ``layout/vco_core.tcl``, built into ``build/layout/vco_core.gds`` by
+       ``make layout``
+     - Magic script committed, GDS built and not committed
+   * - Extracted netlist of the core
+     - ``netlists/vco_core.spice`` in the folder of any ``signoff`` run
+     - Magic, capacitance only, built and not committed
+   * - RTL of the logic
+     - ``rtl/``
+     - SystemVerilog, committed
+   * - Timing constraints of the logic
+     - ``flow/constraint.sdc``
+     - committed
+   * - Routed logic
+     - ``results/sky130hd/vco_adc_logic/base/`` in the flow's run folder
+       (``make flow`` writes ``build/flow``): final GDS, DEF, Verilog
+       netlist and SDC
+     - OpenROAD flow on sky130hd, built and not committed
+   * - Model of errors and noise, measurements
+     - ``vcoadc/``
+     - Python, committed
+   * - Benches and sign-off configurations
+     - ``bench/``, ``signoff/``
+     - ngspice decks and commands, committed
+   * - Datasheet
+     - ``doc/datasheet.rst``
+     - this document
+
+The feed, the bias mirror and the analog top are not drawn yet, and there is
+no LEF of the core. The drawn core measures 206.5 by 126.4 um, 26,102 um2
+(``signoff run signoff/vco_core.toml`` in the CI run of commit 4fd1d69, and
+the GDS's bounding box at commit 7d7349c). That run found zero errors in the
+kit's KLayout DRC deck and in Magic's full rules, antenna rules aside, and an
+LVS match against the schematic of vco_core. The extraction of ``signoff sim
+signoff/vco_core.toml core`` on 2026-12-22 matched its schematic in LVS
+too.
+
 Limitations
 -----------
 
 * The feed and the bias mirror are simulated as schematics, with estimated
   wire loads. Only the core is drawn.
-* The core was extracted with capacitance only.
+* The core was extracted with capacitance only, and its wiring is the same
+  at every corner.
+* The sign-off's DRC leaves antenna rules aside on the core.
 * The jitter is an estimate from .noise, as above.
-* Antenna rules are not checked on the core.
+* The sampler's chatter band is not mended yet.
+* No bench dips the supply. The start-up scenario called a rail drop drops
+  the input.

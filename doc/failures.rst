@@ -56,17 +56,24 @@ Sampler output changed before the hold window closed
 
 With a large input the first sampler decided in 0.52 ns, so q changed less
 than 1 ns after the next rising edge and the logic could capture the new
-decision instead of the held one. The tail was cut from 20 to 10 uA and two
-long-channel inverters were added to the sampler's clock path. The shortest
-clock-to-q was then 1.32 ns (ff_0C_1v98, 1.98 V, 0.4 V input) and the longest
-3.46 ns (ss_70C_1v62, 1.62 V, 5 mV input), from the ``sampler`` bench. With
-the final sampler, described below, the same bench gives 1.34 ns
-(ff_0C_1v98, 1.98 V) to 3.50 ns (ss_70C_1v62, 1.62 V) at the five CI
-corners.
+decision instead of the held one (``sampler`` bench, schematic, run not
+recorded). The tail was cut from 20 to 10 uA and two long-channel inverters
+were added to the sampler's clock path. The shortest clock-to-q was then
+1.32 ns (ff_0C_1v98, 1.98 V, 0.4 V input) and the longest 3.46 ns
+(ss_70C_1v62, 1.62 V, 5 mV input), from the ``sampler`` bench (schematic,
+run not recorded). With the final sampler, described below, and its
+buffered delayed clock, the same bench gives 1.22 ns (ff_0C_1v98, 1.98 V,
+0.4 V input) to 3.25 ns (ss_70C_1v62, 1.62 V, 5 mV input) at the five CI
+corners (``signoff sim signoff/vco_adc.toml sampler`` at each corner,
+schematic, 2026-12-22). These figures are the schematic sampler's, timed
+from the sampler's clock pin. On the drawn core q changes later,
+@@FIGURE: clock-to-q of the four drawn samplers, least and greatest over the five corners, ns, from the core bench (extracted)@@
+after the core's clk pin.
 
 The same bench first gave 5.96 ns at sf_0C_1v62 with a 5 mV input. Its input
 common mode was 0.6 V, but the ring's outputs cross at 0.06 to 0.15 V. At a
-common mode of 0.12 V the worst case is 2.9 ns.
+common mode of 0.12 V the worst case was 2.9 ns (run not recorded), and the
+bench now holds its inputs there.
 
 Op-amp gain and drift short at the skewed corner
 ------------------------------------------------
@@ -79,7 +86,9 @@ there. The gain fell to 62 to 65 dB and the offset drift over the supply range
 reached 102 uV. Wider loads (W/L of 16) and a longer pair gave 71 dB and
 57 uV. The runs behind these figures (schematic) are not recorded. The
 ``loop`` bench prints the op-amp's own DC gain as ``opamp_db``, and for the
-current design it gives @@OPAMP@@.
+current design it gives 75.9 to 76.1 dB at tt_27C_1v80 and 71.3 to 74.7 dB
+at sf_0C_1v62 over the bench's three inputs (``signoff sim
+signoff/vco_adc.toml loop`` at each corner, schematic feed, 2026-12-22).
 
 Feed crossover too high
 -----------------------

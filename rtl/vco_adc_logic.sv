@@ -50,8 +50,7 @@ module vco_adc_logic (
   // Capture the samplers on the edge after they decide
   // Each sampler evaluates in a short window of its own delayed and buffered
   // clock after the edge, not while clk is high, and its NOR latch holds q
-  // from one decision to the next, so the next edge sees a stable
-  // code.
+  // from one decision to the next, so the next edge sees a stable code.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       q_held  <= '0;

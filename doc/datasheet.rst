@@ -387,8 +387,9 @@ Interface timing
 Clock
 ~~~~~
 
-Every bench drives clk at 20 MHz with 50% duty and 0.3 ns edges. clk drives
-one inverter in the core, which feeds one branch inverter per sampler. Inside
+Every ngspice bench drives clk at 20 MHz with 50% duty and 0.3 ns edges.
+clk drives one inverter in the core, which feeds one branch inverter per
+sampler. Inside
 each sampler a chain of inverters delays the clock, and a NAND of the
 delayed clock and a later, inverted copy opens an evaluation window of
 about 11 ns (8 ns at ff_0C_1v98, 16 ns at ss_70C_1v62). The NOR latch holds

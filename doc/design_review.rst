@@ -108,7 +108,7 @@ test or run that covers it.
      - CI corners tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and
        fs_0C_1v62. The other crossings run once outside CI and are recorded.
      - The locked corners of every row, the crossing runs recorded in the
-       datasheet.
+       README.
    * - R11
      - The supply-rejection split left 0.22 to 0.41% of span against 0.3%,
        and a 150-clock mean carried half the 1.5% agreement allowance as end
@@ -244,7 +244,8 @@ test or run that covers it.
      - major
      - The StrongARM and its latch are mirrored about one axis, devices,
        spines and track levels alike (see the design failures). The extracted
-       sampler's offset is 0.03 mV, with 1.0 mV of hysteresis.
+       sampler's offset is 0.03 mV, with 1.0 mV of hysteresis, read with
+       input steps of 2.5 mV.
      - The sampler offset deck on the extracted sampler, rising and falling
        ramps, recorded in the design failures. ``conversion_dc_mismatch`` on
        the extracted core.

@@ -60,7 +60,7 @@ The slip count leaves a clock unjudged where a stage is within 50 mV of its cros
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 | vin | analog in | 1.00 to 1.30 V from a 1 kohm source |
 | ibias | analog in | 10 uA into an NMOS diode |
-| clk | digital in | 20 MHz, 50% duty in every bench. Each sampler evaluates on its own delayed and buffered copy of the clock, for about 11 ns (8 to 16 ns over the corners) from shortly after each rising edge, and its latch holds the decision until the next |
+| clk | digital in | 20 MHz, 50% duty in every ngspice bench. Each sampler evaluates on its own delayed and buffered copy of the clock, for about 11 ns (8 to 16 ns over the corners) from shortly after each rising edge, and its latch holds the decision until the next |
 | rst_n | digital in | Active low. Asserts asynchronously and releases on clk |
 | test | digital in | Test-mode request, asynchronous, synchronized in the logic. While it is high, dout carries the code sums of 4096-clock windows as serial frames (see the datasheet) |
 | dout[2:0] | digital out | Normal mode: phase advance of the ring per clock, registered, two clocks after the sampling edge. Test mode: dout[0] serial data, dout[1] frame, dout[2] low |
@@ -112,7 +112,7 @@ A fresh machine needs the tools below. The versions are those of the machine on 
 | SKY130 PDK (sky130A) under `PDK_ROOT` | open_pdks 1.0.493 | device models, xschem and Magic set-up, DRC decks, standard cells |
 | xschem | 3.4.7 | netlists of the leaf cells |
 | Magic | 8.3.629 | the core's layout, its extraction and DRC |
-| ngspice with its `ivlng` library | 45 | every bench, `ivlng` co-simulating the logic in Icarus |
+| ngspice with its `ivlng` library | 45 | the benches, `ivlng` co-simulating the logic in Icarus |
 | Icarus Verilog | 13.0 | the logic's benches and the co-simulation |
 | Yosys with `read_slang` built in | 0.69 | synthesis in the flow |
 | OpenROAD, and the OpenROAD flow under `FLOW_HOME` | 26Q2 | the logic's place and route (`make flow`) |

@@ -263,9 +263,10 @@ opposite directions, the coupling counts twice, and the ``core`` bench gave
 1.30 V), against 2.11 and 3.74 from the schematic. A ground track now runs
 between every pair of node tracks. The coupling between complements fell to
 3 fF and the advance rose to 1.78 and 3.15 steps. Each node now carries
-94.9 to 96.5 fF of wiring (the capacitance on each ring node summed from the
-extracted netlist of ``signoff sim signoff/vco_core.toml core`` at
-tt_27C_1v80). Most of it is the full-width track, which every node needs so
+94.9 to 96.5 fF of wiring, 3.1 fF of it to its complement (the capacitance
+on each ring node summed from the extracted netlist of ``signoff sim
+signoff/vco_core.toml core`` at tt_27C_1v80, which also gave 1.78 and 3.15
+steps). Most of it is the full-width track, which every node needs so
 that the crossed link is no longer than the others.
 
 Staggered gate contacts on a minimum-length switch

@@ -334,7 +334,7 @@ Calibration).
 Supply current
 --------------
 
-The power bench holds the input at 1.30 V, where the ring draws most, and
+The power bench holds the input at 1.30 V, the top of the span, and
 averages the supply current over 2 us after the start-up. The current
 includes the 10 uA bias reference, which the bench draws from vdd. The
 logic's own supply current is not included, because the logic runs as RTL
@@ -389,10 +389,10 @@ Clock
 
 Every ngspice bench drives clk at 20 MHz with 50% duty and 0.3 ns edges.
 clk drives one inverter in the core, which feeds one branch inverter per
-sampler. Inside
-each sampler a chain of inverters delays the clock, and a NAND of the
-delayed clock and a later, inverted copy opens an evaluation window of
-about 11 ns (8 ns at ff_0C_1v98, 16 ns at ss_70C_1v62). The NOR latch holds
+sampler. Inside each sampler a chain of inverters delays the clock, and a
+NAND of the delayed clock and a later, inverted copy opens an evaluation
+window of about 11 ns (8 ns at ff_0C_1v98, 16 ns at ss_70C_1v62, schematic
+sampler in the duty runs below). The NOR latch holds
 the decision from then until the next one. The window closes through the
 late chain, and the chain must recover while clk is low before the next
 window can open on time, so the duty matters.
@@ -429,8 +429,8 @@ Reset
 
 rst_n low drives kick at once, without a clock, and clears every flop. kick
 pulls the outn nodes of stages 1 and 2 low, which moves the ring out of
-either of its common-mode latch states. When rst_n rises, kick falls on the second rising
-clock edge, and the first code after the release is zero. Hold rst_n low
+either of its common-mode latch states. When rst_n rises, kick falls on the
+second rising clock edge, and the first code after the release is zero. Hold rst_n low
 with the supply at its level and clk running for at least 300 ns (6 clocks).
 That is what the start-up benches apply from each latch state (290 ns, 6
 rising edges). Shorter resets have not been simulated. If the ring should

@@ -846,8 +846,8 @@ Delivered views
      - committed
    * - Routed logic
      - ``results/sky130hd/vco_adc_logic/base/`` in the flow's run folder
-       (``make flow`` writes ``build/flow``): final GDS, DEF, Verilog
-       netlist and SDC
+       (``make flow`` writes ``build/flow``): ``6_final.gds``, ``.def``,
+       ``.v``, ``.sdc``, ``.spef`` and ``.odb``
      - OpenROAD flow on sky130hd, built and not committed
    * - Model of errors and noise, measurements
      - ``vcoadc/``

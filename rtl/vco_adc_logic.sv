@@ -49,9 +49,10 @@ module vco_adc_logic (
   );
 
   // Capture the samplers on the edge after they decide
-  // On the drawn core their outputs settle 4.9 to 16.2 ns after the clock
-  // pin and the NOR latch holds them through the reset phase, so the next
-  // edge sees a stable code.
+  // Each sampler evaluates on its own delayed and buffered clock, and its
+  // NOR latch holds q from one decision to the next. On the drawn core q
+  // settles 4.9 to 16.2 ns after the clock pin, so the next edge sees a
+  // stable code.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       q_held  <= '0;

@@ -498,9 +498,10 @@ q[3:0] leave the analog top and are captured by the logic on the next rising
 edge of clk. On the schematic sampler q changes 1.22 to 3.25 ns after the
 sampler's clock pin over the five corners at 1.62 and 1.98 V (``signoff sim
 signoff/vco_adc.toml sampler``, 2026-12-22). On the drawn core it changes
-@@FIGURE: clock-to-q of the four drawn samplers, least and greatest over the five corners, ns, from the core bench (extracted)@@
-after the core's clk pin. The logic's constraints take their input delays on
-q from the drawn core. Keep the wiring of q and kick between the two tops
+4.9 ns (ff_0C_1v98) to 16.2 ns (ss_70C_1v62) after the core's clk pin (``signoff sim signoff/vco_core.toml core`` at the five corners, extracted, 2026-12-22). The logic's constraints take their input delays on
+q from the drawn core: 4 ns at least and 20 ns at most after the clock pin.
+The core's configuration holds every change of q inside that window at
+every corner (row core_q_timing). Keep the wiring of q and kick between the two tops
 short, because the benches load each q with about 7 fF and kick drives two
 kick gates and about 50 fF of wire.
 

@@ -399,7 +399,8 @@ test or run that covers it.
      - The core bench measures the clock-to-q of all four drawn samplers at
        every corner, and the logic's input delays on q are set from it.
      - ``core`` bench's clock-to-q and its project row
-       (@@FIGURE: clock-to-q of the four drawn samplers, least and greatest over the five corners, ns, from the core bench (extracted)@@).
+       (4.9 to 16.2 ns over the five corners against the SDC's 4 to 20 ns,
+       ``signoff sim signoff/vco_core.toml core``, extracted, 2026-12-22).
    * - E10
      - The drawn latch outputs run 0.4 um from the StrongARM outputs
        (4.5 fF each), so the drawn sampler alternates over -0.07 to +1.53 mV

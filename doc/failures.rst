@@ -67,8 +67,7 @@ buffered delayed clock, the same bench gives 1.22 ns (ff_0C_1v98, 1.98 V,
 corners (``signoff sim signoff/vco_adc.toml sampler`` at each corner,
 schematic, 2026-12-22). These figures are the schematic sampler's, timed
 from the sampler's clock pin. On the drawn core q changes later,
-@@FIGURE: clock-to-q of the four drawn samplers, least and greatest over the five corners, ns, from the core bench (extracted)@@
-after the core's clk pin.
+4.9 ns (ff_0C_1v98) to 16.2 ns (ss_70C_1v62) after the core's clk pin (``signoff sim signoff/vco_core.toml core`` at the five corners, extracted, 2026-12-22).
 
 The same bench first gave 5.96 ns at sf_0C_1v62 with a 5 mV input. Its input
 common mode was 0.6 V, but the ring's outputs cross at 0.06 to 0.15 V. At a

@@ -175,7 +175,7 @@ The operating point of the clocked core does not converge in the tune, span and 
 
 A slip is a clock whose code differs from the number of stage crossings between its two sampling instants. The drawn samplers decide 0.5 to 1.25 ns after the falling edge of their internal clock, so each sampling instant is taken to lie anywhere in the 1.5 ns after that edge, and a clock is judged only where every stage stays at least 50 mV from its crossing over both spans. A reversal is a fall of the 64-clock mean code from one block to the next.
 
-The project adds four rows to the locked ones. model_offsets and model_offset_spread run the model with four sampler offsets drawn from mismatch (see the results). startup_scenarios holds the start-up from power-up, from the complement latch and after a rail drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic, whose q changes 1.22 to 3.25 ns after its clock pin over the five corners at 1.62 and 1.98 V (`signoff sim signoff/vco_adc.toml sampler`, 2026-12-22). The drawn samplers' q changes later, @@FIGURE: clock-to-q of the four drawn samplers, least and greatest over the five corners, ns, from the core bench (extracted)@@, and the logic's input delays on q are set from the core bench.
+The project adds four rows to the locked ones. model_offsets and model_offset_spread run the model with four sampler offsets drawn from mismatch (see the results). startup_scenarios holds the start-up from power-up, from the complement latch and after a rail drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic, whose q changes 1.22 to 3.25 ns after its clock pin over the five corners at 1.62 and 1.98 V (`signoff sim signoff/vco_adc.toml sampler`, 2026-12-22). The drawn samplers' q changes later, 4.9 ns (ff_0C_1v98) to 16.2 ns (ss_70C_1v62) after the core's clk pin (`signoff sim signoff/vco_core.toml core` at the five corners, extracted, 2026-12-22), and the logic's input delays on q are set from the core bench.
 
 Four planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
 

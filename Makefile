@@ -11,7 +11,7 @@ CELLS := bias_mirror feed_amp ring_stage sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings offset lock loop-probe flow clean
+.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings offset lock loop-probe tuning-spread flow clean
 
 all: netlist layout logic
 
@@ -98,6 +98,12 @@ lock: netlist
 PROBE_OUT ?= build/loop-probe
 loop-probe: netlist
 	signoff sim $(CONFIG) loop --corner tt_27C_1v80 --at probe_freq=2e6,5e6,12e6 -j 3 --out $(PROBE_OUT)
+
+# Corrected SNDR with the tuning curve scaled by 0.95, 1.00 and 1.05, run outside CI
+# It reads the parameters.json of every model run under MODEL_RUNS.
+MODEL_RUNS ?= build/signoff/vco_adc
+tuning-spread:
+	$(PYTHON) -m vcoadc.tuning_spread $(MODEL_RUNS)
 
 clean:
 	rm -rf build spec

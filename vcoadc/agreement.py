@@ -1,7 +1,10 @@
 """Model against the whole converter."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
+from vcoadc import model
 from vcoadc.measure import (
     MeasurementError,
     STEPS_PER_CYCLE,
@@ -9,49 +12,44 @@ from vcoadc.measure import (
     code_increments,
     crossing_times,
     decode_phase,
+    settled_over_aperture,
 )
+from vcoadc.ring import cycles_between, phase_at, phase_events
 
-# The samplers decide about 2 ns after the core's clock pin: their delayed
-# clkb falls about 1.5 ns after it and the drawn latch turns 0.5 to 1.25 ns
-# later. Only the model's starting phase depends on it, by 0.05 step a ns.
-SAMPLE_DELAY_S = 2e-9
+# The clock here is the samplers' own delayed clkb, inverted, and the drawn
+# latch decides 0.5 to 1.25 ns after it falls. Only the model's starting
+# phase depends on this delay, by 0.05 step a ns.
+SAMPLE_DELAY_S = 0.75e-9
 
 # q settles 1 to 5 ns after the sampling edge and holds until after the next
 # edge, so it is read 1 ns before that edge.
 READ_BEFORE_S = 1e-9
 
+# A window sum is the phase at its end less that at its start, each read
+# through the samplers, so it stands within one step of the true advance.
+# Two sums over the same window then differ by at most their advances'
+# difference over the window plus two steps.
+SUM_END_STEPS = 2
 
-def continuous_phase(time, stages):
-    """Ring phase in steps as a function of time, from the stage crossings.
 
-    stages holds the four samplers' differential inputs, stage 1 first. Stage
-    k + 1 rising through zero is the phase boundary k + 1 and falling through
-    zero is k + 5 (modulo 8), as q[k] rises and falls. The boundaries are
-    unwrapped in time order, a step back counting as -1, and the phase is
-    interpolated linearly between them. Returns (instants, phase).
+@dataclass
+class Window:
+    """The transistors over one settled window of clocks.
+
+    first: index of the window's first sampling edge. total: code sum of the
+    window's clocks. index0: phase index that q reads at the first sampling
+    instant. phase0: continuous phase at that instant.
+    advance: mean advance (steps a clock) from whole ring cycles inside the
+    window. resolution: bound (steps a clock) of advance's error from the
+    timing of its two end crossings.
     """
-    events = []
-    for k, stage in enumerate(stages):
-        for instant in crossing_times(time, stage, 0.0, "rising"):
-            events.append((instant, (k + 1) % STEPS_PER_CYCLE))
-        for instant in crossing_times(time, stage, 0.0, "falling"):
-            events.append((instant, (k + 5) % STEPS_PER_CYCLE))
-    if len(events) < 2:
-        raise MeasurementError(f"{len(events)} stage crossings, too few for a phase")
-    events.sort()
-    instants = np.array([event[0] for event in events])
-    labels = np.array([event[1] for event in events])
-    step = np.mod(np.diff(labels), STEPS_PER_CYCLE)
-    step = np.where(step > STEPS_PER_CYCLE // 2, step - STEPS_PER_CYCLE, step)
-    return instants, labels[0] + np.concatenate(([0], np.cumsum(step)))
 
-
-def phase_at(instants, phase, when):
-    """Continuous phase at the times when, which must lie inside the crossings."""
-    when = np.asarray(when, dtype=float)
-    if np.any(when < instants[0]) or np.any(when > instants[-1]):
-        raise MeasurementError("a sampling instant lies outside the stage crossings")
-    return np.interp(when, instants, phase)
+    first: int
+    total: int
+    index0: int
+    phase0: float
+    advance: float
+    resolution: float
 
 
 def sampled_q(time, bits, vdd, edges):
@@ -69,39 +67,105 @@ def window_sum(codes, first, clocks):
 
 
 def transistor_windows(time, clock, vdd, bits, stages, opens, clocks):
-    """Code sum, starting phase and mean advance of the converter over each settled window.
+    """The transistors' code sum, starting phase and advance over each settled window.
 
     opens holds the time at which each window opens. A window starts at the
-    first clock edge after it and holds the codes of the next clocks. The
-    mean advance is the continuous phase's, in steps a clock, which no wrap
-    of the codes can hide. Returns a list of (sum, phase at the first
-    sampling instant, mean advance).
+    first clock edge after it and holds the codes of the next clocks. Its
+    advance counts the stage crossings over whole ring cycles between its
+    first and last sampling instants, which no wrap of the codes can hide.
     """
-    edges = clock_instants(time, clock, vdd)
-    if edges.size < 3:
-        raise MeasurementError(f"{edges.size} clock edges, too few")
-    codes = code_increments(decode_phase(sampled_q(time, bits, vdd, edges)))
-    instants, phase = continuous_phase(time, stages)
-    results = []
+    edges, q, codes = q_codes(time, clock, vdd, bits)
+    instants, phase, errors = phase_events(time, stages)
+    windows = []
     for start in opens:
         first = int(np.searchsorted(edges, start))
         total = window_sum(codes, first, clocks)
-        ends = phase_at(instants, phase, edges[[first, first + clocks]] + SAMPLE_DELAY_S)
-        results.append((total, float(ends[0]), float(ends[1] - ends[0]) / clocks))
-    return results
+        begin, end = edges[[first, first + clocks]] + SAMPLE_DELAY_S
+        low, high, cycles = cycles_between(instants, phase, begin, end)
+        duration = instants[high] - instants[low]
+        period = (edges[first + clocks] - edges[first]) / clocks
+        advance = STEPS_PER_CYCLE * cycles / duration * period
+        resolution = advance * (errors[low] + errors[high]) / duration
+        windows.append(Window(first, total, int(decode_phase(q[first])),
+                              float(phase_at(instants, phase, begin)), advance, resolution))
+    return windows
+
+
+def model_window(parameters, level, phase0, clocks):
+    """The model at a DC level over a window, started from the transistors' phase.
+
+    Returns its mean advance (steps a clock) from its own phase, its code sum
+    and its record.
+    """
+    record = model.simulate(parameters, np.full(clocks + 1, level), phase0=phase0)
+    advance = (record.phase[clocks] - record.phase[0]) / clocks
+    return float(advance), int(record.codes[1:clocks + 1].sum()), record
+
+
+def index_difference(first, second):
+    """Distance (steps) between two phase indices around the cycle."""
+    step = abs(int(first) - int(second)) % STEPS_PER_CYCLE
+    return min(step, STEPS_PER_CYCLE - step)
+
+
+def code_sum_bound(model_advance, transistor_advance, clocks):
+    """Largest difference (steps) that two window sums of these advances may show."""
+    return clocks * abs(model_advance - transistor_advance) + SUM_END_STEPS
+
+
+def window_slips(time, codes, edges, stages, first, clocks):
+    """Slips and judged clocks of the window's codes against the ring's crossings.
+
+    codes[n] is the code of the interval from edge n - 1 to edge n. As the
+    converter's slip count does, the true increment of an interval is the
+    number of stage crossings in it, an interval is judged only where every
+    stage is settled over the aperture after both its edges, and an
+    increment of a whole cycle or more is a slip wherever it happens.
+    """
+    spans = np.asarray(edges[first:first + clocks + 1])
+    if first < 0 or first + clocks >= len(codes) or spans.size != clocks + 1:
+        raise MeasurementError(f"the window of {clocks} clocks from {first} leaves the record")
+    increment = np.zeros(clocks, dtype=int)
+    settled = np.ones(clocks + 1, dtype=bool)
+    for stage in stages:
+        crossings = crossing_times(time, stage, 0.0, "both")
+        increment += np.diff(np.searchsorted(crossings, spans, side="right"))
+        settled &= settled_over_aperture(time, stage, spans)
+    judged = settled[:-1] & settled[1:]
+    window = np.asarray(codes[first + 1:first + clocks + 1])
+    slips = (judged & (window != increment)) | (increment >= STEPS_PER_CYCLE)
+    return int(np.count_nonzero(slips)), int(np.count_nonzero(judged))
+
+
+def converter_slips(time, clock, vdd, bits, stages, opens, clocks):
+    """Slips and judged clocks over each settled window, from the converter's own q."""
+    edges, _, codes = q_codes(time, clock, vdd, bits)
+    return [window_slips(time, codes, edges, stages, int(np.searchsorted(edges, start)), clocks)
+            for start in opens]
+
+
+def q_codes(time, clock, vdd, bits):
+    """Clock edges, the q sampled at each and the code of each interval."""
+    edges = clock_instants(time, clock, vdd)
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} clock edges, too few")
+    q = sampled_q(time, bits, vdd, edges)
+    return edges, q, code_increments(decode_phase(q))
 
 
 def agreement_pct(model_means, transistor_means, span):
-    """Largest difference of mean codes as a share of the span, in steps a clock.
+    """Largest difference of mean advances as a share of the span, in steps a clock.
 
     The span is the transistors' advance at the highest input less that at
-    the lowest, from their continuous phase, so that it stays defined when
-    the codes wrap.
+    the lowest, from whole ring cycles, so that it stays defined when the
+    codes wrap.
     """
     model_means = np.asarray(model_means, dtype=float)
     transistor_means = np.asarray(transistor_means, dtype=float)
     if model_means.size != transistor_means.size or model_means.size < 1:
         raise MeasurementError("agreement needs the same inputs on both sides")
+    if not np.all(np.isfinite(model_means)) or not np.all(np.isfinite(transistor_means)):
+        raise MeasurementError("agreement needs finite advances on both sides")
     if not span > 0:
         raise MeasurementError("the transistors' advance does not rise over the inputs")
     return float(np.max(np.abs(model_means - transistor_means)) / span * 100)

@@ -1,6 +1,8 @@
 """Model of errors and noise."""
 
+import json
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -32,8 +34,9 @@ class Parameters:
     response_hz, response: closed-loop response from the source to VRING.
     tune_vring, tune_hz: the drawn core's ring frequency against its supply.
     slew: slope of a stage's differential output at its crossing (V/s).
-    offsets: input offset of each of the four samplers (V).
+    offsets: input offset of each of the four samplers, its 50% point (V).
     jitter: timing noise of one stage crossing, an estimate from .noise (s rms).
+    bands: width of each sampler's chatter band about its offset (V).
     """
 
     feed_vin: np.ndarray
@@ -45,6 +48,7 @@ class Parameters:
     slew: float
     offsets: np.ndarray
     jitter: float
+    bands: np.ndarray = 0.0
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -55,6 +59,7 @@ class Parameters:
         self.tune_vring = np.asarray(self.tune_vring, dtype=float)
         self.tune_hz = np.asarray(self.tune_hz, dtype=float)
         self.offsets = np.broadcast_to(np.asarray(self.offsets, dtype=float), (4,)).copy()
+        self.bands = np.broadcast_to(np.asarray(self.bands, dtype=float), (4,)).copy()
         if self.tune_vring.size < TUNE_DEGREE + 2:
             raise MeasurementError(f"{self.tune_vring.size} tuning levels, too few for the fit")
         if self.feed_vin.size < FEED_DEGREE + 2:
@@ -63,6 +68,8 @@ class Parameters:
             raise MeasurementError("the feed's response needs two frequencies or more")
         if not self.slew > 0 or not self.jitter >= 0:
             raise MeasurementError("slew must be positive and jitter not negative")
+        if not np.all(self.bands >= 0):
+            raise MeasurementError("a sampler's chatter band must not be negative")
         self.tuning = np.polynomial.Polynomial.fit(self.tune_vring - SPAN_MID, self.tune_hz,
                                                    TUNE_DEGREE)
         self.transfer = np.polynomial.Polynomial.fit(self.feed_vin - SPAN_MID, self.feed_vring,
@@ -115,15 +122,31 @@ def through_feed(parameters, vin, periodic=False):
     return parameters.vring(shaped[pad:pad + vin.size])
 
 
-def thresholds(parameters, frequency):
+def decision_offsets(parameters, clocks, seed=SEED):
+    """Threshold (V) of each sampler's decision at each clock, shape (clocks, 4).
+
+    A sampler's chatter band is taken as a random threshold, drawn for each
+    decision uniformly over a band of the measured width about its offset.
+    """
+    offsets = np.broadcast_to(parameters.offsets, (clocks, 4))
+    if not np.any(parameters.bands > 0):
+        return offsets
+    draw = np.random.default_rng([seed, 2]).random((clocks, 4)) - 0.5
+    return offsets + draw * parameters.bands
+
+
+def thresholds(parameters, frequency, offsets=None):
     """Phase (steps) at which each q[k] rises and falls, at ring frequency (Hz).
 
     Sampler k compares stage k + 1, and q[k] rises at phase k + 1 and falls at
     k + 5 in an ideal converter. An input offset v_os delays the rising
     decision by v_os / slew and advances the falling one as much, which in
-    phase is s_k = 8 f v_os / slew.
+    phase is s_k = 8 f v_os / slew. offsets holds one threshold a sampler,
+    or one a sampler and clock, and defaults to the samplers' offsets.
     """
-    shift = STEPS_PER_CYCLE * np.outer(frequency, parameters.offsets) / parameters.slew
+    offsets = parameters.offsets if offsets is None else np.asarray(offsets, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)[:, None]
+    shift = STEPS_PER_CYCLE * frequency * offsets / parameters.slew
     index = np.arange(4)
     return index + 1 + shift, index + 5 - shift
 
@@ -153,7 +176,7 @@ def simulate(parameters, vin, phase0=0.0, seed=SEED, periodic=False, jitter=True
         sigma = parameters.jitter * np.sqrt(increment) * STEPS_PER_CYCLE * frequency
         increment = increment + sigma * np.random.default_rng(seed).standard_normal(vin.size)
     phase = phase0 + np.concatenate(([0.0], np.cumsum(increment[:-1])))
-    rise, fall = thresholds(parameters, frequency)
+    rise, fall = thresholds(parameters, frequency, decision_offsets(parameters, vin.size, seed))
     q = sample(phase, rise, fall)
     return Record(phase=phase, q=q, codes=code_increments(decode_phase(q)))
 
@@ -228,6 +251,7 @@ def spectra(parameters, seed=SEED):
     return {
         "record": record,
         "corrected": fixed,
+        "correction": correction,
         "sndr_db": sndr_db(record.codes),
         "sndr_cubic_db": sndr_db(fixed),
         "dc_levels": levels,
@@ -245,9 +269,38 @@ def shaped_noise_sndr_db(gain, amplitude=AMPLITUDE, oversampling=CLOCK_HZ / (2 *
     return 10 * np.log10((gain * amplitude) ** 2 / 2 / noise)
 
 
-def run_blocks(folder=None, samplers=1):
-    """Run the block decks at the environment's corner and return the parameters."""
-    # Import here, because the block runs build their parameters from this module
-    from vcoadc import blocks
+def save(path, parameters):
+    """Write the parameters for the datasheet's plots and later model runs."""
+    table = {
+        "feed_vin": parameters.feed_vin.tolist(),
+        "feed_vring": parameters.feed_vring.tolist(),
+        "response_hz": parameters.response_hz.tolist(),
+        "response_re": parameters.response.real.tolist(),
+        "response_im": parameters.response.imag.tolist(),
+        "tune_vring": parameters.tune_vring.tolist(),
+        "tune_hz": parameters.tune_hz.tolist(),
+        "slew": parameters.slew,
+        "offsets": parameters.offsets.tolist(),
+        "jitter": parameters.jitter,
+        "bands": parameters.bands.tolist(),
+        "notes": parameters.notes,
+    }
+    Path(path).write_text(json.dumps(table, indent=1))
 
-    return blocks.run_blocks(folder, samplers)
+
+def load(path):
+    """Parameters written by save."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    try:
+        table = json.loads(path.read_text())
+        return Parameters(
+            feed_vin=table["feed_vin"], feed_vring=table["feed_vring"],
+            response_hz=table["response_hz"],
+            response=np.asarray(table["response_re"]) + 1j * np.asarray(table["response_im"]),
+            tune_vring=table["tune_vring"], tune_hz=table["tune_hz"],
+            slew=table["slew"], offsets=table["offsets"], jitter=table["jitter"],
+            bands=table["bands"], notes=table.get("notes", {}))
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{path}: unreadable parameters ({error})") from None

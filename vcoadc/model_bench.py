@@ -6,7 +6,9 @@ import sys
 import numpy as np
 
 from vcoadc import agreement, blocks, model
-from vcoadc.measure import MeasurementError
+from vcoadc.converter_runs import AGREEMENT_CLOCKS, AGREEMENT_LEVELS, run_converter
+from vcoadc.decks import Corner, supply
+from vcoadc.measure import MeasurementError, SPAN_HIGH, SPAN_LOW, decode_phase
 from vcoadc.wrdata import DataError, require
 
 
@@ -24,36 +26,56 @@ def describe(parameters):
     report("feed_offset_max_mv", feed_offset[np.argmax(np.abs(feed_offset))])
     fit = parameters.frequency(parameters.tune_vring)
     report("tune_residual_ppm", np.max(np.abs(fit / parameters.tune_hz - 1)) * 1e6)
-    report("advance_low_steps", parameters.advance(blocks.SPAN_LOW))
-    report("advance_high_steps", parameters.advance(blocks.SPAN_HIGH))
-    for k, offset in enumerate(parameters.offsets):
+    report("advance_low_steps", parameters.advance(SPAN_LOW))
+    report("advance_high_steps", parameters.advance(SPAN_HIGH))
+    for k, (offset, band) in enumerate(zip(parameters.offsets, parameters.bands)):
         report(f"offset_{k}_mv", offset * 1e3)
+        report(f"band_{k}_mv", band * 1e3)
     report("jitter_ps", parameters.jitter * 1e12)
     for name, value in parameters.notes.items():
         report(name, value)
 
 
 def model_agreement(folder, parameters):
-    """Mean codes of the model and the transistors over the same settled windows."""
-    corner = blocks.Corner.from_environment(folder)
-    data, opens = blocks.run_converter(corner)
-    names = ["time", "clk", "vin", "q0", "q1", "q2", "q3", "d1", "d2", "d3", "d4"]
+    """Advances and code sums of the model and the transistors over the same settled windows.
+
+    The model starts from the transistors' phase, so both read the same
+    phase index at the first instant, give or take a step at a boundary.
+    Returns the agreement in % of span.
+    """
+    corner = Corner.from_environment(folder)
+    data, opens = run_converter(corner)
+    names = ["time", "sampling", "vin", "q0", "q1", "q2", "q3", "d1", "d2", "d3", "d4"]
     time, clock, vin, *rest = require(data, names, "converter.dat")
     bits, stages = rest[:4], rest[4:]
-    vdd = np.full(time.size, float(os.environ["SIGNOFF_VDD"]))
-    clocks = blocks.AGREEMENT_CLOCKS
+    vdd = np.full(time.size, supply())
+    clocks = AGREEMENT_CLOCKS
     windows = agreement.transistor_windows(time, clock, vdd, bits, stages, opens, clocks)
 
-    model_means, transistor_means = [], []
-    for level, (total, phase0, advance) in zip(blocks.AGREEMENT_LEVELS, windows):
-        record = model.simulate(parameters, np.full(clocks + 1, level), phase0=phase0)
-        model_means.append(record.codes[1:].sum() / clocks)
-        transistor_means.append(total / clocks)
-        report(f"mean_code_model_{level:.2f}", model_means[-1])
-        report(f"mean_code_transistors_{level:.2f}", transistor_means[-1])
-        report(f"advance_transistors_{level:.2f}", advance)
-    span = windows[-1][2] - windows[0][2]
-    return agreement.agreement_pct(model_means, transistor_means, span)
+    # Compare the advances, and the code sums within their end error
+    model_advances, excess, starts = [], [], []
+    for level, window in zip(AGREEMENT_LEVELS, windows):
+        advance, total, record = agreement.model_window(parameters, level, window.phase0, clocks)
+        model_advances.append(advance)
+        bound = agreement.code_sum_bound(advance, window.advance, clocks)
+        excess.append(abs(total - window.total) - bound)
+        starts.append(agreement.index_difference(decode_phase(record.q[0]), window.index0))
+        report(f"advance_model_{level:.2f}", advance)
+        report(f"advance_transistors_{level:.2f}", window.advance)
+        report(f"code_sum_model_{level:.2f}", total)
+        report(f"code_sum_transistors_{level:.2f}", window.total)
+        report(f"code_sum_bound_{level:.2f}", bound)
+    span = windows[-1].advance - windows[0].advance
+    report("code_sum_excess_max", max(excess))
+    report("start_index_difference_max", max(starts))
+    report("code_sum_ok", int(max(excess) <= 0 and max(starts) <= 1))
+    report("agreement_resolution_pct", max(window.resolution for window in windows) / span * 100)
+
+    # Count slips on the converter's own q
+    counts = agreement.converter_slips(time, clock, vdd, bits, stages, opens, clocks)
+    report("slips", sum(slips for slips, judged in counts))
+    report("slip_judged", sum(judged for slips, judged in counts))
+    return agreement.agreement_pct(model_advances, [w.advance for w in windows], span)
 
 
 def main(arguments):
@@ -67,7 +89,7 @@ def main(arguments):
             report("offset_spread_mv", np.std(parameters.offsets) * 1e3)
         else:
             progress("model at the corner: sampler offsets are the systematic ones, "
-                     "one sampler's offset for all four")
+                     "one sampler's offset and band for all four")
             parameters = blocks.run_blocks(samplers=1)
         describe(parameters)
         progress("simulating the model's spectra")

@@ -1,8 +1,8 @@
-Sampler offsets
+Sampler offsets and chatter bands
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/build/netlist/sampler.spice
-.param vcm=@VCM@ span=60m ramp=6u
+.param vcm=@VCM@ span=@SPAN@ start=@START@ ramp=@RAMP@
 
 * Supply, bias and clock
 vsupply vdd 0 {vdd}
@@ -10,10 +10,9 @@ ibias vdd ibias 10u
 xbias ibias nbias pbias vdd 0 bias_mirror
 vclock clock_drive 0 pulse(0 {vdd} 10n 0.3n 0.3n 24.7n 50n)
 
-* Ramp the input about the ring's crossing level
-* The ramp moves 1 mV a clock, so the turn is known to half a millivolt.
+* Ramp the input up and back down about the ring's crossing level
 vcm cm 0 {vcm}
-vdiff dp cm pwl(0 {-span} 0.2u {-span} {0.2u + ramp} {span})
+vdiff dp cm pwl(0 {-span} {start} {-span} {start + ramp} {span} {start + 2 * ramp} {-span})
 edn dn cm dp cm -1
 
 * One sampler for each offset drawn, each clocked through its own resistance

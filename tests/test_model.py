@@ -353,10 +353,14 @@ def test_transistor_windows_of_a_known_ring():
 
 # Agreement from whole ring cycles
 
+# The drawn latch decides 0.5 to 1.25 ns after its own clkb falls
+DECISION_DELAY = 0.75e-9
+
+
 def converter_record(advances, opens, clocks, phase0=0.3, dropped=None):
     """Stages, q and clock of a converter whose ring advance steps between windows.
 
-    q samples the stages SAMPLE_DELAY_S after each rising clock edge and
+    q samples the stages DECISION_DELAY after each rising clock edge and
     holds from 3 ns after it. From clock dropped on, q reads one step low.
     """
     step = 0.25e-9
@@ -369,7 +373,7 @@ def converter_record(advances, opens, clocks, phase0=0.3, dropped=None):
     clock = np.where((time - 10e-9) % 50e-9 < 25e-9, 1.8, 0.0) * (time >= 10e-9)
 
     edges = 10e-9 + 50e-9 * np.arange(int((time[-1] - 10e-9) / 50e-9) + 1)
-    sampled = np.interp(edges + agreement.SAMPLE_DELAY_S, time, steps)
+    sampled = np.interp(edges + DECISION_DELAY, time, steps)
     if dropped is not None:
         sampled[dropped:] -= 1
     decided = np.searchsorted(edges + 3e-9, time) - 1
@@ -405,7 +409,7 @@ def test_transistor_phase_at_the_first_instant_is_exact():
     vdd = np.full(data["time"].size, 1.8)
     window, = agreement.transistor_windows(data["time"], data["sampling"], vdd, bits, stages, [1e-6], 80)
     first_edge = 10e-9 + 50e-9 * np.ceil((1e-6 - 10e-9) / 50e-9)
-    expected = 0.3 + 8 * (2.45 * 20e6 / 8) * (first_edge + agreement.SAMPLE_DELAY_S)
+    expected = 0.3 + 8 * (2.45 * 20e6 / 8) * (first_edge + DECISION_DELAY)
     difference = (window.phase0 - expected + 4) % 8 - 4
     print(f"starting phase {window.phase0:.4f}, expected {expected % 8:.4f} modulo 8")
     assert abs(difference) < 0.01

@@ -229,7 +229,7 @@ def test_window_sum_and_its_edges():
 
 
 def test_sampler_threshold_of_a_clean_ramp_both_ways():
-    start, ramp = 0.2e-6, 2e-6
+    start, ramp = 0.2e-6, 6e-6
     time = np.arange(0, start + 2 * ramp + 0.1e-6, 0.5e-9)
     clock = ((time % 50e-9) < 25e-9) * 1.8
     differential = np.interp(time, [0, start, start + ramp, start + 2 * ramp],
@@ -237,9 +237,10 @@ def test_sampler_threshold_of_a_clean_ramp_both_ways():
     decided = np.interp(np.floor(time / 50e-9) * 50e-9, time, differential) > 0.0123
     q = np.where(decided, 1.8, 0.0)
     found = threshold(*ramp_decisions(time, clock, differential, q, 1.8), start, ramp)
-    assert found.offset == pytest.approx(0.0123, abs=1.5e-3)
-    assert found.rising == pytest.approx(found.falling, abs=3e-3)
-    assert found.band <= 3e-3
+    assert found.offset == pytest.approx(0.0123, abs=0.6e-3)
+    assert found.rising == pytest.approx(0.0123, abs=0.6e-3)
+    assert found.falling == pytest.approx(0.0123, abs=0.6e-3)
+    assert found.band == 0
 
 
 def test_crossing_slope_and_level_of_a_known_sine():
@@ -368,7 +369,8 @@ def converter_record(advances, opens, clocks, phase0=0.3, dropped=None):
     time = np.arange(0, opens[-1] + held + 0.3e-6, step)
     boundaries = [(opens[k] + held + opens[k + 1]) / 2 for k in range(len(opens) - 1)]
     frequency = np.array(advances)[np.searchsorted(boundaries, time)] * 20e6 / 8
-    steps = phase0 + 8 * np.concatenate(([0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)))
+    mean = (frequency[1:] + frequency[:-1]) / 2
+    steps = phase0 + 8 * np.concatenate(([0], np.cumsum(mean * step)))
     stages = np.sin(np.pi * (steps[None, :] - np.arange(1, 5)[:, None]) / 4)
     clock = np.where((time - 10e-9) % 50e-9 < 25e-9, 1.8, 0.0) * (time >= 10e-9)
 
@@ -393,7 +395,8 @@ def test_known_advances_are_recovered_from_whole_cycles():
     bits = [data[f"q{k}"] for k in range(4)]
     stages = [data[f"d{k}"] for k in range(1, 5)]
     vdd = np.full(data["time"].size, 1.8)
-    windows = agreement.transistor_windows(data["time"], data["sampling"], vdd, bits, stages, opens, 100)
+    windows = agreement.transistor_windows(data["time"], data["sampling"], vdd, bits, stages,
+                                           opens, 100)
     span = advances[-1] - advances[0]
     for window, advance in zip(windows, advances):
         print(f"advance {window.advance:.6f} against {advance}, resolution {window.resolution:.2g}")
@@ -407,7 +410,8 @@ def test_transistor_phase_at_the_first_instant_is_exact():
     bits = [data[f"q{k}"] for k in range(4)]
     stages = [data[f"d{k}"] for k in range(1, 5)]
     vdd = np.full(data["time"].size, 1.8)
-    window, = agreement.transistor_windows(data["time"], data["sampling"], vdd, bits, stages, [1e-6], 80)
+    window, = agreement.transistor_windows(data["time"], data["sampling"], vdd, bits, stages,
+                                           [1e-6], 80)
     first_edge = 10e-9 + 50e-9 * np.ceil((1e-6 - 10e-9) / 50e-9)
     expected = 0.3 + 8 * (2.45 * 20e6 / 8) * (first_edge + DECISION_DELAY)
     difference = (window.phase0 - expected + 4) % 8 - 4
@@ -700,9 +704,11 @@ def test_drive_level_is_the_driving_stage_at_the_crossing():
     time = np.linspace(0, 1e-6, 100001)
     positive = 0.2 + 0.5 * np.sin(2 * np.pi * 5e6 * time)
     negative = 0.2 - 0.5 * np.sin(2 * np.pi * 5e6 * time)
-    driving = 0.55 + 0.5 * np.cos(2 * np.pi * 5e6 * time)
-    level = crossing_level(time, positive, negative, level_of=(driving, 1.1 - driving + 0.1))
-    assert level == pytest.approx(0.6, abs=1e-4)
+    # The driving pair's common mode peaks at 0.9 V just as the driven pair crosses
+    common = 0.6 + 0.3 * np.cos(4 * np.pi * 5e6 * time)
+    swing = 0.5 * np.cos(2 * np.pi * 5e6 * time)
+    level = crossing_level(time, positive, negative, level_of=(common + swing, common - swing))
+    assert level == pytest.approx(0.9, abs=1e-3)
 
 
 # Tuning spread

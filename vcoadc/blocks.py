@@ -25,7 +25,7 @@ def run_blocks(folder=None, samplers=1):
     # Run the feed, the samplers and one stage's noise
     feed_vin, feed_vring, response_hz, response = run_feed(corner, points, capacitance)
     found = run_samplers(corner, samplers, mid.crossing, vdd)
-    noise, stage_level = run_stage_noise(corner, mid.drive, mid.vring, wiring, mid.frequency)
+    noise, stage_level, trim = run_stage_noise(corner, mid.drive, mid.vring, wiring, mid.frequency)
     bound = thermal_jitter(mid.current * mid.vring, mid.frequency, temperature())
 
     parameters = model.Parameters(
@@ -47,6 +47,7 @@ def run_blocks(folder=None, samplers=1):
             "crossing_v": mid.crossing,
             "drive_level_v": mid.drive,
             "stage_level_v": stage_level,
+            "stage_trim_mv": trim * 1e3,
             "stage_noise_uv": noise * 1e6,
             "jitter_thermal_bound_ps": bound * 1e12,
         } | {f"hysteresis_{k}_mv": (threshold.rising - threshold.falling) * 1e3

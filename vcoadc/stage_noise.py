@@ -75,15 +75,17 @@ def thermal_jitter(power, frequency, temperature):
 def run_stage_noise(corner, drive, level, wiring, ring_hz):
     """Differential output noise (V rms) of one stage balanced where its outputs cross.
 
-    Returns the noise and the outputs' level at the operating point.
+    Returns the noise, the outputs' level at the operating point and the
+    input trim (V) that balanced them.
     """
     text = simulate(corner, "stage_noise", common_paths(corner) | {
         "VCM": f"{drive:.4f}", "LEVEL": f"{level:.4f}", "WIRING": f"{wiring:.4e}"})
+    (trim,), = parse_lines(text, "stage_trim", 1, "stage_noise")
     (outp, outn), = parse_lines(text, "stage_op", 2, "stage_noise")
     check_balance(outp, outn)
     data = read_wrdata(corner.folder / "stage_noise.dat")
     frequency, spectrum = require(data, ["frequency", "onoise_spectrum"], "stage_noise.dat")
-    return crossing_noise(frequency, spectrum, ring_hz), (outp + outn) / 2
+    return crossing_noise(frequency, spectrum, ring_hz), (outp + outn) / 2, trim
 
 
 def temperature():

@@ -5,8 +5,9 @@ Ring stage noise where its outputs cross
 
 * Hold both inputs at the driving stage's common mode at the crossing
 vring vring 0 {vlevel}
-vinp inp 0 dc {vcm} ac 1
-vinn inn 0 dc {vcm}
+vcm cm 0 {vcm}
+vinp inp cm dc 0 ac 1
+vinn inn cm dc 0
 xdut inp inn outp outn vring 0 0 0 ring_stage
 
 * Load it with the next stage and the extracted node wiring
@@ -19,6 +20,15 @@ cwiren outn 0 {cwire}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Trim the input pair's own offset, which mismatch draws, so that the outputs cross
+dc vinp -50m 50m 0.25m
+let unbalance = v(outp) - v(outn)
+meas dc trim when unbalance=0
+let balance_input = trim
+echo "stage_trim $&balance_input"
+alter @vinp[dc] = balance_input
+
 op
 let outp_v = v(outp)
 let outn_v = v(outn)

@@ -21,20 +21,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Trim the input pair's own offset, which mismatch draws, so that the outputs cross
-dc vinp -50m 50m 0.25m
-let unbalance = v(outp) - v(outn)
-meas dc trim when unbalance=0
-let balance_input = trim
-echo "stage_trim $&balance_input"
-alter @vinp[dc] = balance_input
-
+* Balance the stage with equal inputs, which holds without mismatch
 op
+let unbalance = v(outp) - v(outn)
+set trim_value = 0
+
+* Else trim the input pair's own offset, which mismatch draws, so that the
+* outputs cross. The sweep only serves a stage without hysteresis, and the
+* balance printed below shows whether it did.
+if abs(unbalance) > 1e-3
+  dc vinp -50m 50m 0.25m
+  let unbalance = v(outp) - v(outn)
+  meas dc trim when unbalance=0
+  set trim_value = "$&trim"
+  alter @vinp[dc] = $trim_value
+  op
+end
+
 let outp_v = v(outp)
 let outn_v = v(outn)
+echo "stage_trim $trim_value"
 echo "stage_op $&outp_v $&outn_v"
 noise v(outp,outn) vinp dec 20 1k 100g
-setplot noise1
+setplot previous
 wrdata stage_noise.dat onoise_spectrum
 rusage time
 .endc

@@ -21,8 +21,9 @@ from vcoadc.ring import cycles_between, phase_at, phase_events
 # phase depends on this delay, by 0.05 step a ns.
 SAMPLE_DELAY_S = 0.75e-9
 
-# q settles 1 to 5 ns after the sampling edge and holds until after the next
-# edge, so it is read 1 ns before that edge.
+# On the drawn core q settles at most about 9 ns after the sampling edge
+# (ss_70C_1v62) and holds until after the next edge, so it is read 1 ns
+# before that edge.
 READ_BEFORE_S = 1e-9
 
 # A window sum is the phase at its end less that at its start, each read

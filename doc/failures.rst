@@ -428,3 +428,66 @@ of the model bench on a patched copy, outside CI).
 The span is now the transistors' advance from their continuous phase, which
 no wrap can hide. The same run then printed an SNDR of -18.1 dB and an
 agreement of 0.42% of span.
+
+Slips counted from the clock pin
+--------------------------------
+
+The first count of slips on the model bench's own converter runs gave 74 in
+227 judged clocks at tt_27C_1v80 (``signoff sim`` of the model bench, extracted
+core, outside CI). The sampling instants were taken at the core's clk pin,
+while the drawn samplers sample on their own delayed clkb, about 4.7 ns
+later at that corner, and decide 0.5 to 1 ns after it. The count now takes
+its instants from the samplers' clkb, as the ``top`` bench does, and gives no
+slip at any of the five corners. The model's starting phase is read 0.75 ns
+after the clkb edge, in place of 2 ns after the clk pin.
+
+Noise stage unbalanced under mismatch and at ff
+-----------------------------------------------
+
+The stage-noise deck holds one ring stage where its outputs cross. With equal
+inputs, the ``model_offsets`` samples left its outputs 35 to 37 mV apart, and
+the deck's balance check stopped the bench (``signoff sim`` of model_offsets
+at tt_27C_1v80, 4 samples, outside CI). The deck now trims the input pair by
+a DC sweep until the outputs cross. At ff_0C_1v98 the stage has hysteresis,
+and the sweep followed its latched branch and left the outputs 1.13 V apart
+(``signoff sim`` of the model bench, outside CI). The sweep now runs only
+when equal inputs leave the stage unbalanced.
+
+Jitter taken from a stage that was switched off
+-----------------------------------------------
+
+The first stage-noise deck held both inputs at the ring's crossing level,
+0.129 V at tt_27C_1v80, where the LVT pair carries 0.14 nA. Its outputs sat at
+1.138 V and most of the noise power lay below 10 kHz, so the 1.0 ps it gave
+was set by where the sweep began (CI run of commit b538096). The deck now
+biases the stage at the driving stage's common mode at the crossing, with
+the node wiring summed from the extracted netlist, checks that its outputs
+cross, and integrates from the ring frequency past the stage's pole. It
+gives 1.75 ps at tt_27C_1v80 against a thermal bound of 2.81 ps (``signoff
+sim`` of the model bench, outside CI, 2026-12-22).
+
+dout unknown under a reset held from time zero
+----------------------------------------------
+
+A reset held low from time zero gives the simulators no falling edge on
+rst_n, so the dout register stayed unknown until the first clock edge, and
+no check looked at dout before that edge (Icarus reset test, monitored from
+time zero). dout is now gated by rst_n, as kick already was, and the reset
+test reads kick and dout every nanosecond from time zero.
+
+Test-mode bench expected a reset one edge late
+----------------------------------------------
+
+The test-mode testbench cleared its expected dout one clock after the reset
+edge, so a reset in normal mode failed on the correct RTL (Icarus, the
+session with a normal-mode reset added). The expected output now clears at
+the reset row's own edge.
+
+Asynchronous bound on rst_n to the outputs
+------------------------------------------
+
+rst_n and test are now constrained as asynchronous inputs, with a 10 ns
+maximum delay to the synchronizers. The same 10 ns bound from rst_n to kick
+and dout failed by 0.85 ns (``signoff sim`` of the flow bench), because the
+outputs' own 10 ns output delay is taken from it. rst_n's gates to the
+outputs carry a separate 20 ns bound.

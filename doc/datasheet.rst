@@ -162,8 +162,8 @@ its corner.
    * - Model against transistors at 1.00, 1.15 and 1.30 V
      - at most 1.5 % of span
      -
-     - @@FIGURE: agreement at tt_27C_1v80, % of span, from the final CI run's model bench, whole ring cycles (model against extracted)@@
-     - @@FIGURE: worst agreement and its corner, % of span, from the final CI run's model bench (model against extracted)@@
+     - 0.17
+     - 0.39 (fs_0C_1v62)
      - model and extracted
    * - SNDR with four sampler offsets drawn from mismatch (4 samples)
      - at least 36 dB
@@ -672,27 +672,41 @@ Corrected SNDR over the tuning
 The corrected SNDR depends on where the sine sits against whole-step
 advances. At tt_27C_1v80 the -6 dBFS sine sweeps the advance over about 2.1
 to 2.8 steps and never crosses a whole step, so the main idle tone stays out
-of the band. The model was run with the tuning scaled over plus and minus 5%
-at each corner (model bench outside CI):
+of the band. ``make tuning-spread`` runs the model again with the tuning
+scaled by 0.95 and 1.05, from the parameters of the model bench at each
+corner (``signoff sim`` of the model bench, outside CI, 2026-12-22):
 
-.. list-table::
+.. list-table:: Uncorrected and corrected SNDR (dB) with the tuning scaled
    :header-rows: 1
 
    * - Corner
-     - Uncorrected SNDR, least and greatest (dB)
-     - Corrected SNDR, least and greatest (dB)
-     - Scale at the least corrected SNDR
+     - 0.95
+     - 1.00
+     - 1.05
    * - tt_27C_1v80
-     - @@FIGURE: uncorrected SNDR range over tuning 0.95 to 1.05, tt_27C_1v80, from the model bench outside CI (model)@@
-     - @@FIGURE: corrected SNDR range over tuning 0.95 to 1.05, tt_27C_1v80, from the model bench outside CI (model)@@
-     - @@FIGURE: scale at the least corrected SNDR, tt_27C_1v80 (model)@@
-   * - Worst corner
-     - @@FIGURE: uncorrected SNDR range over tuning 0.95 to 1.05 at the worst corner, with its name (model)@@
-     - @@FIGURE: corrected SNDR range over tuning 0.95 to 1.05 at the worst corner (model)@@
-     - @@FIGURE: scale at the least corrected SNDR at the worst corner (model)@@
+     - 43.6 / 50.1
+     - 44.5 / 59.4
+     - 44.6 / 59.3
+   * - ss_70C_1v62
+     - 44.4 / 51.7
+     - 44.0 / 50.3
+     - 44.0 / 50.6
+   * - ff_0C_1v98
+     - 44.7 / 55.8
+     - 44.6 / 56.4
+     - 44.6 / 54.6
+   * - sf_0C_1v62
+     - 42.1 / 50.4
+     - 42.5 / 53.5
+     - 42.5 / 53.7
+   * - fs_0C_1v62
+     - 44.0 / 58.7
+     - 44.0 / 59.7
+     - 43.7 / 53.3
 
-Quote the least corrected figure, @@FIGURE: least corrected SNDR over tuning 0.95 to 1.05 and all corners, dB (model)@@,
-as the converter's corrected SNDR.
+The least corrected SNDR is 50.1 dB, at tt_27C_1v80 with the tuning scaled by
+0.95, where the low end of the sine's swing sits at about 2.0 steps. Quote 50 dB as the
+converter's corrected SNDR. The uncorrected SNDR stays between 42.1 and 44.7 dB.
 
 Model inputs
 ------------
@@ -714,29 +728,29 @@ The figures below are those of the model bench in the final CI run.
      - Jitter per crossing (ps rms)
    * - tt_27C_1v80
      - -0.067
-     - @@FIGURE: sampler offset as the 50% point, tt_27C_1v80, from the model bench's sampler run (sampler schematic)@@
-     - @@FIGURE: chatter band, tt_27C_1v80 (sampler schematic)@@
-     - @@FIGURE: jitter, tt_27C_1v80, from the model bench (estimate, extracted loads)@@
+     - 0.50
+     - 5.8
+     - 1.75 (bound 2.81)
    * - ss_70C_1v62
      - -0.064
-     - @@FIGURE: sampler offset as the 50% point, ss_70C_1v62 (sampler schematic)@@
-     - @@FIGURE: chatter band, ss_70C_1v62 (sampler schematic)@@
-     - @@FIGURE: jitter, ss_70C_1v62 (estimate)@@
+     - 0.00
+     - 59.8
+     - 2.60 (bound 3.84)
    * - ff_0C_1v98
      - -0.073
-     - @@FIGURE: sampler offset as the 50% point, ff_0C_1v98 (sampler schematic)@@
-     - @@FIGURE: chatter band, ff_0C_1v98 (sampler schematic)@@
-     - @@FIGURE: jitter, ff_0C_1v98 (estimate)@@
+     - -1.25
+     - 12.7
+     - 1.23 (bound 2.09)
    * - sf_0C_1v62
      - -0.125
-     - @@FIGURE: sampler offset as the 50% point, sf_0C_1v62 (sampler schematic)@@
-     - @@FIGURE: chatter band, sf_0C_1v62 (sampler schematic)@@
-     - @@FIGURE: jitter, sf_0C_1v62 (estimate)@@
+     - 0.25
+     - 1.7
+     - 2.47 (bound 3.50)
    * - fs_0C_1v62
      - -0.072
-     - @@FIGURE: sampler offset as the 50% point, fs_0C_1v62 (sampler schematic)@@
-     - @@FIGURE: chatter band, fs_0C_1v62 (sampler schematic)@@
-     - @@FIGURE: jitter, fs_0C_1v62 (estimate)@@
+     - 0.00
+     - 0.0
+     - 1.13 (bound 2.45)
 
 The feed offsets are those of the CI run of commit 4fd1d69. The jitter is an
 estimate. ngspice has no periodic noise analysis and its devices are silent

@@ -315,7 +315,8 @@ test or run that covers it.
        advance timed over whole ring cycles in each window. The code sums
        stay as a consistency check.
      - ``model`` bench (``model.agreement_pct``,
-       @@FIGURE: agreement at tt_27C_1v80 and at the worst corner, % of span, from the model bench's whole-cycle agreement (model against extracted core)@@),
+       0.17% of span at tt_27C_1v80 and 0.39% at fs_0C_1v62,
+       resolved to 0.0005% of span or finer),
        and a test with a known advance.
    * - E2
      - The jitter deck held the stage's inputs at the ring's crossing level,
@@ -331,7 +332,8 @@ test or run that covers it.
        power. The SNDR moved by less than 0.1 dB for 0 to 3 ps, so the row
        stands.
      - ``model`` bench's jitter figure
-       (@@FIGURE: jitter per crossing at tt_27C_1v80 and its thermal bound, ps rms, from the model bench (estimate, extracted loads)@@),
+       (1.75 ps rms at tt_27C_1v80 against a thermal bound of 2.81 ps,
+       both estimates),
        and a test.
    * - E3
      - On a slow ramp the sampler decides 1 from -27.6 mV and settles high
@@ -345,7 +347,9 @@ test or run that covers it.
        band itself is open, to be mended at its cause (incomplete reset or
        kickback memory).
      - Offset: the ``model`` bench's sampler run
-       (@@FIGURE: sampler offset as the 50% point and chatter band at tt_27C_1v80 and ss_70C_1v62, mV, from the model bench's sampler run (sampler schematic)@@)
+       (0.50 mV with a 5.8 mV band at tt_27C_1v80, 0.00 mV with a
+       59.8 mV band at ss_70C_1v62, sampler schematic, ramps of 0.25 mV a
+       clock both ways)
        and pytest. Band: open, covered by the sampler work still to come.
    * - E4
      - Six mutations of the model passed every test: the sample delay
@@ -430,7 +434,7 @@ test or run that covers it.
        inputs, at every corner) count slips on their own q as well, in a
        project row.
      - ``model`` bench's slip row
-       (@@FIGURE: slips and judged clocks per corner, from the model bench's whole-converter runs (extracted)@@)
+       (model_slips, 0 slips in 203 to 234 judged clocks a corner)
        and pytest.
    * - E13
      - The start-up scenario called a rail drop drops the input, not the
@@ -476,7 +480,8 @@ test or run that covers it.
      - The datasheet gives the corrected SNDR over plus and minus 5% of
        tuning.
      - ``model`` bench outside CI
-       (@@FIGURE: least corrected SNDR over tuning scaled by 0.95 to 1.05, dB, and the scale where it falls, from the model bench outside CI (model)@@)
+       (``make tuning-spread``: least corrected SNDR 50.1 dB, at
+       tt_27C_1v80 scaled by 0.95)
        and pytest.
    * - E18
      - Two measurement modules did too much. The logic bench's module held

@@ -392,8 +392,13 @@ clk drives one inverter in the core, which feeds one branch inverter per
 sampler. Inside each sampler a chain of inverters delays the clock, and a
 NAND of the delayed clock and a later, inverted copy opens an evaluation
 window of about 11 ns (8 ns at ff_0C_1v98, 16 ns at ss_70C_1v62, schematic
-sampler in the duty runs below). The NOR latch holds
-the decision from then until the next one. The window closes through the
+sampler in the duty runs below). On the drawn core the chain drives its
+wiring more slowly, and the window runs from 4.8 to 23.9 ns after the clk pin
+at tt_27C_1v80 and from 7.4 to 33.0 ns at ss_70C_1v62 (a copy of the ``core``
+bench that also saves each sampler's clkb, extracted, 2026-12-22). At
+ss_70C_1v62 it therefore closes through clk's falling edge, 8 ns after it,
+so a shorter high time shortens the window there. The NOR latch holds the
+decision from then until the next one. The window closes through the
 late chain, and the chain must recover while clk is low before the next
 window can open on time, so the duty matters.
 

@@ -60,7 +60,7 @@ The slip count leaves a clock unjudged where a stage is within 50 mV of its cros
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 | vin | analog in | 1.00 to 1.30 V from a 1 kohm source |
 | ibias | analog in | 10 uA into an NMOS diode |
-| clk | digital in | 20 MHz, 50% duty in every ngspice bench. Each sampler evaluates on its own delayed and buffered copy of the clock, for about 11 ns (8 to 16 ns over the corners) from shortly after each rising edge, and its latch holds the decision until the next |
+| clk | digital in | 20 MHz, 50% duty in every ngspice bench. Each sampler evaluates on its own delayed and buffered copy of the clock, from about 5 ns after each rising edge for about 19 ns at tt_27C_1v80 (from 7.4 to 33 ns after the edge at ss_70C_1v62, drawn core), and its latch holds the decision until the next |
 | rst_n | digital in | Active low. Asserts asynchronously and releases on clk |
 | test | digital in | Test-mode request, asynchronous, synchronized in the logic. While it is high, dout carries the code sums of 4096-clock windows as serial frames (see the datasheet) |
 | dout[2:0] | digital out | Normal mode: phase advance of the ring per clock, registered, two clocks after the sampling edge. Test mode: dout[0] serial data, dout[1] frame, dout[2] low |
@@ -76,7 +76,7 @@ The analog top (vco_adc, SPICE) exports q[3:0] and takes kick from the logic top
 | feed | SPICE | feed_amp, PMOS pass device, and an LVT PMOS bleed on VRING whose gate is held by a replica and a low-pass, so it carries a fixed 75 uA and acts as a 1 mS transconductance above 350 kHz |
 | ring_stage | xschem | LVT NMOS pair with grounded sources, cross-coupled LVT PMOS loads from VRING, a 0.5 pF MIM capacitor and a kick NMOS on each output |
 | ring | SPICE | Four stages with stage 4 crossed into stage 1. The kick devices on the outn of stages 1 and 2 take kick and the six others are dummies |
-| sampler | xschem | StrongARM with a small PMOS pair (W=1.6 L=0.6) and an 80 uA biased PMOS tail, evaluating for about 11 ns (8 to 16 ns over the corners) after each delayed and buffered rising edge, and a NOR SR latch that holds q for the rest of the clock |
+| sampler | xschem | StrongARM with a small PMOS pair (W=1.6 L=0.6) and an 80 uA biased PMOS tail, evaluating after each delayed and buffered rising edge, for about 11 ns on the schematic (8 to 16 ns over the corners) and about 19 ns on the drawn core at tt_27C_1v80, and a NOR SR latch that holds q for the rest of the clock |
 | vco_core | SPICE and Magic | ring, four samplers and a balanced clock buffer. This is the layout core, drawn by `layout/vco_core.tcl` |
 | vco_adc | SPICE | bias_mirror, feed and vco_core, with estimated wire loads between them |
 | vco_adc_logic | SystemVerilog | Johnson decoder, modulo-8 difference, reset and test synchronizers, kick during reset, the stall watchdog, and the test window with its 16-bit shift register (test_window) |

@@ -434,7 +434,8 @@ test or run that covers it.
        inputs, at every corner) count slips on their own q as well, in a
        project row.
      - ``model`` bench's slip row
-       (model_slips, 0 slips in 203 to 234 judged clocks a corner)
+       (model_slips, 0 slips in 213 to 236 judged clocks a corner,
+       with the samplers' instant fitted after the clk pin)
        and pytest.
    * - E13
      - The start-up scenario called a rail drop drops the input, not the

@@ -436,10 +436,21 @@ The first count of slips on the model bench's own converter runs gave 74 in
 227 judged clocks at tt_27C_1v80 (``signoff sim`` of the model bench, extracted
 core, outside CI). The sampling instants were taken at the core's clk pin,
 while the drawn samplers sample on their own delayed clkb, about 4.7 ns
-later at that corner, and decide 0.5 to 1 ns after it. The count now takes
-its instants from the samplers' clkb, as the ``top`` bench does, and gives no
-slip at any of the five corners. The model's starting phase is read 0.75 ns
-after the clkb edge, in place of 2 ns after the clk pin.
+later at that corner, and decide 0.5 to 1 ns after it. The count then took
+its instants from sampler 0's clkb, probed inside the extracted core as the
+``top`` bench does, and gave no slip at any corner.
+
+That probe broke the planted small_mim fault in the CI run of 2026-12-22. The
+extracted core carries the schematic's net names only where its layout
+matches the schematic, so with the fault's disconnected MIM loads the name
+was gone, the model bench stopped, and signoff counted no value of sndr
+instead of a failing one. The converter runs now fit the samplers' instant
+as the delay after the clk pin at which the most decisions of the first
+window agree with the ring's phase, tried from 2 to 11 ns, and judge each
+slip over 1.5 ns centred on it. The fitted delay is 3.8 ns at ff_0C_1v98 to
+8.5 ns at ss_70C_1v62, with every clock agreeing, the count is still zero
+at every corner, and the faulty core reads -18.1 dB at tt_27C_1v80
+(``signoff sim`` of the model bench, 2026-12-22).
 
 Noise stage unbalanced under mismatch and at ff
 -----------------------------------------------

@@ -337,14 +337,14 @@ def test_transistor_windows_of_a_known_ring():
     clock = np.where((time - 10e-9) % 50e-9 < 25e-9, 1.8, 0.0) * (time >= 10e-9)
     vdd = np.full(time.size, 1.8)
 
-    # Hold each decision from 3 ns after its edge until 3 ns after the next
+    # Decide 6.25 ns after each edge and hold from 8 ns after it
     edges = 10e-9 + 50e-9 * np.arange(240)
-    decided = np.searchsorted(edges + 3e-9, time) - 1
+    decided = np.searchsorted(edges + 8e-9, time) - 1
     held = np.clip(decided, 0, None)
-    bits = [np.where((decided >= 0) & (np.interp(edges[held] + agreement.SAMPLE_DELAY_S, time, stage) > 0),
+    bits = [np.where((decided >= 0) & (np.interp(edges[held] + 6.25e-9, time, stage) > 0),
                      1.8, 0.0) for stage in stages]
 
-    result = agreement.transistor_windows(time, clock, vdd, bits, stages, [1e-6, 6e-6], 80)
+    result, _, _ = agreement.transistor_windows(time, clock, vdd, bits, stages, [1e-6, 6e-6], 80)
     advance = 8 * frequency / 20e6
     for window in result:
         assert window.advance == pytest.approx(advance, rel=1e-3)
@@ -354,15 +354,17 @@ def test_transistor_windows_of_a_known_ring():
 
 # Agreement from whole ring cycles
 
-# The drawn latch decides 0.5 to 1.25 ns after its own clkb falls
-DECISION_DELAY = 0.75e-9
+# The synthetic samplers decide this long after the clk pin, whose first
+# edge is at FIRST_EDGE
+DECISION_DELAY = 5.75e-9
+FIRST_EDGE = 5e-9
 
 
 def converter_record(advances, opens, clocks, phase0=0.3, dropped=None):
     """Stages, q and clock of a converter whose ring advance steps between windows.
 
     q samples the stages DECISION_DELAY after each rising clock edge and
-    holds from 3 ns after it. From clock dropped on, q reads one step low.
+    holds from 8 ns after it. From clock dropped on, q reads one step low.
     """
     step = 0.25e-9
     held = (clocks + 2) * 50e-9
@@ -372,15 +374,15 @@ def converter_record(advances, opens, clocks, phase0=0.3, dropped=None):
     mean = (frequency[1:] + frequency[:-1]) / 2
     steps = phase0 + 8 * np.concatenate(([0], np.cumsum(mean * step)))
     stages = np.sin(np.pi * (steps[None, :] - np.arange(1, 5)[:, None]) / 4)
-    clock = np.where((time - 10e-9) % 50e-9 < 25e-9, 1.8, 0.0) * (time >= 10e-9)
+    clock = np.where((time - FIRST_EDGE) % 50e-9 < 25e-9, 1.8, 0.0) * (time >= FIRST_EDGE)
 
-    edges = 10e-9 + 50e-9 * np.arange(int((time[-1] - 10e-9) / 50e-9) + 1)
+    edges = FIRST_EDGE + 50e-9 * np.arange(int((time[-1] - FIRST_EDGE) / 50e-9) + 1)
     sampled = np.interp(edges + DECISION_DELAY, time, steps)
     if dropped is not None:
         sampled[dropped:] -= 1
-    decided = np.searchsorted(edges + 3e-9, time) - 1
+    decided = np.searchsorted(edges + 8e-9, time) - 1
     held_phase = sampled[np.clip(decided, 0, None)]
-    data = {"time": time, "sampling": clock, "vin": np.full(time.size, 1.15)}
+    data = {"time": time, "clk": clock, "vin": np.full(time.size, 1.15)}
     for k in range(4):
         high = np.sin(np.pi * (held_phase - (k + 1)) / 4) > 0
         data[f"q{k}"] = np.where((decided >= 0) & high, 1.8, 0.0)
@@ -395,7 +397,7 @@ def test_known_advances_are_recovered_from_whole_cycles():
     bits = [data[f"q{k}"] for k in range(4)]
     stages = [data[f"d{k}"] for k in range(1, 5)]
     vdd = np.full(data["time"].size, 1.8)
-    windows = agreement.transistor_windows(data["time"], data["sampling"], vdd, bits, stages,
+    windows, _, _ = agreement.transistor_windows(data["time"], data["clk"], vdd, bits, stages,
                                            opens, 100)
     span = advances[-1] - advances[0]
     for window, advance in zip(windows, advances):
@@ -410,9 +412,9 @@ def test_transistor_phase_at_the_first_instant_is_exact():
     bits = [data[f"q{k}"] for k in range(4)]
     stages = [data[f"d{k}"] for k in range(1, 5)]
     vdd = np.full(data["time"].size, 1.8)
-    window, = agreement.transistor_windows(data["time"], data["sampling"], vdd, bits, stages,
+    (window,), _, _ = agreement.transistor_windows(data["time"], data["clk"], vdd, bits, stages,
                                            [1e-6], 80)
-    first_edge = 10e-9 + 50e-9 * np.ceil((1e-6 - 10e-9) / 50e-9)
+    first_edge = FIRST_EDGE + 50e-9 * np.ceil((1e-6 - FIRST_EDGE) / 50e-9)
     expected = 0.3 + 8 * (2.45 * 20e6 / 8) * (first_edge + DECISION_DELAY)
     difference = (window.phase0 - expected + 4) % 8 - 4
     print(f"starting phase {window.phase0:.4f}, expected {expected % 8:.4f} modulo 8")
@@ -726,3 +728,38 @@ def test_tuning_spread_scales_the_advance(tmp_path):
     model.save(folder / "parameters.json", parameters)
     assert list(tuning_spread.run_parameters([str(tmp_path)])) == ["tt_27C_1v80"]
     assert tuning_spread.main([str(tmp_path / "nothing")]) == 1
+
+
+# Sampling instant fitted after the clk pin
+
+def fit_record(delay, wrong=()):
+    """Edges, decisions and ring phase of a 2.4137-step ring sampled delay after each edge."""
+    edges = 5e-9 + 50e-9 * np.arange(100)
+    instants = np.arange(0, 5.2e-6, 50e-9 / 2.4137)
+    phase = 0.3 + np.arange(instants.size)
+    index = np.floor(np.interp(edges + delay, instants, phase)).astype(int)
+    index[list(wrong)] += 1
+    q = np.array([[(index_ - k - 1) % 8 < 4 for k in range(4)] for index_ in index]).astype(int)
+    return edges, q, instants, phase
+
+
+@pytest.mark.parametrize("delay", [4.3e-9, 8.6e-9])
+def test_fitted_delay_finds_the_decision_instant(delay):
+    edges, q, instants, phase = fit_record(delay)
+    found, agreeing = agreement.sampling_delay(edges, q, instants, phase)
+    print(f"fitted {found * 1e9:.2f} ns for {delay * 1e9:.2f} ns")
+    assert abs(found - delay) < 0.25e-9
+    assert agreeing == 1.0
+
+
+def test_a_few_wrong_decisions_do_not_move_the_fit():
+    edges, q, instants, phase = fit_record(6.0e-9, wrong=[10, 40, 70])
+    found, agreeing = agreement.sampling_delay(edges, q, instants, phase)
+    assert abs(found - 6.0e-9) < 0.25e-9
+    assert agreeing == pytest.approx(0.97)
+
+
+def test_fit_outside_the_crossings_fails():
+    edges, q, instants, phase = fit_record(6.0e-9)
+    with pytest.raises(MeasurementError):
+        agreement.sampling_delay(edges + 10e-6, q, instants, phase)

@@ -6,6 +6,7 @@ import numpy as np
 
 from vcoadc import model
 from vcoadc.measure import (
+    APERTURE_S,
     MeasurementError,
     STEPS_PER_CYCLE,
     clock_instants,
@@ -16,10 +17,14 @@ from vcoadc.measure import (
 )
 from vcoadc.ring import cycles_between, phase_at, phase_events
 
-# The clock here is the samplers' own delayed clkb, inverted, and the drawn
-# latch decides 0.5 to 1.25 ns after it falls. Only the model's starting
-# phase depends on this delay, by 0.05 step a ns.
-SAMPLE_DELAY_S = 0.75e-9
+# The samplers' instant is fitted after the core's clk pin, because the
+# extracted core names the samplers' own clock only where its layout matches
+# the schematic, and a planted layout fault must still give figures. Their
+# clkb falls 3.3 to 7.5 ns after the pin over the five corners and the latch
+# decides 0.5 to 1.25 ns later (model bench's converter runs, extracted).
+# The delays tried cover that span with room on both sides, and no more,
+# because a delay a whole step away can fit a record that holds a slip.
+DELAY_GRID_S = np.arange(2e-9, 11e-9, 0.05e-9)
 
 # On the drawn core q settles at most about 9 ns after the sampling edge
 # (ss_70C_1v62) and holds until after the next edge, so it is read 1 ns
@@ -67,6 +72,29 @@ def window_sum(codes, first, clocks):
     return int(np.sum(codes[first + 1:first + clocks + 1]))
 
 
+def sampling_delay(edges, q, instants, phase, grid=DELAY_GRID_S):
+    """Delay after the clk pin at which the most decisions agree with the ring's phase.
+
+    q[n] is the decision taken at edges[n]. At a delay d a clock agrees when
+    the phase index that q decodes to is the whole step of the ring's phase
+    at edges[n] + d. A wrong decision disagrees at every delay, so a few of
+    them cannot move the fit. The delay is the middle of the longest run of
+    delays that share the most agreeing clocks. Returns it and the share of
+    clocks that agree there.
+    """
+    edges = np.asarray(edges, dtype=float)[:len(q)]
+    usable = (edges + grid[0] >= instants[0]) & (edges + grid[-1] <= instants[-1])
+    if np.count_nonzero(usable) < 10:
+        raise MeasurementError("fewer than 10 clocks lie inside the stage crossings")
+    steps = np.floor(np.interp(edges[usable][:, None] + grid[None, :], instants, phase))
+    agree = np.count_nonzero(np.mod(steps, STEPS_PER_CYCLE) == decode_phase(q)[usable][:, None],
+                             axis=0)
+    best = np.flatnonzero(agree == agree.max())
+    runs = np.split(best, np.flatnonzero(np.diff(best) > 1) + 1)
+    longest = max(runs, key=len)
+    return float(grid[longest].mean()), float(agree.max() / np.count_nonzero(usable))
+
+
 def transistor_windows(time, clock, vdd, bits, stages, opens, clocks):
     """The transistors' code sum, starting phase and advance over each settled window.
 
@@ -74,14 +102,24 @@ def transistor_windows(time, clock, vdd, bits, stages, opens, clocks):
     first clock edge after it and holds the codes of the next clocks. Its
     advance counts the stage crossings over whole ring cycles between its
     first and last sampling instants, which no wrap of the codes can hide.
+    The sampling instants lie a delay after the clock edges, fitted on the
+    first window, whose input has settled at its level before any later
+    window. Returns the windows, the delay and the share of the first
+    window's clocks that agree at it.
     """
     edges, q, codes = q_codes(time, clock, vdd, bits)
     instants, phase, errors = phase_events(time, stages)
+
+    # Fit the sampling instant on the first window's clocks
+    first = int(np.searchsorted(edges, opens[0]))
+    span = slice(first, first + clocks)
+    delay, agreeing = sampling_delay(edges[span], q[span], instants, phase)
+
     windows = []
     for start in opens:
         first = int(np.searchsorted(edges, start))
         total = window_sum(codes, first, clocks)
-        begin, end = edges[[first, first + clocks]] + SAMPLE_DELAY_S
+        begin, end = edges[[first, first + clocks]] + delay
         low, high, cycles = cycles_between(instants, phase, begin, end)
         duration = instants[high] - instants[low]
         period = (edges[first + clocks] - edges[first]) / clocks
@@ -89,7 +127,7 @@ def transistor_windows(time, clock, vdd, bits, stages, opens, clocks):
         resolution = advance * (errors[low] + errors[high]) / duration
         windows.append(Window(first, total, int(decode_phase(q[first])),
                               float(phase_at(instants, phase, begin)), advance, resolution))
-    return windows
+    return windows, delay, agreeing
 
 
 def model_window(parameters, level, phase0, clocks):
@@ -138,10 +176,14 @@ def window_slips(time, codes, edges, stages, first, clocks):
     return int(np.count_nonzero(slips)), int(np.count_nonzero(judged))
 
 
-def converter_slips(time, clock, vdd, bits, stages, opens, clocks):
-    """Slips and judged clocks over each settled window, from the converter's own q."""
+def converter_slips(time, clock, vdd, bits, stages, opens, clocks, delay):
+    """Slips and judged clocks over each settled window, from the converter's own q.
+
+    The aperture is centred on the sampling instants, delay after the edges.
+    """
     edges, _, codes = q_codes(time, clock, vdd, bits)
-    return [window_slips(time, codes, edges, stages, int(np.searchsorted(edges, start)), clocks)
+    instants = edges + delay - APERTURE_S / 2
+    return [window_slips(time, codes, instants, stages, int(np.searchsorted(edges, start)), clocks)
             for start in opens]
 
 

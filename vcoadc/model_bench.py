@@ -45,12 +45,15 @@ def model_agreement(folder, parameters):
     """
     corner = Corner.from_environment(folder)
     data, opens = run_converter(corner)
-    names = ["time", "sampling", "vin", "q0", "q1", "q2", "q3", "d1", "d2", "d3", "d4"]
+    names = ["time", "clk", "vin", "q0", "q1", "q2", "q3", "d1", "d2", "d3", "d4"]
     time, clock, vin, *rest = require(data, names, "converter.dat")
     bits, stages = rest[:4], rest[4:]
     vdd = np.full(time.size, supply())
     clocks = AGREEMENT_CLOCKS
-    windows = agreement.transistor_windows(time, clock, vdd, bits, stages, opens, clocks)
+    windows, delay, agreeing = agreement.transistor_windows(time, clock, vdd, bits, stages,
+                                                            opens, clocks)
+    report("sampling_delay_ns", delay * 1e9)
+    report("sampling_agreeing", agreeing)
 
     # Compare the advances, and the code sums within their end error
     model_advances, excess, starts = [], [], []
@@ -72,7 +75,7 @@ def model_agreement(folder, parameters):
     report("agreement_resolution_pct", max(window.resolution for window in windows) / span * 100)
 
     # Count slips on the converter's own q
-    counts = agreement.converter_slips(time, clock, vdd, bits, stages, opens, clocks)
+    counts = agreement.converter_slips(time, clock, vdd, bits, stages, opens, clocks, delay)
     report("slips", sum(slips for slips, judged in counts))
     report("slip_judged", sum(judged for slips, judged in counts))
     return agreement.agreement_pct(model_advances, [w.advance for w in windows], span)

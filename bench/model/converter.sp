@@ -28,17 +28,14 @@ cq3 q3 0 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk vdd xadc.xcore.xs0_clkb vin vring q0 q1 q2 q3 p1 n1 p2 n2 p3 n3 p4 n4
+save clk vdd vin vring q0 q1 q2 q3 p1 n1 p2 n2 p3 n3 p4 n4
 tran 0.5n @STOP@ @START@ 0.5n
 
-* The samplers evaluate on the falling edge of their own delayed clkb, about
-* 4.7 ns after the core's clk pin on the drawn core, so their clock is kept.
-let sampling = v(vdd) - v(xadc.xcore.xs0_clkb)
 let d1 = v(p1) - v(n1)
 let d2 = v(n2) - v(p2)
 let d3 = v(p3) - v(n3)
 let d4 = v(n4) - v(p4)
-wrdata converter.dat clk sampling vin vring q0 q1 q2 q3 d1 d2 d3 d4
+wrdata converter.dat clk vin vring q0 q1 q2 q3 d1 d2 d3 d4
 rusage time
 .endc
 .end

@@ -130,7 +130,7 @@ Performance
 
 Every figure below comes from one run of ``signoff run
 signoff/vco_adc.toml`` by the project's CI on a clean clone on 2026-12-22
-(commit 4fd1d69), at the five sign-off corners, with the mismatch samples at
+(commit 2d38ed2), at the five sign-off corners, with the mismatch samples at
 tt_27C_1v80, unless its row says otherwise. Every bench that holds the core
 simulated the netlist extracted from its layout (capacitance only). The bias
 mirror and the feed are schematics. Model figures come from the model of
@@ -151,13 +151,13 @@ its corner.
      - at least 36 dB
      - 44.6
      - 44.5
-     - 42.4 (sf_0C_1v62)
+     - 42.5 (sf_0C_1v62)
      - model
    * - SNDR after a static cubic correction (stretch)
      - at least 45 dB
+     - 59.7
      - 59.4
-     - 59.3
-     - 50.5 (ss_70C_1v62)
+     - 50.3 (ss_70C_1v62)
      - model
    * - Model against transistors at 1.00, 1.15 and 1.30 V
      - at most 1.5 % of span
@@ -169,7 +169,7 @@ its corner.
      - at least 36 dB
      - 45.2
      -
-     - 44.5 (sample 2)
+     - 44.5 (sample 3)
      - model
    * - HD2 and HD3 combined at -6 dBFS, from the static tuning curve
      - at most -38 dBc
@@ -265,14 +265,17 @@ its corner.
    * - Routed logic: worst setup or hold slack, slow and fast libraries
      - at least 0 ns
      -
-     - 0.55 and 0.16
+     - 0.86 and 0.19
      -
      - OpenROAD flow, 5% derate
 
 One step is an eighth of a ring cycle. The span is the advance at 1.30 V
 less that at 1.00 V, 1.36 steps at tt_27C_1v80. The agreement compares the
 model's advance with the transistors' advance timed over whole ring cycles
-in the same windows.
+in the same 100-clock windows, which resolves it to 0.0005% of span or finer
+at every corner. The code sums of the model and the transistors over the
+same windows serve as a consistency check, and they stay at least 1.2 steps
+inside their bound of two steps of end error plus the advances' difference.
 
 DC transfer
 -----------
@@ -721,7 +724,6 @@ response (with the ring replaced by its average conductance and
 capacitance), the drawn core's frequency against a driven ring supply at nine
 levels from 0.98 to 1.32 V, the sampler's input offset, and a jitter from
 .noise of one ring stage, divided by the stage's slew rate at its crossing.
-The figures below are those of the model bench in the final CI run.
 
 .. list-table::
    :header-rows: 1
@@ -757,7 +759,8 @@ The figures below are those of the model bench in the final CI run.
      - 0.0
      - 1.13 (bound 2.45)
 
-The feed offsets are those of the CI run of commit 4fd1d69. The jitter is an
+Every figure in this table comes from the model bench in the CI run of
+commit 2d38ed2. The jitter is an
 estimate. ngspice has no periodic noise analysis and its devices are silent
 in transient, so the stage is linearized where its own outputs cross. At
 these levels jitter adds nothing visible to the SNDR.
@@ -767,8 +770,8 @@ directions. Near it the decision chatters over a band, which the model
 treats as a random threshold. A corner loads no mismatch models, so the
 offset in this table is the systematic one. The model_offsets row draws four
 offsets from mismatch in each of four samples at tt_27C_1v80. Their spread
-was 6.8 to 19.4 mV rms in the CI run of commit 4fd1d69, and the SNDR moved by
-less than 1 dB. Static threshold errors of this kind are shaped like the
+was 7.5 to 18.7 mV rms in the CI run of commit 2d38ed2, and the SNDR stayed
+between 44.5 and 45.2 dB. Static threshold errors of this kind are shaped like the
 quantization error, because the code is a difference of phases.
 
 Curves

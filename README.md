@@ -19,7 +19,7 @@ Four StrongARM samplers capture the ring's state on every rising clock edge as a
 
 ## Results
 
-The extracted and model figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-22 (commit 4fd1d69), whose last lines were `SIGNOFF PASS` for both configurations, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
+The extracted and model figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-22 (commit 2d38ed2), whose last lines were `SIGNOFF PASS` for both configurations, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
 
 | Row | Limit | Schematic, tt_27C_1v80 | Extracted, tt_27C_1v80 | Extracted, worst | Where |
 |---|---|---|---|---|---|
@@ -40,14 +40,16 @@ The extracted and model figures come from `signoff run signoff/vco_adc.toml` and
 | sampler_hold (project row, sampler schematic) | at least 1 | 1 | 1 | 1 | every corner, 1.62 and 1.98 V |
 | logic_reset | at most 0 bits | 0 | 0 | 0 | RTL, Icarus |
 | core_advance (drawn core alone) | 0.5 to 6.5 steps | | 1.78 and 3.15 | 1.24 and 4.15 | sf_0C_1v62 and ff_0C_1v98 |
-| sndr (model) | at least 36 dB | | 44.5 | 42.4 | sf_0C_1v62 |
-| sndr_cubic (model, stretch) | at least 45 dB | | 59.3 | 50.5 | ss_70C_1v62 |
-| model_agreement (model against the whole converter) | at most 1.5 % of span | | 0.73 | 0.79 | sf_0C_1v62 |
-| model_offsets (project row, model, 4 samples) | at least 36 dB | | | 44.5 | tt_27C_1v80 sample 2 |
-| model_offset_spread (project row, 4 samples) | at least 1 mV | | | 6.8 | tt_27C_1v80 sample 2 |
+| core_q_timing (project row, drawn core alone) | at least 1 | | 1 (q 7.1 to 10.0 ns after clk) | 1 (q 4.9 to 16.2 ns after clk) | every corner |
+| sndr (model) | at least 36 dB | | 44.5 | 42.5 | sf_0C_1v62 |
+| sndr_cubic (model, stretch) | at least 45 dB | | 59.4 | 50.3 | ss_70C_1v62 |
+| model_agreement (model against the whole converter, from whole ring cycles) | at most 1.5 % of span | | 0.17 | 0.39 | fs_0C_1v62 |
+| model_slips (project row, whole converter in the model bench) | at most 0 clocks | | 0 | 0 | every corner |
+| model_offsets (project row, model, 4 samples) | at least 36 dB | | | 44.5 | tt_27C_1v80 sample 3 |
+| model_offset_spread (project row, 4 samples) | at least 1 mV | | | 7.5 | tt_27C_1v80 sample 2 |
 | logic_bench | at most 0 failures | | 0 | 0 | RTL around the model |
 | flow_violations | 0 | | 0 | 0 | OpenROAD flow |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | | 0.55, 0.16 | 0.16 | fast library |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | | 0.86, 0.19 | 0.19 | fast library |
 
 The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rest of the rise to 0.595 mW comes with the extracted wiring and the sampler's clock buffer, which were not measured apart.
 
@@ -135,7 +137,7 @@ Run the tests (the measurement package, the logic's Icarus benches and the co-si
 make test
 ```
 
-`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-22 (commit 4fd1d69) on eight cores its rows took 13.3 minutes and its three planted faults 10.4 minutes, and the core's own configuration about 2 minutes. The whole `.ci/run` took 128.5 CPU-minutes and 25.8 minutes. The model bench costs about 3.3 CPU-minutes a corner (`signoff sim`, tt_27C_1v80), and the planted ring fault about twice that, because its ring runs several times faster. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
+`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-22 (commit 2d38ed2) on eight cores its rows took 16.8 minutes and its three planted faults 11.2 minutes. The core's own configuration runs beside it and took 2.5 minutes. The whole `.ci/run` took 148.7 CPU-minutes and 29.0 minutes. The model bench costs 3.3 to 3.9 CPU-minutes a corner (`signoff sim`, five corners), and each model_offsets sample about 3.4, because its four samplers each ramp both ways. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
 
 These targets run outside CI and print their results:
 
@@ -183,7 +185,7 @@ Four planted faults are checked by `signoff run`, each a patch in `tests/faults/
 |---|---|---|---|
 | miller_bypass | the op-amp's Miller capacitor wired past its nulling resistor | loop_phase_margin | 28.2 deg at ff_0C_1v98, every corner below 55 |
 | small_mim | the ring stages' MIM loads drawn 5.6 um square instead of 15.6 um in the core's script, so they reach neither plate's wiring and the ring runs about 3.6 times faster | sndr | -18.1 dB at tt_27C_1v80, three corners below 36 |
-| short_window | each test window ends one clock early | logic_bench | 58 failures |
+| short_window | each test window ends one clock early | logic_bench | 60 failures |
 | dummy_kick (core's configuration) | the gate of stage 3's kick dummy tied to kick | lvs | LVS mismatch |
 
 The feed cannot carry the fault that moves the model. With its pass device ten times too narrow, the feed's output at 1.30 V moved by 0.1 mV (the model's feed deck at ss_70C_1v62 with the stand-in of the ring at tt_27C_1v80, outside CI), because the loop gain absorbs it, and a sampler offset is shaped like the quantization error. So the fault sits in the ring, whose tuning sets the SNDR. At ff_0C_1v98 the faulty ring advances 7.9 to 13.5 steps over the span, but between 8 and 16 steps over the whole -6 dBFS sine, so every code there wraps by the same 8 and the model still reads 45.4 dB in the CI run's fault run. fs_0C_1v62 read 46.1 dB there too, and the three other corners 8.0 dB and below. A regular-Vt pair in the ring (HD of -41.9 dBc at sf_0C_1v62) and regular-Vt loads (the ring stalls at sf_0C_1v62 and tt_27C_1v80, a crash rather than a figure) were tried and not kept.

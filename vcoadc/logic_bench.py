@@ -16,11 +16,15 @@ from vcoadc.logic_session import (
     plan_session,
     write_stimulus,
 )
-from vcoadc.logic_tuning import run_tuning
+from vcoadc.decks import supply
+from vcoadc.logic_tuning import read_q, run_tuning
+from vcoadc.logic_words import check_words, model_coefficients
 from vcoadc.measure import MeasurementError, code_increments, decode_phase
 from vcoadc.wrdata import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
+MIN_WORDS = 100
+MIN_MEANS = 2
 
 
 def model_record(model, run_blocks, folder, session):
@@ -39,7 +43,7 @@ def model_record(model, run_blocks, folder, session):
     differ = np.count_nonzero(code_increments(decode_phase(q))[1:] != codes[1:])
     if differ:
         progress(f"the model's codes depart from its q under the RTL's table at {differ} clocks")
-    return q, codes
+    return parameters, q, codes
 
 
 def run(folder, root, model, run_blocks, header, netlist):
@@ -48,7 +52,7 @@ def run(folder, root, model, run_blocks, header, netlist):
     agreement = agreement_limit(Path(root) / "signoff" / "vco_adc.limits.toml")
     session = plan_session()
 
-    q, codes = model_record(model, run_blocks, folder, session)
+    parameters, q, codes = model_record(model, run_blocks, folder, session)
     stimulus = folder / "test_mode.stim"
     write_stimulus(stimulus, q, codes, session.test, session.reset)
     failures, frames = run_test_mode(root, folder, stimulus)
@@ -69,6 +73,15 @@ def run(folder, root, model, run_blocks, header, netlist):
     unknowns, others = run_reset(root, folder)
     failures += others
 
+    # Pass the transistors' q through the word path
+    records = read_q(folder, LEVELS, supply())
+    word_mismatches, (words, means) = check_words(root, folder, records,
+                                                  model_coefficients(parameters))
+    if words < MIN_WORDS or means < MIN_MEANS:
+        raise BenchError(f"the word check gave {words} valid words and {means} valid means, "
+                         f"fewer than {MIN_WORDS} and {MIN_MEANS}")
+    failures += word_mismatches
+
     report("failures", failures)
     report("unknowns", unknowns)
     report("frame_low", frame_a.read)
@@ -82,6 +95,8 @@ def run(folder, root, model, run_blocks, header, netlist):
     report("advance_low_steps", advance_low)
     report("advance_high_steps", advance_high)
     report("span_steps", span)
+    report("word_mismatches", word_mismatches)
+    report("transistor_words", words)
 
 
 def main():

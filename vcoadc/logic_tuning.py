@@ -8,7 +8,8 @@ import numpy as np
 from vcoadc import ngspice
 from vcoadc.logic_report import BenchError, progress
 from vcoadc.logic_session import LEVELS
-from vcoadc.measure import advance_steps, ring_frequency
+from vcoadc.agreement import sampled_q
+from vcoadc.measure import advance_steps, clock_instants, ring_frequency
 from vcoadc.wrdata import read_wrdata, require
 
 TUNE_START = 1e-6
@@ -103,10 +104,10 @@ def tuning_deck(root, header, netlist, levels):
         f"foreach level {points}",
         "  alterparam vin_level = $level",
         "  reset",
-        "  save vin p1 n1",
+        "  save vin p1 n1 clk q0 q1 q2 q3",
         f"  tran 0.5n {TUNE_STOP:.3g} {TUNE_START:.3g}",
         "  let d1 = v(p1) - v(n1)",
-        "  wrdata tune_{$&index}.dat vin d1",
+        "  wrdata tune_{$&index}.dat vin d1 clk q0 q1 q2 q3",
         "  let index = index + 1",
         "end",
         "rusage time",
@@ -144,3 +145,19 @@ def read_tuning(folder, levels):
         advances.append(float(advance_steps(ring_frequency(time, d1))))
         progress(f"transistors at {level:.2f} V: {advances[-1]:.4f} steps per clock")
     return advances
+
+
+def read_q(folder, levels, vdd):
+    """q[3:0] of each level's run, read just before each rising clock edge that follows."""
+    records = []
+    for index, level in enumerate(levels):
+        path = Path(folder) / f"tune_{index}.dat"
+        names = ["time", "clk", "q0", "q1", "q2", "q3"]
+        time, clock, *bits = require(read_wrdata(path), names, path.name)
+        supply = np.full(time.size, vdd)
+        edges = clock_instants(time, clock, supply)
+        if edges.size < 3:
+            raise BenchError(f"{path.name} holds {edges.size} clock edges, too few")
+        records.append(sampled_q(time, bits, supply, edges))
+        progress(f"q of the transistors at {level:.2f} V over {len(records[-1])} clocks")
+    return records

@@ -187,21 +187,22 @@ def sine_input(clocks=RECORD_CLOCKS, cycles=SIGNAL_BIN, amplitude=AMPLITUDE):
     return SPAN_MID + amplitude * np.sin(2 * np.pi * cycles * n / clocks)
 
 
-def band_bins(clocks, band=BAND_HZ):
-    return int(np.floor(band / CLOCK_HZ * clocks))
+def band_bins(clocks, band=BAND_HZ, rate=CLOCK_HZ):
+    return int(np.floor(band / rate * clocks))
 
 
-def sndr_db(record, signal_bin=SIGNAL_BIN, band=BAND_HZ):
+def sndr_db(record, signal_bin=SIGNAL_BIN, band=BAND_HZ, rate=CLOCK_HZ):
     """SNDR (dB) of a coherent sine in the band, under a Hann window.
 
     The signal is bins k - 2 to k + 2. Noise and distortion are every other
     bin from 3 up to the band edge, the first bins holding the window's DC.
+    rate is the record's sample rate, the clock's unless it was decimated.
     """
     record = np.asarray(record, dtype=float)
     clocks = record.size
     window = np.hanning(clocks)
     power = np.abs(np.fft.rfft((record - record.mean()) * window)) ** 2
-    edge = band_bins(clocks, band)
+    edge = band_bins(clocks, band, rate)
     if signal_bin + 2 > edge or signal_bin < 5:
         raise MeasurementError(f"signal bin {signal_bin} is not inside the band")
     signal = power[signal_bin - 2:signal_bin + 3].sum()

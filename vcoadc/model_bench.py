@@ -2,14 +2,19 @@
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from vcoadc import agreement, blocks, model
+from vcoadc import agreement, blocks, model, word_bench
 from vcoadc.converter_runs import AGREEMENT_CLOCKS, AGREEMENT_LEVELS, run_converter
 from vcoadc.decks import Corner, supply
+from vcoadc.logic_report import BenchError
 from vcoadc.measure import MeasurementError, SPAN_HIGH, SPAN_LOW, decode_phase
 from vcoadc.wrdata import DataError, require
+
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def progress(message):
@@ -99,11 +104,20 @@ def main(arguments):
         result = model.spectra(parameters)
         report("sndr_db", result["sndr_db"])
         report("sndr_cubic_db", result["sndr_cubic_db"])
-        np.save(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "spectrum.npy"),
-                np.vstack([result["record"].codes, result["corrected"]]))
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        np.save(folder / "spectrum.npy", np.vstack([result["record"].codes, result["corrected"]]))
+
+        progress("calibrating through test mode and running the words through the RTL")
+        figures, words = word_bench.run(ROOT, folder, parameters, dc=not offsets_only)
+        for name, value in figures.items():
+            if isinstance(value, (int, np.integer)):
+                print(f"{name} = {value}", flush=True)
+            else:
+                report(name, value)
+        np.save(folder / "word_spectrum.npy", words)
         if not offsets_only:
             report("agreement_pct", model_agreement(None, parameters))
-    except (DataError, MeasurementError) as error:
+    except (BenchError, DataError, MeasurementError, OSError) as error:
         progress(f"model bench failed: {error}")
         return 1
     return 0

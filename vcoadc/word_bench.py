@@ -1,0 +1,172 @@
+"""Calibrated words of the model's codes through the RTL."""
+
+import numpy as np
+
+from vcoadc import calibration, model, word
+from vcoadc.logic_report import BenchError, progress
+from vcoadc.logic_session import ENTRY_LATENCY, FRAME_BITS, WINDOW_CLOCKS
+from vcoadc.measure import AMPLITUDE, CLOCK_HZ, SPAN_HIGH, SPAN_LOW, SPAN_MID
+from vcoadc.word_stream import Schedule, mismatches, run_stream
+
+CALIBRATION_LEVELS = (1.00, 1.10, 1.20, 1.30)
+RESET_ROWS = 4
+SETTLE_ROWS = 1000
+FRAME_ROWS = WINDOW_CLOCKS + ENTRY_LATENCY + FRAME_BITS + 10
+IDLE_ROWS = 200
+
+# The load waits until the reset synchronizer has released the logic
+LOAD_ROW = 10
+
+DECIMATION = 32
+SINE_WORDS = model.RECORD_CLOCKS // DECIMATION
+LEAD_ROWS = 2048
+DC_ROWS = 3072
+DC_SETTLE_ROWS = 256
+WHOLE_STEP_OFFSET = 0.001
+WHOLE_STEP_TOLERANCE = 0.002
+
+# A word's kernel holds the codes of edges b - 93 to b, which difference the
+# samples of rows b - 96 to b - 2. A mean holds edges b - 1023 to b.
+WORD_LATENCY = 3
+MEAN_LATENCY = 6
+KERNEL_ROWS = (96, 2)
+WINDOW_ROWS = (1026, 2)
+
+
+def span_levels(count=9):
+    """Centres of equal parts of the span, clear of its ends so that no reading saturates."""
+    width = (SPAN_HIGH - SPAN_LOW) / count
+    return SPAN_LOW + width * (np.arange(count) + 0.5)
+
+
+def whole_step_levels(parameters):
+    """Inputs at which the model's advance sits just above each whole step inside the span."""
+    low, high = parameters.advance(SPAN_LOW), parameters.advance(SPAN_HIGH)
+    levels = []
+    for step in range(int(np.floor(low)), int(np.ceil(high)) + 1):
+        target = step + WHOLE_STEP_OFFSET
+        if not low < target < high:
+            continue
+        bottom, top = SPAN_LOW, SPAN_HIGH
+        for _ in range(60):
+            middle = (bottom + top) / 2
+            if parameters.advance(middle) < target:
+                bottom = middle
+            else:
+                top = middle
+        level = (bottom + top) / 2
+        if abs(parameters.advance(level) - step) > WHOLE_STEP_TOLERANCE:
+            raise BenchError(f"no input within {WHOLE_STEP_TOLERANCE} step of {step} steps")
+        levels.append(level)
+    return levels
+
+
+def calibration_schedule(levels=CALIBRATION_LEVELS):
+    """The tester's procedure: settle at each level and read one frame."""
+    schedule = Schedule()
+    schedule.hold(RESET_ROWS, levels[0], reset=0)
+    for level in levels:
+        schedule.hold(SETTLE_ROWS, level)
+        schedule.mark(("test", level))
+        schedule.hold(FRAME_ROWS, level, test=1)
+        schedule.hold(IDLE_ROWS, level)
+    return schedule
+
+
+def word_schedule(coefficients, dc_levels):
+    """Reset, a coefficient load, the -6 dBFS sine, then each DC level."""
+    schedule = Schedule()
+    schedule.hold(RESET_ROWS, SPAN_MID, reset=0)
+    schedule.hold(LOAD_ROW - RESET_ROWS, SPAN_MID)
+    schedule.hold(1, SPAN_MID, load=1, coefficients=coefficients)
+    schedule.mark("sine")
+    clocks = np.arange(LEAD_ROWS + model.RECORD_CLOCKS + 4 * DECIMATION)
+    sine = SPAN_MID + AMPLITUDE * np.sin(2 * np.pi * model.SIGNAL_BIN * clocks
+                                         / model.RECORD_CLOCKS)
+    schedule.hold(clocks.size, sine, coefficients=coefficients)
+    schedule.mark("sine end")
+    for level in dc_levels:
+        schedule.mark(("dc", float(level)))
+        schedule.hold(DC_ROWS, level, coefficients=coefficients)
+    schedule.mark("end")
+    return schedule
+
+
+def readings(dump, kind, first, last, rows):
+    """Valid readings whose codes all come from rows first to last - 1: boundaries and values."""
+    latency, flag = (WORD_LATENCY, "word_valid") if kind == "word" else (MEAN_LATENCY,
+                                                                          "mean_valid")
+    strobes = np.flatnonzero(dump[flag])
+    boundaries = strobes - latency
+    oldest, newest = boundaries - rows[0], boundaries - rows[1]
+    inside = (oldest >= first) & (newest < last)
+    return boundaries[inside], dump[kind][strobes[inside]]
+
+
+def error_pct(values, level):
+    """Errors of calibrated readings at a DC input, as a share of the span."""
+    volts = calibration.volts(np.asarray(values))
+    return np.abs(volts - level) / (SPAN_HIGH - SPAN_LOW) * 100
+
+
+def calibrate(root, folder, parameters, levels=CALIBRATION_LEVELS):
+    """Frames of the model's codes through the RTL at the tester's levels, and their fit."""
+    schedule = calibration_schedule(levels)
+    record = model.simulate(parameters, np.asarray(schedule.vin))
+    dump = run_stream(root, folder, "calibration", schedule, record.q)
+    frames, cut = calibration.read_frames(dump["dout"])
+    if cut:
+        raise BenchError(f"{len(cut)} frames were cut short in the calibration run")
+    if len(frames) != len(levels):
+        raise BenchError(f"{len(frames)} frames for {len(levels)} calibration levels")
+    sums = [frame.value for frame in frames]
+    for level, total in zip(levels, sums):
+        progress(f"calibration frame at {level:.2f} V: {total} ({total / WINDOW_CLOCKS:.5f} steps)")
+    fit = calibration.calibrate(levels, sums)
+    return fit, sums, mismatches(dump, record.q)
+
+
+def run(root, folder, parameters, dc=True):
+    """Calibrate through test mode, then judge the RTL's words and means.
+
+    Returns the figures and the sine's calibrated words. Without dc, only the
+    sine is run.
+    """
+    fit, sums, wrong = calibrate(root, folder, parameters)
+    coefficients = fit.coefficients
+    figures = {f"cal_c{k}": value for k, value in enumerate(coefficients)}
+    figures |= {f"frame_{level:.2f}": total for level, total in zip(CALIBRATION_LEVELS, sums)}
+
+    dc_levels = list(span_levels()) + whole_step_levels(parameters) if dc else []
+    schedule = word_schedule(coefficients, dc_levels)
+    record = model.simulate(parameters, np.asarray(schedule.vin))
+    dump = run_stream(root, folder, "words", schedule, record.q)
+    wrong += mismatches(dump, record.q)
+    figures["word_mismatches"] = wrong
+    figures["word_kicks"] = int(np.count_nonzero(np.diff(dump["fire"]) == 1))
+
+    # Judge the sine's words over one whole record
+    start = schedule.marks["sine"] + LEAD_ROWS // 2
+    boundaries, values = readings(dump, "word", start, schedule.marks["sine end"], KERNEL_ROWS)
+    if values.size < SINE_WORDS or np.any(np.diff(boundaries[:SINE_WORDS]) != DECIMATION):
+        raise BenchError(f"{values.size} valid words of the sine, short of {SINE_WORDS} in a row")
+    words = values[:SINE_WORDS].astype(float)
+    figures["word_sndr_db"] = model.sndr_db(words, rate=CLOCK_HZ / DECIMATION)
+
+    # Judge every DC level's words and means once it has settled
+    mean_errors, word_errors = [], []
+    for level in dc_levels:
+        first = schedule.marks[("dc", float(level))] + DC_SETTLE_ROWS
+        last = first - DC_SETTLE_ROWS + DC_ROWS
+        _, means = readings(dump, "mean", first, last, WINDOW_ROWS)
+        _, level_words = readings(dump, "word", first, last, KERNEL_ROWS)
+        if means.size == 0 or level_words.size == 0:
+            raise BenchError(f"no valid mean or word at {level:.4f} V")
+        mean_errors.append(error_pct(means, level).max())
+        word_errors.append(error_pct(level_words, level).max())
+        progress(f"{level:.4f} V: {means.size} means, worst {mean_errors[-1]:.4f}% of span; "
+                 f"{level_words.size} words, worst {word_errors[-1]:.4f}%")
+    if dc_levels:
+        figures["mean_error_pct"] = max(mean_errors)
+        figures["word_error_pct"] = max(word_errors)
+    return figures, words

@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vcoadc import model
+from vcoadc import model, word
+from vcoadc.calibration import reading_volts
 from vcoadc.measure import (
     AMPLITUDE,
     CLOCK_HZ,
@@ -99,8 +100,8 @@ def worst(values, lowest):
     return pick(values, key=values.get)
 
 
-def spectrum_dbfs(record, full_scale=FULL_SCALE):
-    """Frequency (Hz) and level (dBFS) of each bin of a record in volts of input, one value a clock.
+def spectrum_dbfs(record, full_scale=FULL_SCALE, rate=CLOCK_HZ):
+    """Frequency (Hz) and level (dBFS) of each bin of a record in volts of input, one value a sample.
 
     The record is Hann windowed with its mean removed. Each bin is scaled by
     2 / sum(window), the gain that returns a coherent sine's amplitude in its
@@ -112,7 +113,7 @@ def spectrum_dbfs(record, full_scale=FULL_SCALE):
         raise PlotError("a spectrum needs a record of 16 clocks or more")
     window = np.hanning(record.size)
     amplitude = np.abs(np.fft.rfft((record - record.mean()) * window)) * 2 / window.sum()
-    frequency = np.fft.rfftfreq(record.size, 1 / CLOCK_HZ)
+    frequency = np.fft.rfftfreq(record.size, 1 / rate)
     with np.errstate(divide="ignore"):
         return frequency, 20 * np.log10(amplitude / full_scale)
 
@@ -230,6 +231,36 @@ def plot_spectrum(plt, spec, out):
     save(figure_object, out / "spectrum.png")
 
 
+# Calibrated words at the corner of lowest word SNDR
+
+def plot_word_spectrum(plt, spec, out):
+    folders = {folder.name: folder for folder in runs(spec, "model")}
+    sndr = {name: figure(folder / "command.log", "word_sndr_db")
+            for name, folder in folders.items()}
+    corner = worst(sndr, lowest=True)
+    folder = folders[corner]
+    progress(f"word spectrum at {corner}, the lowest word SNDR ({sndr[corner]:.1f} dB)")
+
+    words = np.load(need(folder / "word_spectrum.npy"))
+    if words.shape != (model.RECORD_CLOCKS // word.DECIMATION,):
+        raise PlotError(f"{folder / 'word_spectrum.npy'}: shape {words.shape}")
+    if np.any(words < 0) or np.any(words > word.WORD_MAX):
+        raise PlotError(f"{folder / 'word_spectrum.npy'}: a word lies outside 0 to 65,535")
+    frequency, level = spectrum_dbfs(reading_volts(words), rate=CLOCK_HZ / word.DECIMATION)
+
+    figure_object, (panel,) = axes(plt)
+    panel.semilogx(frequency[1:], level[1:], linewidth=0.6, color="tab:green",
+                   label=f"calibrated words, {corner} (SNDR {sndr[corner]:.1f} dB)")
+    panel.axvline(model.BAND_HZ, color="0.3", linestyle="--", linewidth=1, label="band edge")
+    panel.set_xlim(300, CLOCK_HZ / word.DECIMATION / 2)
+    panel.set_ylim(-140, 0)
+    panel.set_xlabel("frequency (Hz)")
+    panel.set_ylabel("level (dBFS)")
+    panel.legend(loc="upper right", fontsize=9)
+    figure_object.tight_layout()
+    save(figure_object, out / "word_spectrum.png")
+
+
 # Feed loop and output impedance
 
 def loop_data(folder):
@@ -343,7 +374,7 @@ def plot_startup(plt, spec, out):
     save(figure_object, out / "startup.png")
 
 
-PLOTS = (plot_tuning, plot_spectrum, plot_loop, plot_zout, plot_startup)
+PLOTS = (plot_tuning, plot_spectrum, plot_word_spectrum, plot_loop, plot_zout, plot_startup)
 
 
 def main(argv=None):

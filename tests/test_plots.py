@@ -211,12 +211,19 @@ def test_absent_limit_fails(monkeypatch, row, bound):
 
 # Model runs
 
-def model_folder(spec, corner, sndr, records):
+def words_of(record):
+    """Calibrated words (0 at 1.00 V, 65,535 at 1.30 V) of every 32nd value of a record in volts."""
+    return np.round((record[::32] - 1.00) / 0.30 * 65535)
+
+
+def model_folder(spec, corner, sndr, records, words=None):
     folder = spec / "model" / corner
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text(f"sndr_db = {sndr}\nsndr_cubic_db = {sndr + 9}\n")
+    (folder / "command.log").write_text(f"sndr_db = {sndr}\nsndr_cubic_db = {sndr + 9}\n"
+                                        f"word_sndr_db = {sndr + 7}\n")
     (folder / "parameters.json").write_text(json.dumps(straight_parameters()))
     np.save(folder / "spectrum.npy", records)
+    np.save(folder / "word_spectrum.npy", words_of(records[1]) if words is None else words)
 
 
 def test_spectrum_with_a_bad_value_fails(tmp_path):
@@ -231,6 +238,37 @@ def test_spectrum_of_a_short_record_fails(tmp_path):
     model_folder(tmp_path, "tt_27C_1v80", 43.9, np.zeros((2, 4096)))
     with pytest.raises(plots.PlotError, match="shape"):
         plots.plot_spectrum(None, tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("order", [(50.1, 52.3), (52.3, 50.1)])
+def test_word_spectrum_at_the_lowest_word_sndr(tmp_path, order):
+    records = np.vstack([2.45 + 4.5 * (sine(-6.0206) - SPAN_MID), sine(-6.0206)])
+    for corner, sndr in zip(("ss_70C_1v62", "tt_27C_1v80"), order):
+        model_folder(tmp_path, corner, sndr - 7, records)
+    out = tmp_path / "out"
+    out.mkdir()
+    pytest.importorskip("matplotlib")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plots.plot_word_spectrum(plt, tmp_path, out)
+    assert (out / "word_spectrum.png").read_bytes().startswith(b"\x89PNG")
+
+
+def test_word_spectrum_reads_half_scale_as_minus_six_dbfs():
+    words = words_of(sine(-6.0206))
+    frequency, level = plots.spectrum_dbfs((1.00 + 0.30 * words / 65535),
+                                           rate=CLOCK_HZ / 32)
+    assert frequency[SIGNAL_BIN] == pytest.approx(SIGNAL_BIN * CLOCK_HZ / RECORD_CLOCKS)
+    assert level[SIGNAL_BIN] == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("bad", [np.zeros(1024), np.full(2048, 70000.0)])
+def test_word_spectrum_of_bad_words_fails(tmp_path, bad):
+    records = np.vstack([2.45 + 4.5 * (sine(-6.0206) - SPAN_MID), sine(-6.0206)])
+    model_folder(tmp_path, "tt_27C_1v80", 43.9, records, words=bad)
+    with pytest.raises(plots.PlotError):
+        plots.plot_word_spectrum(None, tmp_path, tmp_path)
 
 
 # Whole script on generated runs
@@ -284,7 +322,7 @@ def test_script_draws_every_plot(tmp_path, order):
     assert f"spectrum at {lowest}, the lowest model SNDR (43.4 dB)" in messages
     assert "loop gain at ff_0C_1v98, tt_27C_1v80, least margin 64.9 deg at ff_0C_1v98" in messages
     assert "start-up at tt_27C_1v80, scenario 0: 562.5 ns after reset release" in messages
-    for name in ("tuning", "spectrum", "loop", "zout", "startup"):
+    for name in ("tuning", "spectrum", "word_spectrum", "loop", "zout", "startup"):
         data = (out / f"{name}.png").read_bytes()
         assert data.startswith(b"\x89PNG") and b"tEXt" in data
         assert plots.NOTE.encode() in data

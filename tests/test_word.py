@@ -195,12 +195,13 @@ def test_products_stay_inside_thirty_bits():
 
 # Sequence and timing
 
-def test_first_valid_word_after_release_is_at_working_edge_128():
+def test_first_valid_word_after_release_is_at_working_edge_96():
     edges = working_edge(400)
     out = run(record(edges))
     first = int(np.nonzero(out["word_valid"])[0][0])
     print(f"first valid word from the boundary at working edge {first - 3 - RELEASE + 1}")
-    assert first == working_edge(128) + 3
+    assert first == working_edge(96) + 3
+    assert out["under_range"][working_edge(64) + 3] == 1
 
 
 @pytest.mark.parametrize("quiet, valid", [(1024, 0), (1025, 1)])

@@ -41,7 +41,7 @@ def test_dump_columns():
     dump_text(3).replace("e 1 ", "e 1 x "),
     dump_text(3).replace("e 2 ", "e 7 "),
     dump_text(3).replace("edges\n", ""),
-    dump_text(3).replace("e 2 1 1", "e 2 1"),
+    dump_text(3).replace("e 2 0 0", "e 2 0"),
 ])
 def test_garbled_dump_fails(text):
     with pytest.raises(BenchError):

@@ -22,7 +22,7 @@ def model_coefficients(parameters):
     for number, level in enumerate(CALIBRATION_LEVELS):
         record = model.simulate(parameters, np.full(WINDOW_CLOCKS + 1, level), seed=number + 1)
         sums.append(int(record.codes[1:].sum()))
-    return calibration.calibrate(CALIBRATION_LEVELS, sums).coefficients
+    return calibration.calibrate(CALIBRATION_LEVELS, sums).raw
 
 
 def stream_q(records, rows=STREAM_ROWS):

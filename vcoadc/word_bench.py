@@ -17,7 +17,7 @@ IDLE_ROWS = 200
 # The load waits until the reset synchronizer has released the logic
 LOAD_ROW = 10
 
-DECIMATION = 32
+DECIMATION = word.DECIMATION
 SINE_WORDS = model.RECORD_CLOCKS // DECIMATION
 LEAD_ROWS = 2048
 DC_ROWS = 3072
@@ -105,7 +105,7 @@ def readings(dump, kind, first, last, rows):
 
 def error_pct(values, level):
     """Errors of calibrated readings at a DC input, as a share of the span."""
-    volts = calibration.volts(np.asarray(values))
+    volts = calibration.reading_volts(np.asarray(values))
     return np.abs(volts - level) / (SPAN_HIGH - SPAN_LOW) * 100
 
 
@@ -114,12 +114,16 @@ def calibrate(root, folder, parameters, levels=CALIBRATION_LEVELS):
     schedule = calibration_schedule(levels)
     record = model.simulate(parameters, np.asarray(schedule.vin))
     dump = run_stream(root, folder, "calibration", schedule, record.q)
-    frames, cut = calibration.read_frames(dump["dout"])
-    if cut:
-        raise BenchError(f"{len(cut)} frames were cut short in the calibration run")
-    if len(frames) != len(levels):
-        raise BenchError(f"{len(frames)} frames for {len(levels)} calibration levels")
-    sums = [frame.value for frame in frames]
+
+    # Read each level's frame from the edges that carry test-mode output
+    sums = []
+    for level in levels:
+        first = schedule.marks[("test", level)] + ENTRY_LATENCY
+        frames, cut = calibration.read_frames(dump["dout"][first:first + FRAME_ROWS])
+        if cut or len(frames) != 1:
+            raise BenchError(f"{len(frames)} whole and {len(cut)} cut frames at {level:.2f} V, "
+                             f"not one whole frame")
+        sums.append(frames[0].value)
     for level, total in zip(levels, sums):
         progress(f"calibration frame at {level:.2f} V: {total} ({total / WINDOW_CLOCKS:.5f} steps)")
     fit = calibration.calibrate(levels, sums)
@@ -133,7 +137,7 @@ def run(root, folder, parameters, dc=True):
     sine is run.
     """
     fit, sums, wrong = calibrate(root, folder, parameters)
-    coefficients = fit.coefficients
+    coefficients = fit.raw
     figures = {f"cal_c{k}": value for k, value in enumerate(coefficients)}
     figures |= {f"frame_{level:.2f}": total for level, total in zip(CALIBRATION_LEVELS, sums)}
 

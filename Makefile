@@ -56,11 +56,13 @@ plots:
 	$(PYTHON) doc/plots.py $(SPEC)
 
 # Compile the logic for d_cosim
+# The co-simulation top keeps the deck's ports and lives outside rtl/,
+# because the flow reads every file there.
 logic: build/logic/vco_adc_logic.vvp
 
-build/logic/vco_adc_logic.vvp: $(RTL)
+build/logic/vco_adc_logic.vvp: $(RTL) spice/vco_adc_logic_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s vco_adc_logic $(RTL)
+	iverilog -g2012 -o $@ -s vco_adc_logic_cosim spice/vco_adc_logic_cosim.sv $(RTL)
 
 # Run the reset test in Icarus at both levels of test
 logic-reset: build/logic/tb_reset.vvp

@@ -10,6 +10,11 @@ export PLATFORM = sky130hd
 # Every RTL file, so that new modules come in by themselves
 export VERILOG_FILES = $(sort $(wildcard $(LOGIC_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+
+# Map the corrector's multiplier as a Booth multiplier with the default adders
+# The stock Kogge-Stone adders cost ABC 7 minutes on the multiplier and add a
+# seventh of the cell area, while the 50 ns clock leaves ample slack.
+export SYNTH_OPERATIONS_ARGS = -booth
 export SDC_FILE = $(LOGIC_ROOT)/flow/constraint.sdc
 export LOGIC_SDC = $(SDC_FILE)
 

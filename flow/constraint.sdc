@@ -22,6 +22,15 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_input_delay -clock clk -min 4 [get_ports {q[*]}]
 set_input_delay -clock clk -max 20 [get_ports {q[*]}]
 
+# Coefficients and their load strobe
+# The chip's own registers drive them from the rising edge of clk, so they
+# are timed as synchronous inputs. Their clock-to-q and wiring are given a
+# fifth of the period, the budget of the outputs, and the hold check lets
+# them change at the edge itself, because the registers' clock tree is not
+# known here.
+set_input_delay -clock clk -min 0 [get_ports {coef_load c0[*] c1[*] c2[*] c3[*]}]
+set_input_delay -clock clk -max 10 [get_ports {coef_load c0[*] c1[*] c2[*] c3[*]}]
+
 # Reset and test request
 # Both are asynchronous to clk and enter through two-flop synchronizers, so
 # they carry no input delay.
@@ -34,15 +43,16 @@ set_false_path -hold -from [get_ports {rst_n test}]
 # pin that settles that long before an edge meets the datasheet's latencies.
 set_max_delay 10 -ignore_clock_latency -from [get_ports {rst_n test}]
 
-# Bound rst_n's gates to kick and dout to a fifth of a clock as well. The
-# outputs' own 10 ns budget is taken from this bound, so it is 20 ns.
+# Bound rst_n's gates to kick and dout, and its clear of the output
+# registers, to a fifth of a clock as well. The outputs' own 10 ns budget
+# is taken from this bound, so it is 20 ns.
 set_max_delay 20 -ignore_clock_latency -from [get_ports rst_n] -to [all_outputs]
 
 # Outputs
-# dout is captured by the chip's own logic on the next rising edge of clk,
-# so a fifth of the period is left for its wiring and setup. kick drives the
-# two kick gates and the wire along the ring, about 50 fF, and has a whole
-# clock to act, so it gets the same budget.
+# dout and the word and mean outputs are captured by the chip's own logic on
+# the next rising edge of clk, so a fifth of the period is left for their
+# wiring and setup. kick drives the two kick gates and the wire along the
+# ring, about 50 fF, and has a whole clock to act, so it gets the same budget.
 set_output_delay -clock clk -min 0 [all_outputs]
 set_output_delay -clock clk -max 10 [all_outputs]
 set_load 0.05 [all_outputs]

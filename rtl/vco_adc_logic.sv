@@ -3,12 +3,25 @@
 `timescale 1ns / 1ps
 
 module vco_adc_logic (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       test,
-  input  logic [3:0] q,
-  output logic       kick,
-  output logic [2:0] dout
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               test,
+  input  logic [3:0]         q,
+  output logic               kick,
+  output logic [2:0]         dout,
+  input  logic signed [27:0] c0,
+  input  logic signed [27:0] c1,
+  input  logic signed [27:0] c2,
+  input  logic signed [27:0] c3,
+  input  logic               coef_load,
+  output logic [15:0]        word,
+  output logic               word_valid,
+  output logic               over_range,
+  output logic               under_range,
+  output logic [15:0]        mean,
+  output logic               mean_valid,
+  output logic               mean_over_range,
+  output logic               mean_under_range
 );
 
   logic       reset_n;
@@ -23,6 +36,21 @@ module vco_adc_logic (
   logic       frame;
   logic       fire;
   logic [2:0] dout_held;
+
+  logic               boundary;
+  logic               mean_boundary;
+  logic [17:0]        decimated;
+  logic [17:0]        summed;
+  logic               start;
+  logic               mean_turn;
+  logic signed [27:0] active0;
+  logic signed [27:0] active1;
+  logic signed [27:0] active2;
+  logic signed [27:0] active3;
+  logic               done;
+  logic [15:0]        result;
+  logic               over;
+  logic               under;
 
   // Test window and frame
   // A test pin that changes between edges k and k+1 takes effect on dout at
@@ -125,5 +153,71 @@ module vco_adc_logic (
   // the simulators no falling edge, so the flops stay unknown until the first
   // clock, while kick must already be high.
   assign kick = fire | ~reset_n | ~rst_n;
+
+  // Count slots and words, blank after kicks and hold the coefficients
+  word_control u_control (
+    .clk             (clk),
+    .reset_n         (reset_n),
+    .fire            (fire),
+    .coef_load       (coef_load),
+    .c0              (c0),
+    .c1              (c1),
+    .c2              (c2),
+    .c3              (c3),
+    .done            (done),
+    .result          (result),
+    .over            (over),
+    .under           (under),
+    .boundary        (boundary),
+    .mean_boundary   (mean_boundary),
+    .start           (start),
+    .mean_turn       (mean_turn),
+    .active0         (active0),
+    .active1         (active1),
+    .active2         (active2),
+    .active3         (active3),
+    .word            (word),
+    .word_valid      (word_valid),
+    .over_range      (over_range),
+    .under_range     (under_range),
+    .mean            (mean),
+    .mean_valid      (mean_valid),
+    .mean_over_range (mean_over_range),
+    .mean_under_range(mean_under_range)
+  );
+
+  // Decimate the codes by 32
+  sinc3_decimator u_decimator (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .code    (code),
+    .boundary(boundary),
+    .value   (decimated)
+  );
+
+  // Sum the codes over 1024 clocks
+  code_sum u_sum (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .code    (code),
+    .boundary(mean_boundary),
+    .value   (summed)
+  );
+
+  // Correct the word, then the mean, through one multiplier
+  cubic_corrector u_corrector (
+    .clk    (clk),
+    .reset_n(reset_n),
+    .start  (start),
+    .value  (mean_turn ? summed : decimated),
+    .c0     (active0),
+    .c1     (active1),
+    .c2     (active2),
+    .c3     (active3),
+    .done   (done),
+    .result (result),
+    .over   (over),
+    .under  (under)
+  );
 
 endmodule

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from vcoadc.flow import ReportError, antenna_violations, corner_slacks, routing_violations
+from vcoadc.flow import (ReportError, antenna_violations, corner_slacks, design_area,
+                         routing_violations)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -20,11 +21,12 @@ def case(name):
 
 
 def run_folder(folder, log="flow_route_log.txt", drc="flow_route_drc.rpt",
-               slack="flow_corner_slack.rpt"):
+               slack="flow_corner_slack.rpt", report="flow_report_log.txt"):
     """A flow run folder with the given case files in the flow's places."""
     for path, name in ((folder / "logs" / STAGE / "5_2_route.log", log),
                        (folder / "reports" / STAGE / "5_route_drc.rpt", drc),
-                       (folder / "reports" / STAGE / "6_corner_slack.rpt", slack)):
+                       (folder / "reports" / STAGE / "6_corner_slack.rpt", slack),
+                       (folder / "logs" / STAGE / "6_report.log", report)):
         path.parent.mkdir(parents=True, exist_ok=True)
         if name is not None:
             shutil.copy(CASES / name, path)
@@ -46,7 +48,8 @@ def test_run_folder_gives_its_figures(tmp_path):
     code, figures, messages = flow(run_folder(tmp_path))
     assert code == 0, messages
     # 2 routing violations in the last pass and 1 net in the last antenna check
-    assert figures == {"violations": 3, "slack_slow_ns": -0.35, "slack_fast_ns": -0.04}
+    assert figures == {"violations": 3, "slack_slow_ns": -0.35, "slack_fast_ns": -0.04,
+                       "area_um2": 55555}
 
 
 def test_last_routing_pass_counts():
@@ -75,6 +78,11 @@ def test_path_delay_group_counts():
     assert slacks[("fast", "min")] == pytest.approx(-0.04)
 
 
+def test_design_area_under_its_heading():
+    # The cell table above holds 113,114.74 um^2 with the fill cells
+    assert design_area(case("flow_report_log.txt")) == 55555
+
+
 def test_clean_run_gives_zero():
     log = ("[INFO DRT-0199]   Number of violations = 0.\n"
            "[INFO DRT-0198] Complete detail routing.\n"
@@ -85,7 +93,7 @@ def test_clean_run_gives_zero():
 
 # Missing and garbled input
 
-@pytest.mark.parametrize("missing", ["log", "drc", "slack"])
+@pytest.mark.parametrize("missing", ["log", "drc", "slack", "report"])
 def test_missing_report_fails(tmp_path, missing):
     code, figures, messages = flow(run_folder(tmp_path, **{missing: None}))
     assert code == 1
@@ -149,3 +157,28 @@ def test_usage_without_folder():
                             capture_output=True, text=True, check=False)
     assert result.returncode == 2
     assert result.stdout == ""
+
+
+def test_garbled_area_fails(tmp_path):
+    code, figures, messages = flow(run_folder(tmp_path, report="flow_report_garbled_log.txt"))
+    assert code == 1
+    assert figures == {}
+    assert "55S55" in messages
+
+
+def test_report_without_area_heading_fails():
+    log = case("flow_report_log.txt").replace("finish report_design_area\n", "")
+    with pytest.raises(ReportError, match="0 design area headings"):
+        design_area(log)
+
+
+def test_missing_area_line_fails():
+    log = case("flow_report_log.txt").replace("Design area", "Final area")
+    with pytest.raises(ReportError, match="no design area line"):
+        design_area(log)
+
+
+def test_area_heading_twice_fails():
+    log = case("flow_report_log.txt")
+    with pytest.raises(ReportError, match="2 design area headings"):
+        design_area(log + log)

@@ -80,8 +80,8 @@ def test_codes_and_kick_through_d_cosim(tmp_path):
     image = tmp_path / "vco_adc_logic.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     print("compiling the logic")
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "vco_adc_logic", *sources],
-                   check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "vco_adc_logic_cosim",
+                    str(ROOT / "spice" / "vco_adc_logic_cosim.sv"), *sources], check=True)
     write_deck(tmp_path, image)
 
     print("running ngspice")

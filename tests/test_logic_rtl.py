@@ -128,3 +128,101 @@ def test_frames_above_fourteen_bits(tmp_path, advance, total):
     failures, frames = run_test_mode(ROOT, tmp_path, tmp_path / "steady.stim")
     assert failures == 0
     assert [(frame.read, frame.expected) for frame in frames] == [(total, total)] * 3
+
+
+# Word path
+
+@pytest.mark.parametrize("bit", [0, 1, 2, 3])
+def test_word_blank_on_stalled_ring(tmp_path, bit):
+    log = run_bench("tb_word_stall", tmp_path, f"+bit={bit}")
+    assert re.search(r"^\d+ word boundaries and [2-9] mean boundaries read blank$", log, re.M)
+
+
+def test_word_validity_after_reset(tmp_path):
+    log = run_bench("tb_word_reset", tmp_path)
+    # Working edge 96 is the third boundary, the first with quiet >= 95
+    assert log.count("first valid word") == 2
+    assert re.search(r"^first valid word \d+ at working edge 96, quiet 95$", log, re.M)
+    assert re.search(r"^first valid mean \d+ at working edge 2048,", log, re.M)
+
+
+@pytest.mark.parametrize("stall, slot", [(2300, 15), (2315, 30), (2316, 31)])
+def test_word_blank_after_one_kick(tmp_path, stall, slot):
+    log = run_bench("tb_word_kick", tmp_path, f"+stall={stall}")
+    # Slot 31 puts the last kick on a boundary, slot 30 one edge before it
+    assert re.search(rf"^last kick at working edge \d+, slot {slot}$", log, re.M)
+    assert re.search(r"^boundary 4 after the kick at working edge \d+ reads \d+, valid 1$", log, re.M)
+
+
+@pytest.mark.parametrize("stall, quiet, valid", [(2026, 1025, 1), (2027, 1024, 0)])
+def test_mean_blank_after_one_kick(tmp_path, stall, quiet, valid):
+    log = run_bench("tb_word_kick", tmp_path, f"+stall={stall}")
+    assert re.search(rf"^mean boundary at working edge 3072, quiet {quiet}, reads \d+, valid {valid}$",
+                     log, re.M)
+
+
+def test_coefficient_load_between_boundaries(tmp_path):
+    log = run_bench("tb_word_load", tmp_path)
+    sets = re.findall(r"^word at working edge (\d+): d \d+, read \d+, set (\w+) ", log, re.M)
+    assert sets == [("128", "identity"), ("160", "A"), ("192", "A"), ("224", "B"), ("256", "A"),
+                    ("288", "B"), ("320", "B"), ("352", "A"), ("2048", "A"), ("2080", "B")]
+
+
+def test_full_codes_and_saturation(tmp_path):
+    log = run_bench("tb_word_full", tmp_path)
+    assert re.search(r"^\d+ identity words of 57344 and \d+ saturated words of 65535$", log, re.M)
+    assert re.search(r"^means 57344 and 65535$", log, re.M)
+
+
+def test_identity_words_round_half_up(tmp_path):
+    log = run_bench("tb_word_identity", tmp_path)
+    assert re.search(r"^a = 2\.50: 16 words, the last d = 81920, word 20480$", log, re.M)
+    assert re.search(r"^a = 0\.50: 16 words, the last d = 16384, word 4096$", log, re.M)
+
+
+def test_coefficients_of_both_signs(tmp_path):
+    log = run_bench("tb_word_signs", tmp_path)
+    for known in ("a = 2.5: \\d+ words of 29518", "a = 4.5: \\d+ words of 11901",
+                  "a = 7.0: \\d+ words of 0", "a = 0.5: \\d+ words of 65535"):
+        assert re.search(rf"^{known}$", log, re.M)
+
+
+# Stream runner
+
+STREAM_LINE = re.compile(r"^e (\d+)((?: -?\d+){18})$")
+
+
+def run_stream(folder, stimulus):
+    image = compile_bench("tb_word_stream", folder)
+    print("running tb_word_stream on", stimulus.name)
+    return subprocess.run(["vvp", "-n", str(image), f"+stimulus={stimulus}"],
+                          capture_output=True, text=True, check=False, timeout=600)
+
+
+def test_stream_dump_form(tmp_path):
+    stimulus = ROOT / "tests" / "cases" / "word_stream_steady.stim"
+    rows = len(stimulus.read_text().splitlines()) - 1
+    result = run_stream(tmp_path, stimulus)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    start = lines.index("edges")
+    edges = [STREAM_LINE.match(line) for line in lines[start + 1:start + 1 + rows]]
+    assert all(edges), "unparsed dump line"
+    assert lines[start + 1 + rows:start + 3 + rows] == [f"edges: {rows}", "DONE"]
+    fields = [[int(edge.group(1))] + [int(value) for value in edge.group(2).split()]
+              for edge in edges]
+    assert [row[0] for row in fields] == list(range(rows))
+
+    # A ring at 2.5 steps a clock gives d = 81,920 and the identity word 20,480.
+    # rst_n rises after edge 4, so working edge 96 is edge 102.
+    valid = [row for row in fields if row[11] == 1]
+    assert valid and all(row[10] == 20480 and row[12:14] == [0, 0] for row in valid)
+    assert valid[0][0] == 105
+    assert [row[2] for row in fields[:7]] == [0, 0, 0, 0, 0, 0, 1]
+
+
+def test_stream_rejects_short_row(tmp_path):
+    result = run_stream(tmp_path, ROOT / "tests" / "cases" / "word_stream_short_row.stim")
+    assert result.returncode != 0
+    assert "line 31: unreadable row" in result.stdout + result.stderr
+    assert "DONE" not in result.stdout

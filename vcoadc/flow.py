@@ -13,6 +13,8 @@ ROUTE_PASS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (.*)$", re
 ROUTE_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.$", re.M)
 ANTENNA_NETS = re.compile(r"^\[INFO ANT-0002\] Found (.*) net violations\.$", re.M)
 SECTION = re.compile(r"^finish report_checks -scenes (\S+) -path_delay (\S+)$")
+AREA_SECTION = "finish report_design_area"
+DESIGN_AREA = re.compile(r"^Design area (\S+) um\^2 \d+% utilization\.$")
 GROUP = re.compile(r"^[A-Za-z_]\w*(?: [A-Za-z_]\w*)*\s+(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 
 
@@ -122,12 +124,37 @@ def corner_slacks(text):
     return slacks
 
 
+def design_area(log):
+    """Routed logic's area in um^2 from the log of the flow's final report.
+
+    The figure is the line under the report's own design area heading, such
+    as "Design area 55555 um^2 49% utilization.". It counts every placed cell
+    but the fill cells.
+    """
+    lines = [line.strip() for line in log.splitlines()]
+    headings = [number for number, line in enumerate(lines) if line == AREA_SECTION]
+    if len(headings) != 1:
+        raise ReportError(f"final report log: {len(headings)} design area headings, one needed")
+    rows = [line for line in lines[headings[0] + 1:] if line and not line.startswith("-")]
+    match = DESIGN_AREA.match(rows[0]) if rows else None
+    if not match:
+        raise ReportError("final report log: no design area line under its heading")
+    try:
+        area = float(match.group(1))
+    except ValueError:
+        raise ReportError(f"final report log: '{match.group(1)}' is not an area") from None
+    if not math.isfinite(area) or area <= 0:
+        raise ReportError(f"final report log: '{match.group(1)}' is not a positive area")
+    return area
+
+
 def figures(folder):
     """The flow's figures from its run folder, as a dict by name."""
     folder = Path(folder)
     log = read_text(folder / "logs" / STAGE / "5_2_route.log")
     drc_report = read_text(folder / "reports" / STAGE / "5_route_drc.rpt")
     slacks = corner_slacks(read_text(folder / "reports" / STAGE / "6_corner_slack.rpt"))
+    area = design_area(read_text(folder / "logs" / STAGE / "6_report.log"))
 
     # Add routing and antenna violations
     routing = routing_violations(log, drc_report)
@@ -140,6 +167,9 @@ def figures(folder):
         setup, hold = slacks[(corner, "max")], slacks[(corner, "min")]
         progress(f"{corner}: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
         result[f"slack_{corner}_ns"] = min(setup, hold)
+
+    progress(f"design area {area:.0f} um^2")
+    result["area_um2"] = area
     return result
 
 

@@ -25,6 +25,15 @@ module tb_test_mode;
   logic       kick;
   logic [2:0] dout;
 
+  logic [15:0] word;
+  logic        word_valid;
+  logic        over_range;
+  logic        under_range;
+  logic [15:0] mean;
+  logic        mean_valid;
+  logic        mean_over_range;
+  logic        mean_under_range;
+
   logic [3:0] q_rows [$];
   int         code_rows [$];
   logic       test_rows [$];
@@ -33,13 +42,27 @@ module tb_test_mode;
   logic [2:0] expected [$];
   bit         testing [$];
 
+  // Hold the identity set, which reset also loads
   vco_adc_logic dut (
-    .clk  (clk),
-    .rst_n(rst_n),
-    .test (test),
-    .q    (q),
-    .kick (kick),
-    .dout (dout)
+    .clk             (clk),
+    .rst_n           (rst_n),
+    .test            (test),
+    .q               (q),
+    .kick            (kick),
+    .dout            (dout),
+    .c0              (28'sd1572864),
+    .c1              (28'sd2097152),
+    .c2              (28'sd0),
+    .c3              (28'sd0),
+    .coef_load       (1'b0),
+    .word            (word),
+    .word_valid      (word_valid),
+    .over_range      (over_range),
+    .under_range     (under_range),
+    .mean            (mean),
+    .mean_valid      (mean_valid),
+    .mean_over_range (mean_over_range),
+    .mean_under_range(mean_under_range)
   );
 
   always #(ClockPeriod / 2) clk = ~clk;

@@ -81,7 +81,7 @@ The analog top (vco_adc, SPICE) exports q[3:0] and takes kick from the logic top
 | sampler | xschem | StrongARM with a small PMOS pair (W=1.6 L=0.6) and an 80 uA biased PMOS tail, evaluating after each delayed and buffered rising edge, for about 11 ns on the schematic (8 to 16 ns over the corners) and about 19 ns on the drawn core at tt_27C_1v80, and a NOR SR latch that holds q for the rest of the clock |
 | vco_core | SPICE and Magic | ring, four samplers and a balanced clock buffer. This is the layout core, drawn by `layout/vco_core.tcl` |
 | vco_adc | SPICE | bias_mirror, feed and vco_core, with estimated wire loads between them |
-| vco_adc_logic | SystemVerilog | Johnson decoder, modulo-8 difference, reset and test synchronizers, kick during reset, the stall watchdog, and the test window with its 16-bit shift register (test_window) |
+| vco_adc_logic | SystemVerilog | Johnson decoder, modulo-8 difference, reset and test synchronizers, kick during reset, the stall watchdog, the test window with its 16-bit shift register (test_window), and the telemetry word path: a sinc3 decimator by 32 (sinc3_decimator), a 1024-clock code sum (code_sum), a cubic corrector with one shared multiplier (cubic_corrector) and its control with the coefficient registers (word_control) |
 
 The decoder maps q[3:0], written stage 1 first, through a 16-entry table. Each invalid code maps to the phase midway between its valid neighbours, so a sampler bubble costs at most one step. The watchdog drives kick for 4 clocks whenever some bit of q[3:0] has not changed for 16 clocks. At 0.5 steps per clock or more every bit changes within 16 clocks, so the watchdog is silent in normal operation, and one noisy sampler on a latched ring cannot hold it off.
 
@@ -171,7 +171,7 @@ Most benches are plain ngspice decks under `bench/`. The whole-converter benches
 | model | the model's block runs at the corner (the drawn core on a driven ring supply at 9 levels with a 5 MHz probe, the feed with the ring's stand-in, one sampler on an input ramp of 0.25 mV a clock up and down for its offset and chatter band, .noise of one ring stage balanced where its outputs cross), the model's spectra of 65,536 clocks, and the whole converter for 100 clocks at each of 1.00, 1.15 and 1.30 V | model.sndr_db, model.sndr_cubic_db, model.agreement_pct from whole ring cycles, model.slips on the converter's own q, with the samplers' instant fitted after the clk pin (model.sampling_delay_ns) |
 | model_offsets | the same block runs with four samplers under mismatch, and the model's spectrum | model_offsets.sndr_db, model_offsets.offset_spread_mv |
 | logic | the whole converter at 1.00 and 1.30 V for the tuning secant, the model's q through the tester's procedure into the RTL in Icarus, and the reset test at both levels of test | logic.failures, logic.unknowns |
-| flow | vco_adc_logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | flow.violations, flow.slack_slow_ns, flow.slack_fast_ns |
+| flow | vco_adc_logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | flow.violations, flow.slack_slow_ns, flow.slack_fast_ns, flow.area_um2 |
 
 The operating point of the clocked core does not converge in the tune, span and supply benches, so ngspice falls back to a transient for it and signoff notes that a node may be unsettled. Those benches kick the ring at the start and keep only what follows its start-up (the first 1.5 us in tune and supply, the first microsecond in span).
 

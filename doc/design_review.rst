@@ -9,6 +9,8 @@ D1 to D9. The floorplan of the drawn core was reviewed by reading its script
 and the capacitance extracted from its first cut, which had already been
 drawn, and that review added L1 to L7. A reading of the converter as built,
 with its drawn core, model, test mode, flow and documents, added E1 to E18.
+A reading of the plan for the calibrated telemetry word and the behaviour
+outside the span added F1 to F5.
 Each finding below names its failing case, its severity, the fix and the
 test or run that covers it.
 
@@ -495,3 +497,63 @@ test or run that covers it.
      - Each module does one job in about 300 lines or fewer, with one phase
        table, one ngspice runner, and the q load in a fixture.
      - Reading, and the tests staying green.
+   * - F1
+     - At 0 V the ring stops in its latch, where stages 1 and 3 have both
+       outputs low and their samplers decide on offset and noise. With one
+       sampler at 50%, the decoder gives codes 0, 1 and 7 with a mean near
+       2 steps, which a calibrated word would read as 1.195 V at
+       ss_70C_1v62, inside the span with both flags clear. ngspice's devices
+       are silent in transient, so no transistor bench can show it.
+     - critical
+     - While the watchdog fires, and for the three word boundaries after it
+       stops, the word and the mean read 0 with their under-range flags set
+       and no valid strobe.
+     - Icarus bench ``tb_word_stall`` (q held with one bit toggling at
+       random, each of the four bits) and ``tb_word_kick`` (one stall of a
+       running ring), both in pytest.
+   * - F2
+     - With the coefficients applied to the raw decimated value, the 16-bit
+       word saturated above 2 steps uncalibrated, one stale coefficient
+       after a 1% recalibration cost 1 to 3.3% of span, and c3 needed an LSB
+       of 2^-47.
+     - major
+     - The corrector works on x = d - 98,304 scaled by 2^-17, so the four
+       terms are in word LSBs and of similar size, the coefficients are
+       taken into shadow registers by coef_load and applied at the next word
+       boundary, and the identity set gives d / 4.
+     - Icarus benches ``tb_word_load`` (a load in the middle of a word),
+       ``tb_word_identity`` and ``tb_word_signs``; ``word_mismatches`` in
+       the ``model`` bench and the ``logic`` bench, which loads its set in
+       the middle of a word.
+   * - F3
+     - A single decimated word is off by up to 0.0234 step (2.1% of span)
+       when the advance sits near a whole step, because the first-order loop
+       then makes a slow idle pattern, and the nine levels first planned all
+       sat 0.02 step or more from a whole step.
+     - major
+     - A calibrated 1024-clock mean beside the word, error at most 1/1024
+       step. DC accuracy is judged on the mean at nine levels and just above
+       each whole-step advance inside the span, and the single word's error
+       is given in the datasheet.
+     - ``model`` bench: ``mean_error`` row (at most 0.5% of span at every
+       corner) and ``model.word_error_pct``.
+   * - F4
+     - The kernel spans 94 clocks, so the second word after reset carried
+       85% of its weight from the kick and read about 1.20 V at 1.30 V
+       input, in range and marked valid.
+     - major
+     - word_valid and mean_valid stay low until every code in the kernel or
+       the window was taken after the last reset or kick, and the supply dip
+       applies to the analog supply only.
+     - Icarus benches ``tb_word_reset`` and ``tb_word_kick``; the
+       ``word_mismatches`` rows check the same rule against the reference
+       arithmetic.
+   * - F5
+     - Three more configurations of about 2 minutes each, run one after
+       another, would take CI past 30 minutes before any new row.
+     - major
+     - The small configurations run beside the converter's, and the word
+       runs reuse the model bench's own block runs, adding about 10 s of
+       Icarus and Python a corner.
+     - The CI log's CPU and wall time.
+

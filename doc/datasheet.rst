@@ -16,8 +16,10 @@ gate. Four StrongARM samplers capture the ring's state once a clock as a
 4-bit Johnson code. The logic decodes the phase and puts its modulo-8
 difference from the previous clock on dout. The code is therefore the ring's
 phase advance per clock in eighths of a cycle, and its quantization error is
-first-order shaped. You filter and decimate the codes in your own logic (see
-Decimation).
+first-order shaped. Beside the code, the logic decimates the codes and
+corrects them with a cubic whose coefficients come from the test mode, and
+gives a calibrated 16-bit word every 1.6 us and a calibrated 1024-clock mean
+every 51.2 us (see Telemetry word).
 
 Ports
 -----
@@ -60,6 +62,35 @@ Ports
      - vss to vdd
      - Normal mode: the code. Test mode: dout[0] serial data, dout[1] frame,
        dout[2] low
+   * - c0, c1, c2, c3 [27:0]
+     - digital in
+     - vss to vdd
+     - Coefficients of the cubic corrector, signed, in 1/64 of a word LSB,
+       from the chip's registers
+   * - coef_load
+     - digital in
+     - vss to vdd
+     - Takes c0 to c3 into shadow registers at a rising edge of clk. They
+       apply from the next word boundary
+   * - word[15:0], word_valid
+     - digital out
+     - vss to vdd
+     - Calibrated decimated value, 0 at 1.00 V and 65,535 at 1.30 V.
+       word_valid is high for one clock with each valid word
+   * - over_range, under_range
+     - digital out
+     - vss to vdd
+     - The word's value lay above 65,535 or below 0 and was saturated.
+       under_range is also set while no valid word is available
+   * - mean[15:0], mean_valid
+     - digital out
+     - vss to vdd
+     - Calibrated 1024-clock mean on the same scale, mean_valid high for one
+       clock with each valid mean
+   * - mean_over_range, mean_under_range
+     - digital out
+     - vss to vdd
+     - The mean's own flags, as for the word
 
 The analog top (vco_adc) exports q[3:0] and takes kick from the logic top
 (vco_adc_logic), which you place beside it. Both run from the same vdd in
@@ -532,28 +563,103 @@ A stall watchdog drives kick for 4 clocks whenever a bit of q[3:0] has not
 changed for 16 clocks, so the ring restarts after the input drops and
 returns without a reset.
 
-Decimation
-----------
+Telemetry word
+--------------
 
-The codes carry first-order shaped quantization noise, which rises at
-20 dB per decade, so you need a filter of second order or higher before you
-reduce the rate. The following is guidance. None of it is built into the
-logic yet.
+The logic turns the codes into two calibrated readings of the input. A
+third-order sinc filter decimates the codes by 32 into a value d every
+1.6 us (625 kS/s), and a plain sum of 1024 codes, scaled by 32 to the same
+units, gives a value m every 51.2 us. Both are 32,768 times a mean advance
+in steps, from 0 to 229,376 for codes of 7 on every clock. One cubic
+corrector, with one multiplier shared by both, maps each value to a 16-bit
+reading that is 0 at 1.00 V and 65,535 at 1.30 V once the part is
+calibrated. Use the word for waveforms and the mean for DC telemetry.
 
-For DC telemetry, a plain sum of N codes divided by N gives the mean advance
-over those N clocks. The sum is within one step of the ring's continuous
-phase change, so the mean is within 1/N step of the ring's. With N = 1024
-(51.2 us) that is 0.072% of span at tt_27C_1v80 and 0.096% at ss_70C_1v62,
-the corner with the smallest span. Convert the mean to volts with your
-calibration.
+The filter droops by 1.1 dB at 100 kHz and nulls the shaped noise at
+multiples of 625 kHz. Its kernel spans 94 clocks. When the advance sits
+near a whole step, the first-order loop makes a slow idle pattern of codes,
+and a single word can then be off by up to the kernel's largest weight,
+768/32,768 = 0.023 step, about 2% of span. The mean is never more than
+1/1024 step from the ring's own mean over its window, 0.1% of span or less
+at every corner.
 
-For waveforms, a third-order sinc filter decimating by 32 gives a value
-every 1.6 us (625 kS/s), droops by 1.1 dB at 100 kHz, and nulls the shaped
-noise at multiples of 625 kHz. Its kernel spans 94 clocks. When the advance
-sits near a whole step, the first-order loop makes a slow idle pattern of
-codes, and a single filtered value can then be off by up to the kernel's
-largest weight, 768/32,768 = 0.023 step (about 2% of span). Use the plain
-mean for DC readings.
+Corrector
+~~~~~~~~~
+
+The corrector evaluates the cubic in Horner form on the value's distance
+from three steps, x = v - 98,304, with integer arithmetic:
+
+   p1 = ((c3 x) >>> 17) + c2, p2 = ((p1 x) >>> 17) + c1, p3 = ((p2 x) >>> 17) + c0,
+
+   r = (p3 + 32) >>> 6,
+
+where >>> is an arithmetic shift to the right (a floor division). In other
+words the reading is c0 + c1 u + c2 u^2 + c3 u^3 with u = x / 2^17, and each
+coefficient is in word LSBs with six fractional bits (raw value / 64). A
+reading r below 0 gives 0 with the under flag, above 65,535 gives 65,535
+with the over flag. Because x is centred, the four terms are of similar size
+and a stale c2 or c3 costs little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coefficient set
+     - c0
+     - c1
+     - c2
+     - c3
+     - Reading
+   * - Identity (after reset)
+     - 1,572,864
+     - 2,097,152
+     - 0
+     - 0
+     - d / 4 rounded, 0 to 57,344
+   * - Calibrated at tt_27C_1v80 (worked example below)
+     - 3,749,374
+     - 11,868,789
+     - -561,075
+     - 2,696,358
+     - 0 at 1.00 V, 65,535 at 1.30 V
+
+A coef_load high at a rising edge takes c0 to c3 into shadow registers. The
+corrector takes the shadow set at the next word boundary, so every word and
+mean whose boundary follows that edge uses the new set, and no reading mixes
+two sets. Reset puts the identity set in both.
+
+Timing and validity
+~~~~~~~~~~~~~~~~~~~
+
+The logic counts clocks from the release of reset. Every 32nd clock is a
+word boundary and every 1024th a mean boundary. The word of a boundary is
+registered 3 clocks after it, and its newest code comes from a sample taken
+5 clocks before the word appears. The mean is registered 6 clocks after its
+boundary, and the multiplier serves the word first. word_valid and
+mean_valid are each high for exactly one clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - First valid word
+     - First valid mean
+   * - rst_n rises in clock r
+     - at edge r + 101 (the third word boundary)
+     - at edge r + 2056 (the second mean boundary)
+   * - The watchdog kicks a stalled ring
+     - none while it kicks, then none for the three word boundaries after
+       its last kick
+     - the first mean whose whole window follows the last kick
+
+A reading is valid only when every code in the kernel, or in the mean's
+window, was formed from ring samples taken at or after the edge at which the
+last kick was released. A reading that is not valid reads 0 with its under
+flag set and comes with no strobe, so the word and the mean also read 0 with
+under_range set from reset until the first valid reading. This matters for a
+stalled ring: a stopped ring with one sampler deciding at random gives codes
+0, 1 and 7 with a mean near 2 steps, which would otherwise read as an input
+inside the span. The word path keeps running in test mode, and dout is the
+same as without it.
 
 Test mode
 ---------
@@ -637,26 +743,41 @@ volt and -2.767 steps (extracted core). The bench's tolerance, from the end
 error of the two sums and the 1.5% agreement limit, is 0.138 steps per volt
 and 0.159 steps.
 
-Four or more levels
-~~~~~~~~~~~~~~~~~~~
+Four or more levels, on chip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-To remove the bend, read frames at four or more levels across the span (for
-example 1.00, 1.10, 1.20 and 1.30 V) and fit the input voltage as a cubic in
-the mean advance by least squares:
+To remove the bend and calibrate the word and the mean, read frames at four
+or more levels across the span, including its ends (for example 1.00, 1.10,
+1.20 and 1.30 V). Then:
 
-   v = b0 + b1 a + b2 a^2 + b3 a^3, with a = S / 4096 at each level.
+1. Fit the input voltage as a cubic in the mean advance a = S / 4096 by
+   least squares. With exactly four levels the cubic passes through every
+   point, so a fifth level shows you the residual.
+2. Scale the fit to the word, w = (v - 1.00) / 0.30 x 65,535.
+3. Substitute a = 3 + 4 u, which is the corrector's variable, and round each
+   coefficient of the cubic in u, times 64, to a whole number.
+4. Put the four numbers on c0 to c3 and raise coef_load for one clock.
 
-A reading a then gives v from the same cubic. With exactly four levels the
-cubic passes through every point, so a fifth level shows you the residual.
-The cubic is a static correction fitted from DC levels. Apply it to
-filtered or averaged values, never to the raw 3-bit codes, because the
-cubic would fold the shaped quantization noise into the band. The model's
-stretch row uses the same kind of cubic, fitted from DC points.
+The Python package does these steps in ``vcoadc.calibration.calibrate``,
+which your test program can call with the levels and their frame sums. It
+fails on fewer than four distinct levels, on sums that do not rise with the
+level, and on a coefficient that does not fit 28 bits. ``read_frames`` in
+the same module reads the frames from a record of dout in test mode.
 
-For the tester, take the levels in turn with the procedure above: set the
-level, wait at least 0.5 us, raise test, read the first frame, lower test.
-Four levels take about 0.83 ms and their settling. Store the two or four coefficients where
-your logic or your host reads them.
+The model bench runs this procedure at every corner: the RTL in Icarus reads
+frames of the model's own codes at the four levels above, the package fits
+them, and the words and means of the model's codes are then judged with that
+set. At tt_27C_1v80 (``signoff sim signoff/vco_adc.toml model``, commit
+32b5d3a) the frames were 7290, 9099, 10979 and 12903, so the mean advances
+were 1.77979, 2.22144, 2.68042 and 3.15015 steps, and the set came out as
+c0 = 3,749,374, c1 = 11,868,789, c2 = -561,075 and c3 = 2,696,358 (58,584.0,
+185,449.8, -8,766.8 and 42,130.6 word LSBs). The calibrated mean then read
+every DC level within 0.044% of span.
+
+The cubic is a static correction fitted from DC levels. The corrector
+applies it after the decimator and the sum, never to the raw 3-bit codes,
+because on the codes it would fold the shaped quantization noise into the
+band. Four levels take about 0.83 ms and their settling on the tester.
 
 Outside the input span
 ----------------------

@@ -108,13 +108,19 @@ def main(arguments):
         np.save(folder / "spectrum.npy", np.vstack([result["record"].codes, result["corrected"]]))
 
         progress("calibrating through test mode and running the words through the RTL")
-        figures, words = word_bench.run(ROOT, folder, parameters, dc=not offsets_only)
-        for name, value in figures.items():
-            if isinstance(value, (int, np.integer)):
-                print(f"{name} = {value}", flush=True)
-            else:
-                report(name, value)
-        np.save(folder / "word_spectrum.npy", words)
+        try:
+            figures, words = word_bench.run(ROOT, folder, parameters, dc=not offsets_only)
+        except word_bench.CalibrationFailed as error:
+            # Leave the word figures out, so that their rows fail, and let the
+            # rest of the bench report
+            progress(f"no calibrated words: {error}")
+        else:
+            for name, value in figures.items():
+                if isinstance(value, (int, np.integer)):
+                    print(f"{name} = {value}", flush=True)
+                else:
+                    report(name, value)
+            np.save(folder / "word_spectrum.npy", words)
         if not offsets_only:
             report("agreement_pct", model_agreement(None, parameters))
     except (BenchError, DataError, MeasurementError, OSError) as error:

@@ -5,7 +5,7 @@ import numpy as np
 from vcoadc import calibration, model, word
 from vcoadc.logic_report import BenchError, progress
 from vcoadc.logic_session import ENTRY_LATENCY, FRAME_BITS, WINDOW_CLOCKS
-from vcoadc.measure import AMPLITUDE, CLOCK_HZ, SPAN_HIGH, SPAN_LOW, SPAN_MID
+from vcoadc.measure import AMPLITUDE, CLOCK_HZ, SPAN_HIGH, SPAN_LOW, SPAN_MID, MeasurementError
 from vcoadc.word_stream import Schedule, mismatches, run_stream
 
 CALIBRATION_LEVELS = (1.00, 1.10, 1.20, 1.30)
@@ -31,6 +31,10 @@ WORD_LATENCY = 3
 MEAN_LATENCY = 6
 KERNEL_ROWS = (96, 2)
 WINDOW_ROWS = (1026, 2)
+
+
+class CalibrationFailed(Exception):
+    """Frames that no cubic of the word path's format can calibrate."""
 
 
 def span_levels(count=9):
@@ -126,8 +130,12 @@ def calibrate(root, folder, parameters, levels=CALIBRATION_LEVELS):
         sums.append(frames[0].value)
     for level, total in zip(levels, sums):
         progress(f"calibration frame at {level:.2f} V: {total} ({total / WINDOW_CLOCKS:.5f} steps)")
-    fit = calibration.calibrate(levels, sums)
-    return fit, sums, mismatches(dump, record.q)
+    wrong = mismatches(dump, record.q)
+    try:
+        fit = calibration.calibrate(levels, sums)
+    except MeasurementError as error:
+        raise CalibrationFailed(f"frames {sums} at {levels} V: {error}") from None
+    return fit, sums, wrong
 
 
 def run(root, folder, parameters, dc=True):

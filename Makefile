@@ -16,7 +16,7 @@ CELLS := bias_mirror feed_amp ring_stage sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings offset lock loop-probe tuning-spread flow clean
+.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings offset lock drift loop-probe tuning-spread flow clean
 
 all: netlist layout logic
 
@@ -100,6 +100,11 @@ offset: netlist
 lock: netlist
 	signoff sim bench/lock.toml lock -j 3 --out build/lock; status=$$?; \
 	  $(PYTHON) -m vcoadc.lock build/lock && exit $$status
+
+# Calibrated mean at 0 and 70 C with the set calibrated at 27 C, run outside CI
+drift: all
+	signoff sim bench/drift.toml model -j 3 --out build/drift
+	$(PYTHON) -m vcoadc.drift build/drift
 
 # Feed loop at three probe frequencies, run outside CI
 PROBE_OUT ?= build/loop-probe

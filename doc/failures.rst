@@ -502,3 +502,36 @@ maximum delay to the synchronizers. The same 10 ns bound from rst_n to kick
 and dout failed by 0.85 ns (``signoff sim`` of the flow bench), because the
 outputs' own 10 ns output delay is taken from it. rst_n's gates to the
 outputs carry a separate 20 ns bound.
+
+First valid word after reset
+----------------------------
+
+The word path's validity rule blanks a word while fewer than 95 clocks have
+passed since the last kick, and the first statement of its timing gave the
+fourth word boundary after reset as the first valid word. With the counter
+starting at 0, the third boundary (working edge 96) already has 95 quiet
+clocks, so the rule and the statement disagreed, and the RTL and the Python
+reference, written apart, would have differed there. The rule stands, the
+datasheet gives the third boundary, and a test of the reference and an
+Icarus bench both pin it.
+
+Synthesis of the corrector's multiplier
+---------------------------------------
+
+With the stock operations mapping, Yosys's ABC took about 7 minutes on the
+corrector's 31 by 19 bit multiplier and the whole flow about 16 minutes, with
+55,555 um2 of cells (``flow/run.sh``). Mapped as a Booth multiplier with the
+default adders (``SYNTH_OPERATIONS_ARGS = -booth``), the flow takes about
+8.5 minutes for 48,074 um2, and the slacks moved by less than 0.02 ns.
+
+Calibration of a ring that wraps its codes
+------------------------------------------
+
+In the small_mim fault's rerun of the model bench, the ring runs so fast that
+its codes wrap, and the frames at 1.00 to 1.30 V read 26198, 2282, 6141 and
+12755 (``signoff sim`` of the model bench on the patched copy at
+tt_27C_1v80). No cubic can calibrate frames that do not rise with the level,
+so the calibration raised and would have ended the bench before the
+agreement and the slips were printed. An uncalibratable set now leaves only
+the word figures out, so their rows fail as not measured while the other
+figures are still printed.

@@ -148,6 +148,7 @@ These targets run outside CI and print their results:
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, as the `flow` bench runs it |
 | `make plots` | the datasheet's plots in `doc/` from a sign-off run's folders (needs matplotlib) |
 | `make lock` | the lock bench, 8 mV sweeps around 2.5, 3 and 3.5 steps at tt_27C_1v80 and 4 steps at ff_0C_1v98 |
+| `make drift` | the model bench at tt_0C_1v80, tt_27C_1v80 and tt_70C_1v80, then the calibrated mean at each temperature with the set calibrated at 27 C |
 | `make loop-probe` | the loop bench at tt_27C_1v80 with its probe at 2, 5 and 12 MHz |
 | `make picture` | the layout picture in `doc/` |
 
@@ -168,16 +169,16 @@ Most benches are plain ngspice decks under `bench/`. The whole-converter benches
 | sampler | one sampler (schematic) with a small and a large input of both signs, at 1.62 and 1.98 V | sampler.hold_ok |
 | core | the drawn core alone, its ring supply driven at 1.00 and 1.30 V through 5 ohm, clocked through 50 ohm, q loaded by logic inputs | core.advance_steps, core.hold_ok with the clock-to-q of each sampler |
 | lock | vco_adc at inputs 0.5 mV apart over 8 mV around whole and half advances, outside CI | lock.residual_pct |
-| model | the model's block runs at the corner (the drawn core on a driven ring supply at 9 levels with a 5 MHz probe, the feed with the ring's stand-in, one sampler on an input ramp of 0.25 mV a clock up and down for its offset and chatter band, .noise of one ring stage balanced where its outputs cross), the model's spectra of 65,536 clocks, and the whole converter for 100 clocks at each of 1.00, 1.15 and 1.30 V | model.sndr_db, model.sndr_cubic_db, model.agreement_pct from whole ring cycles, model.slips on the converter's own q, with the samplers' instant fitted after the clk pin (model.sampling_delay_ns) |
-| model_offsets | the same block runs with four samplers under mismatch, and the model's spectrum | model_offsets.sndr_db, model_offsets.offset_spread_mv |
-| logic | the whole converter at 1.00 and 1.30 V for the tuning secant, the model's q through the tester's procedure into the RTL in Icarus, and the reset test at both levels of test | logic.failures, logic.unknowns |
+| model | the model's block runs at the corner (the drawn core on a driven ring supply at 9 levels with a 5 MHz probe, the feed with the ring's stand-in, one sampler on an input ramp of 0.25 mV a clock up and down for its offset and chatter band, .noise of one ring stage balanced where its outputs cross), the model's spectra of 65,536 clocks, the whole converter for 100 clocks at each of 1.00, 1.15 and 1.30 V, and the RTL in Icarus on the model's own codes: test-mode frames at 1.00, 1.10, 1.20 and 1.30 V, their calibration, then the -6 dBFS sine and the DC levels in word mode | model.sndr_db, model.sndr_cubic_db, model.agreement_pct from whole ring cycles, model.slips on the converter's own q, with the samplers' instant fitted after the clk pin (model.sampling_delay_ns), model.word_sndr_db, model.mean_error_pct, model.word_error_pct, model.word_mismatches and the calibrated set (model.cal_c0 to model.cal_c3) |
+| model_offsets | the same block runs with four samplers under mismatch, the model's spectrum, and the calibrated words of the sine | model_offsets.sndr_db, model_offsets.offset_spread_mv, model_offsets.word_sndr_db |
+| logic | the whole converter at 1.00 and 1.30 V for the tuning secant, the model's q through the tester's procedure into the RTL in Icarus, the reset test at both levels of test, and the transistors' q through the word path against the reference arithmetic | logic.failures (word mismatches included), logic.unknowns, logic.word_mismatches |
 | flow | vco_adc_logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | flow.violations, flow.slack_slow_ns, flow.slack_fast_ns, flow.area_um2 |
 
 The operating point of the clocked core does not converge in the tune, span and supply benches, so ngspice falls back to a transient for it and signoff notes that a node may be unsettled. Those benches kick the ring at the start and keep only what follows its start-up (the first 1.5 us in tune and supply, the first microsecond in span).
 
 A slip is a clock whose code differs from the number of stage crossings between its two sampling instants. The drawn samplers decide 0.5 to 1.25 ns after the falling edge of their internal clock, so each sampling instant is taken to lie anywhere in the 1.5 ns after that edge, and a clock is judged only where every stage stays at least 50 mV from its crossing over both spans. A reversal is a fall of the 64-clock mean code from one block to the next.
 
-The project adds six rows to the locked ones. model_offsets and model_offset_spread run the model with four sampler offsets drawn from mismatch (see the results). model_slips counts slips on q in the model bench's whole-converter runs, 100 clocks at each of three inputs at every corner, because the top bench judges only about 36 clocks a corner. startup_scenarios holds the start-up from power-up, from the complement latch and after a rail drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic, whose q changes 1.22 to 3.25 ns after its clock pin over the five corners at 1.62 and 1.98 V (`signoff sim signoff/vco_adc.toml sampler`, 2026-12-22). The drawn samplers' q changes later, 4.9 ns (ff_0C_1v98) to 16.2 ns (ss_70C_1v62) after the core's clk pin (`signoff sim signoff/vco_core.toml core` at the five corners, extracted, 2026-12-22), and the logic's input delays on q are set from the core bench. The core's configuration holds every change of q between 1 ns and the SDC's maximum input delay (20 ns) after the clock pin's rising edge, at most once a clock, for all four samplers at every corner (core_q_timing).
+The project adds ten rows to the locked ones. Four judge the telemetry word, the calibrated reading that the logic makes from the codes (see the datasheet). The model bench calibrates from the RTL's own test-mode frames of the model's codes and then runs the model's codes through the RTL in Icarus: word_sndr holds the SNDR of the calibrated words of the -6 dBFS sine to the specification's stretch level, 45 dB, at every corner, and word_sndr_offsets does the same with the four sampler offsets of each model_offsets sample. mean_error holds the calibrated 1024-clock mean within 0.5% of span at nine levels across the span and just above each whole-step advance inside it. word_mismatches counts the codes, words and means of the RTL that differ from the Python reference arithmetic on the same q, at every edge of both runs, and must be 0. The logic bench makes the same comparison on the transistors' own q at tt_27C_1v80, cycled over 4400 clocks with a calibrated set loaded in the middle of a word, and counts any difference among its failures. model_offsets and model_offset_spread run the model with four sampler offsets drawn from mismatch (see the results). model_slips counts slips on q in the model bench's whole-converter runs, 100 clocks at each of three inputs at every corner, because the top bench judges only about 36 clocks a corner. startup_scenarios holds the start-up from power-up, from the complement latch and after a rail drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic, whose q changes 1.22 to 3.25 ns after its clock pin over the five corners at 1.62 and 1.98 V (`signoff sim signoff/vco_adc.toml sampler`, 2026-12-22). The drawn samplers' q changes later, 4.9 ns (ff_0C_1v98) to 16.2 ns (ss_70C_1v62) after the core's clk pin (`signoff sim signoff/vco_core.toml core` at the five corners, extracted, 2026-12-22), and the logic's input delays on q are set from the core bench. The core's configuration holds every change of q between 1 ns and the SDC's maximum input delay (20 ns) after the clock pin's rising edge, at most once a clock, for all four samplers at every corner (core_q_timing).
 
 Four planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
 

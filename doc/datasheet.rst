@@ -661,6 +661,69 @@ stalled ring: a stopped ring with one sampler deciding at random gives codes
 inside the span. The word path keeps running in test mode, and dout is the
 same as without it.
 
+Accuracy
+~~~~~~~~
+
+The figures below come from the model bench at each corner
+(``signoff sim signoff/vco_adc.toml model``, commit 32b5d3a, one corner at a
+time). The bench calibrates each corner from the RTL's own test-mode frames
+of the model's codes, then runs the model's codes through the RTL in Icarus:
+the -6 dBFS sine over 2048 words, nine DC levels at the centres of nine
+equal parts of the span, and one level just above each whole-step advance
+inside the span (0.001 step above it). Every word and mean of both runs
+equalled the Python reference arithmetic on the same q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Advance at 1.00 and 1.30 V (steps)
+     - Word SNDR (dB)
+     - Largest mean error (% of span)
+     - Largest single-word error (% of span)
+   * - tt_27C_1v80
+     - 1.780, 3.150
+     - 59.1
+     - 0.043
+     - 1.64
+   * - ss_70C_1v62
+     - 1.338, 2.359
+     - 51.0
+     - 0.068
+     - 2.02
+   * - ff_0C_1v98
+     - 2.387, 4.155
+     - 56.2
+     - 0.060
+     - 1.23
+   * - sf_0C_1v62
+     - 1.244, 2.518
+     - 54.0
+     - 0.046
+     - 1.68
+   * - fs_0C_1v62
+     - 1.846, 3.274
+     - 59.2
+     - 0.070
+     - 1.59
+
+The largest single-word errors are those of words within a few
+thousandths of a step of a whole-step advance, some of which the nine levels
+also hit (1.05 V at tt_27C_1v80, 1.1833 V at sf_0C_1v62). Near a half step
+(1.05 V at ss_70C_1v62, 1.51 steps) a single word erred by 1.07%, and at
+every other level by 0.32% of span or less. Read the mean for DC telemetry.
+
+The calibration holds at the temperature at which it was made. ``make
+drift`` calibrates the model at tt_27C_1v80 and reads the mean at nine
+levels at 0 and 70 C with that set (model, 2026-12-23, commit 0a7925a). The
+mean then errs by up to 5.3% of span at 0 C and 6.9% at 70 C, against 0.07%
+at 27 C, because the ring's tuning moves with temperature (1.756 to 3.231
+steps over the span at 0 C, 1.815 to 3.045 steps at 70 C). Calibrate at the
+temperature at which you will read the converter. A correction over
+temperature has not been simulated. With four sampler offsets drawn from mismatch, two
+samples at tt_27C_1v80 gave word SNDRs of 58.7 and 59.0 dB
+(``signoff sim signoff/vco_adc.toml model_offsets --samples 2``).
+
 Test mode
 ---------
 
@@ -911,6 +974,11 @@ of the CI run of commit 4fd1d69.
    Model spectrum of a -6 dBFS sine at the corner of lowest SNDR, before and
    after the cubic correction (model).
 
+.. figure:: word_spectrum.png
+
+   Spectrum of the calibrated words of a -6 dBFS sine at the corner of
+   lowest word SNDR, 2048 words at 625 kS/s (model codes through the RTL).
+
 .. figure:: loop.png
 
    Feed loop gain and phase at 1.00, 1.15 and 1.30 V (schematic feed, ring
@@ -988,6 +1056,9 @@ Delivered views
    * - Timing constraints of the logic
      - ``flow/constraint.sdc``
      - committed
+   * - Reference arithmetic and calibration of the telemetry word
+     - ``vcoadc/word.py``, ``vcoadc/calibration.py``
+     - Python, committed
    * - Routed logic
      - ``results/sky130hd/vco_adc_logic/base/`` in the flow's run folder
        (``make flow`` writes ``build/flow``): ``6_final.gds``, ``.def``,

@@ -190,6 +190,18 @@ def plot_tuning(plt, spec, out):
     save(figure_object, out / "tuning.png")
 
 
+def finish_spectrum(figure_object, panel, highest, path):
+    """Mark the band edge, label the axes up to a highest frequency (Hz) and save."""
+    panel.axvline(model.BAND_HZ, color="0.3", linestyle="--", linewidth=1, label="band edge")
+    panel.set_xlim(300, highest)
+    panel.set_ylim(-140, 0)
+    panel.set_xlabel("frequency (Hz)")
+    panel.set_ylabel("level (dBFS)")
+    panel.legend(loc="upper right", fontsize=9)
+    figure_object.tight_layout()
+    save(figure_object, path)
+
+
 # Model spectrum at the corner of lowest SNDR
 
 def plot_spectrum(plt, spec, out):
@@ -221,14 +233,7 @@ def plot_spectrum(plt, spec, out):
                    label=f"codes, {corner} (SNDR {sndr[corner]:.1f} dB)")
     panel.semilogx(frequency[1:][inside[1:]], fixed[1:][inside[1:]], linewidth=0.6,
                    color="tab:orange", label=f"after cubic correction (SNDR {cubic:.1f} dB)")
-    panel.axvline(model.BAND_HZ, color="0.3", linestyle="--", linewidth=1, label="band edge")
-    panel.set_xlim(300, 10e6)
-    panel.set_ylim(-140, 0)
-    panel.set_xlabel("frequency (Hz)")
-    panel.set_ylabel("level (dBFS)")
-    panel.legend(loc="upper right", fontsize=9)
-    figure_object.tight_layout()
-    save(figure_object, out / "spectrum.png")
+    finish_spectrum(figure_object, panel, 10e6, out / "spectrum.png")
 
 
 # Calibrated words at the corner of lowest word SNDR
@@ -251,14 +256,8 @@ def plot_word_spectrum(plt, spec, out):
     figure_object, (panel,) = axes(plt)
     panel.semilogx(frequency[1:], level[1:], linewidth=0.6, color="tab:green",
                    label=f"calibrated words, {corner} (SNDR {sndr[corner]:.1f} dB)")
-    panel.axvline(model.BAND_HZ, color="0.3", linestyle="--", linewidth=1, label="band edge")
-    panel.set_xlim(300, CLOCK_HZ / word.DECIMATION / 2)
-    panel.set_ylim(-140, 0)
-    panel.set_xlabel("frequency (Hz)")
-    panel.set_ylabel("level (dBFS)")
-    panel.legend(loc="upper right", fontsize=9)
-    figure_object.tight_layout()
-    save(figure_object, out / "word_spectrum.png")
+    finish_spectrum(figure_object, panel, CLOCK_HZ / word.DECIMATION / 2,
+                    out / "word_spectrum.png")
 
 
 # Feed loop and output impedance

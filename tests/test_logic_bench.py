@@ -296,7 +296,7 @@ def test_deck_needs_a_core_in_the_netlist():
 
 def ideal_stimulus(folder):
     session = plan_session()
-    q, codes = model_record(IdealModel, IdealModel.run_blocks, folder, session)
+    _, q, codes = model_record(IdealModel, IdealModel.run_blocks, folder, session)
     return session, q, codes
 
 

@@ -103,3 +103,55 @@ def test_whole_step_without_an_input_fails():
 
     with pytest.raises(BenchError):
         word_bench.whole_step_levels(Flat(1.5, 2.5))
+
+
+def level_dump(schedule, valid_levels, value):
+    """Strobes of words and means inside the chosen DC levels, reading value (one or one a level)."""
+    rows = schedule.rows
+    dump = {name: np.zeros(rows, dtype=int) for name in ("word", "word_valid", "mean",
+                                                         "mean_valid")}
+    values = np.broadcast_to(value, (len(valid_levels),))
+    for level, value in zip(valid_levels, values):
+        first = schedule.marks[("dc", level)]
+        for boundary in range(first + 1100, first + word_bench.DC_ROWS, 32):
+            dump["word_valid"][boundary + word_bench.WORD_LATENCY] = 1
+            dump["word"][boundary + word_bench.WORD_LATENCY] = value
+        boundary = first + 2047
+        dump["mean_valid"][boundary + word_bench.MEAN_LATENCY] = 1
+        dump["mean"][boundary + word_bench.MEAN_LATENCY] = value
+    return dump
+
+
+def test_a_level_without_valid_readings_is_unjudged():
+    schedule = word_bench.word_schedule((1, 2, 3, 4), [1.1, 1.2])
+    dump = level_dump(schedule, [1.1], round(0.1 / 0.3 * 65535))
+    means, words, unjudged = word_bench.dc_errors(dump, schedule, [1.1, 1.2])
+    assert unjudged == [1.2]
+    assert means == [pytest.approx(0, abs=0.001)]
+    assert words == [pytest.approx(0, abs=0.001)]
+
+
+@pytest.mark.parametrize("order", [(1.1, 1.2), (1.2, 1.1)])
+def test_each_level_keeps_its_own_error_in_either_order(order):
+    # 1.1 V reads 1.15 V and 1.2 V reads 1.17 V, so 16.7% and 10% of span
+    reading = {1.1: round(0.15 / 0.3 * 65535), 1.2: round(0.17 / 0.3 * 65535)}
+    schedule = word_bench.word_schedule((1, 2, 3, 4), list(order))
+    dump = level_dump(schedule, list(order), [reading[level] for level in order])
+    means, words, unjudged = word_bench.dc_errors(dump, schedule, list(order))
+    expected = {1.1: 50 / 3, 1.2: 10.0}
+    assert not unjudged
+    assert means == [pytest.approx(expected[level], abs=0.01) for level in order]
+    assert words == [pytest.approx(expected[level], abs=0.01) for level in order]
+
+
+def test_sine_without_enough_valid_words_gives_none():
+    schedule = word_bench.word_schedule((1, 2, 3, 4), [])
+    rows = schedule.rows
+    dump = {"word": np.zeros(rows, dtype=int), "word_valid": np.zeros(rows, dtype=int)}
+    start = schedule.marks["sine"] + word_bench.LEAD_ROWS
+    for boundary in range(start, start + 32 * word_bench.SINE_WORDS, 32):
+        dump["word_valid"][boundary + word_bench.WORD_LATENCY] = 1
+        dump["word"][boundary + word_bench.WORD_LATENCY] = 100
+    assert word_bench.sine_words(dump, schedule).shape == (word_bench.SINE_WORDS,)
+    dump["word_valid"][start + 32 * 100 + word_bench.WORD_LATENCY] = 0
+    assert word_bench.sine_words(dump, schedule) is None

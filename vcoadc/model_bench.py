@@ -108,11 +108,12 @@ def main(arguments):
         np.save(folder / "spectrum.npy", np.vstack([result["record"].codes, result["corrected"]]))
 
         progress("calibrating through test mode and running the words through the RTL")
+        # Leave out a word figure that this converter cannot give, so that
+        # its row fails, and let the rest of the bench report
         try:
-            figures, words = word_bench.run(ROOT, folder, parameters, dc=not offsets_only)
+            figures, words, problems = word_bench.run(ROOT, folder, parameters,
+                                                      dc=not offsets_only)
         except word_bench.CalibrationFailed as error:
-            # Leave the word figures out, so that their rows fail, and let the
-            # rest of the bench report
             progress(f"no calibrated words: {error}")
         else:
             for name, value in figures.items():
@@ -120,7 +121,10 @@ def main(arguments):
                     print(f"{name} = {value}", flush=True)
                 else:
                     report(name, value)
-            np.save(folder / "word_spectrum.npy", words)
+            for problem in problems:
+                progress(f"word figures left out: {problem}")
+            if words is not None:
+                np.save(folder / "word_spectrum.npy", words)
         if not offsets_only:
             report("agreement_pct", model_agreement(None, parameters))
     except (BenchError, DataError, MeasurementError, OSError) as error:

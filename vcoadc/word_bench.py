@@ -138,18 +138,57 @@ def calibrate(root, folder, parameters, levels=CALIBRATION_LEVELS):
     return fit, sums, wrong
 
 
+def sine_words(dump, schedule):
+    """The sine's calibrated words over one whole record, or None if fewer are valid in a row."""
+    start = schedule.marks["sine"] + LEAD_ROWS // 2
+    boundaries, values = readings(dump, "word", start, schedule.marks["sine end"], KERNEL_ROWS)
+    if values.size < SINE_WORDS or np.any(np.diff(boundaries[:SINE_WORDS]) != DECIMATION):
+        return None
+    return values[:SINE_WORDS].astype(float)
+
+
+def dc_errors(dump, schedule, levels):
+    """Largest mean and single-word errors (% of span) at each DC level once it has settled.
+
+    Returns both lists and the levels that gave no valid mean or word.
+    """
+    mean_errors, word_errors, unjudged = [], [], []
+    for level in levels:
+        first = schedule.marks[("dc", float(level))] + DC_SETTLE_ROWS
+        last = first - DC_SETTLE_ROWS + DC_ROWS
+        _, means = readings(dump, "mean", first, last, WINDOW_ROWS)
+        _, level_words = readings(dump, "word", first, last, KERNEL_ROWS)
+        if means.size == 0 or level_words.size == 0:
+            unjudged.append(level)
+            continue
+        mean_errors.append(error_pct(means, level).max())
+        word_errors.append(error_pct(level_words, level).max())
+        progress(f"{level:.4f} V: {means.size} means, worst {mean_errors[-1]:.4f}% of span; "
+                 f"{level_words.size} words, worst {word_errors[-1]:.4f}%")
+    return mean_errors, word_errors, unjudged
+
+
 def run(root, folder, parameters, dc=True):
     """Calibrate through test mode, then judge the RTL's words and means.
 
-    Returns the figures and the sine's calibrated words. Without dc, only the
-    sine is run.
+    Returns the figures, the sine's calibrated words and what could not be
+    judged. A figure that cannot be judged on this converter (no valid words
+    of the sine, a DC level with no valid reading, no input at a whole step)
+    is left out, so that its row fails. Without dc, only the sine is run.
     """
     fit, sums, wrong = calibrate(root, folder, parameters)
     coefficients = fit.raw
     figures = {f"cal_c{k}": value for k, value in enumerate(coefficients)}
     figures |= {f"frame_{level:.2f}": total for level, total in zip(CALIBRATION_LEVELS, sums)}
+    problems = []
 
-    dc_levels = list(span_levels()) + whole_step_levels(parameters) if dc else []
+    dc_levels = []
+    if dc:
+        dc_levels = list(span_levels())
+        try:
+            dc_levels += whole_step_levels(parameters)
+        except BenchError as error:
+            problems.append(str(error))
     schedule = word_schedule(coefficients, dc_levels)
     record = model.simulate(parameters, np.asarray(schedule.vin))
     dump = run_stream(root, folder, "words", schedule, record.q)
@@ -158,27 +197,19 @@ def run(root, folder, parameters, dc=True):
     figures["word_kicks"] = int(np.count_nonzero(np.diff(dump["fire"]) == 1))
 
     # Judge the sine's words over one whole record
-    start = schedule.marks["sine"] + LEAD_ROWS // 2
-    boundaries, values = readings(dump, "word", start, schedule.marks["sine end"], KERNEL_ROWS)
-    if values.size < SINE_WORDS or np.any(np.diff(boundaries[:SINE_WORDS]) != DECIMATION):
-        raise BenchError(f"{values.size} valid words of the sine, short of {SINE_WORDS} in a row")
-    words = values[:SINE_WORDS].astype(float)
-    figures["word_sndr_db"] = model.sndr_db(words, rate=CLOCK_HZ / DECIMATION)
+    words = sine_words(dump, schedule)
+    if words is None:
+        problems.append(f"fewer than {SINE_WORDS} valid words of the sine in a row")
+    else:
+        figures["word_sndr_db"] = model.sndr_db(words, rate=CLOCK_HZ / DECIMATION)
 
-    # Judge every DC level's words and means once it has settled
-    mean_errors, word_errors = [], []
-    for level in dc_levels:
-        first = schedule.marks[("dc", float(level))] + DC_SETTLE_ROWS
-        last = first - DC_SETTLE_ROWS + DC_ROWS
-        _, means = readings(dump, "mean", first, last, WINDOW_ROWS)
-        _, level_words = readings(dump, "word", first, last, KERNEL_ROWS)
-        if means.size == 0 or level_words.size == 0:
-            raise BenchError(f"no valid mean or word at {level:.4f} V")
-        mean_errors.append(error_pct(means, level).max())
-        word_errors.append(error_pct(level_words, level).max())
-        progress(f"{level:.4f} V: {means.size} means, worst {mean_errors[-1]:.4f}% of span; "
-                 f"{level_words.size} words, worst {word_errors[-1]:.4f}%")
+    # Judge every DC level's words and means
     if dc_levels:
-        figures["mean_error_pct"] = max(mean_errors)
-        figures["word_error_pct"] = max(word_errors)
-    return figures, words
+        mean_errors, word_errors, unjudged = dc_errors(dump, schedule, dc_levels)
+        if unjudged:
+            problems.append("no valid mean or word at "
+                            + ", ".join(f"{level:.4f}" for level in unjudged) + " V")
+        if not problems:
+            figures["mean_error_pct"] = max(mean_errors)
+            figures["word_error_pct"] = max(word_errors)
+    return figures, words, problems

@@ -40,5 +40,9 @@ export PRE_GLOBAL_ROUTE_TCL = $(LOGIC_ROOT)/flow/padding.tcl
 export POST_FINAL_REPORT_TCL = $(LOGIC_ROOT)/flow/corner_slack.tcl
 
 # Size the core from the cell area, so that added logic finds room
-export CORE_UTILIZATION = 40
+# The corrector's multiplier is dense wiring, so its cells are spread thin.
+# At 40% and the stock density the detailed router started from about 1,700
+# violations and took 12 CPU-minutes, against 1,300 and 7.5 at 25% and 0.35.
+export CORE_UTILIZATION = 25
 export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.35

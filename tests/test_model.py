@@ -450,8 +450,7 @@ def bench_figures(monkeypatch, tmp_path, capsys, data, opens, parameters):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(model_bench, "run_converter", lambda corner: (data, opens))
-    agreement_pct = model_bench.model_agreement(tmp_path, parameters)
+    agreement_pct = model_bench.model_agreement((data, opens), parameters)
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")

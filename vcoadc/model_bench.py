@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,15 +42,15 @@ def describe(parameters):
         report(name, value)
 
 
-def model_agreement(folder, parameters):
+def model_agreement(converter, parameters):
     """Advances and code sums of the model and the transistors over the same settled windows.
 
-    The model starts from the transistors' phase, so both read the same
-    phase index at the first instant, give or take a step at a boundary.
+    converter is the whole converter's record and the opening times of its
+    windows. The model starts from the transistors' phase, so both read the
+    same phase index at the first instant, give or take a step at a boundary.
     Returns the agreement in % of span.
     """
-    corner = Corner.from_environment(folder)
-    data, opens = run_converter(corner)
+    data, opens = converter
     names = ["time", "clk", "vin", "q0", "q1", "q2", "q3", "d1", "d2", "d3", "d4"]
     time, clock, vin, *rest = require(data, names, "converter.dat")
     bits, stages = rest[:4], rest[4:]
@@ -91,45 +92,57 @@ def main(arguments):
     if arguments and not offsets_only:
         raise SystemExit(f"usage: python3 -m vcoadc.model_bench [offsets], not {arguments}")
     try:
-        if offsets_only:
-            progress("model with four sampler offsets drawn from the run's mismatch")
-            parameters = blocks.run_blocks(samplers=4)
-            report("offset_spread_mv", np.std(parameters.offsets) * 1e3)
-        else:
-            progress("model at the corner: sampler offsets are the systematic ones, "
-                     "one sampler's offset and band for all four")
-            parameters = blocks.run_blocks(samplers=1)
-        describe(parameters)
-        progress("simulating the model's spectra")
-        result = model.spectra(parameters)
-        report("sndr_db", result["sndr_db"])
-        report("sndr_cubic_db", result["sndr_cubic_db"])
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        np.save(folder / "spectrum.npy", np.vstack([result["record"].codes, result["corrected"]]))
-
-        progress("calibrating through test mode and running the words through the RTL")
-        # Leave out a word figure that this converter cannot give, so that
-        # its row fails, and let the rest of the bench report
-        try:
-            figures, words, problems = word_bench.run(ROOT, folder, parameters,
-                                                      dc=not offsets_only)
-        except word_bench.CalibrationFailed as error:
-            progress(f"no calibrated words: {error}")
-        else:
-            for name, value in figures.items():
-                if isinstance(value, (int, np.integer)):
-                    print(f"{name} = {value}", flush=True)
-                else:
-                    report(name, value)
-            for problem in problems:
-                progress(f"word figures left out: {problem}")
-            if words is not None:
-                np.save(folder / "word_spectrum.npy", words)
-        if not offsets_only:
-            report("agreement_pct", model_agreement(None, parameters))
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            return run(pool, offsets_only)
     except (BenchError, DataError, MeasurementError, OSError) as error:
         progress(f"model bench failed: {error}")
         return 1
+
+
+def run(pool, offsets_only):
+    """Run the bench's parts and print its figures.
+
+    The whole converter's run needs nothing from the block runs, so it runs
+    beside them in its own ngspice.
+    """
+    converter = None
+    if offsets_only:
+        progress("model with four sampler offsets drawn from the run's mismatch")
+        parameters = blocks.run_blocks(samplers=4)
+        report("offset_spread_mv", np.std(parameters.offsets) * 1e3)
+    else:
+        converter = pool.submit(run_converter, Corner.from_environment(None))
+        progress("model at the corner: sampler offsets are the systematic ones, "
+                 "one sampler's offset and band for all four")
+        parameters = blocks.run_blocks(samplers=1)
+    describe(parameters)
+    progress("simulating the model's spectra")
+    result = model.spectra(parameters)
+    report("sndr_db", result["sndr_db"])
+    report("sndr_cubic_db", result["sndr_cubic_db"])
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    np.save(folder / "spectrum.npy", np.vstack([result["record"].codes, result["corrected"]]))
+
+    progress("calibrating through test mode and running the words through the RTL")
+    # Leave out a word figure that this converter cannot give, so that
+    # its row fails, and let the rest of the bench report
+    try:
+        figures, words, problems = word_bench.run(ROOT, folder, parameters,
+                                                  dc=not offsets_only)
+    except word_bench.CalibrationFailed as error:
+        progress(f"no calibrated words: {error}")
+    else:
+        for name, value in figures.items():
+            if isinstance(value, (int, np.integer)):
+                print(f"{name} = {value}", flush=True)
+            else:
+                report(name, value)
+        for problem in problems:
+            progress(f"word figures left out: {problem}")
+        if words is not None:
+            np.save(folder / "word_spectrum.npy", words)
+    if converter is not None:
+        report("agreement_pct", model_agreement(converter.result(), parameters))
     return 0
 
 

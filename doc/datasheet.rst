@@ -190,6 +190,36 @@ its corner.
      - 59.4
      - 50.3 (ss_70C_1v62)
      - model
+   * - SNDR of the calibrated words at -6 dBFS, 100 kHz band (project row)
+     - at least 45 dB
+     - 59.2
+     - 59.1
+     - 51.0 (ss_70C_1v62)
+     - model codes through the RTL
+   * - Largest error of the calibrated 1024-clock mean at DC (project row)
+     - at most 0.5 % of span
+     - 0.043
+     - 0.043
+     - 0.070 (fs_0C_1v62)
+     - model codes through the RTL
+   * - Largest error of a single calibrated word at DC
+     -
+     - 1.23
+     - 1.64
+     - 2.02 (ss_70C_1v62)
+     - model codes through the RTL
+   * - Word SNDR with four sampler offsets drawn from mismatch (4 samples)
+     - at least 45 dB
+     - 59.0
+     -
+     - 58.3 (sample 4)
+     - model codes through the RTL
+   * - Words and means that differ from the reference arithmetic
+     - 0
+     -
+     - 0
+     - 0 (every corner)
+     - RTL in Icarus against Python
    * - Model against transistors at 1.00, 1.15 and 1.30 V
      - at most 1.5 % of span
      -
@@ -296,9 +326,15 @@ its corner.
    * - Routed logic: worst setup or hold slack, slow and fast libraries
      - at least 0 ns
      -
-     - 0.86 and 0.19
+     - 0.85 and 0.19
      -
      - OpenROAD flow, 5% derate
+   * - Routed logic: cell area
+     -
+     -
+     - 49,741 um2
+     -
+     - OpenROAD flow
 
 One step is an eighth of a ring cycle. The span is the advance at 1.30 V
 less that at 1.00 V, 1.36 steps at tt_27C_1v80. The agreement compares the
@@ -1074,6 +1110,12 @@ Delivered views
      - ``doc/datasheet.rst``
      - this document
 
+The routed logic holds 49,741 um2 of cells in a die of 405 by 405 um, whose
+cells are spread to 32% so that the detailed router converges quickly
+(``flow/run.sh``, 2026-12-23). The corrector's multiplier takes most of the
+cell area. The die is the flow's own floorplan, and you can place the logic
+at a higher density in your own flow.
+
 The feed, the bias mirror and the analog top are not drawn yet, and there is
 no LEF of the core. The drawn core measures 206.5 by 126.4 um, 26,102 um2
 (``signoff run signoff/vco_core.toml`` in the CI run of commit 4fd1d69, and
@@ -1093,5 +1135,10 @@ Limitations
 * The sign-off's DRC leaves antenna rules aside on the core.
 * The jitter is an estimate from .noise, as above.
 * The sampler's chatter band is not mended yet.
+* The calibration of the word holds at its own temperature only (see
+  Accuracy).
+* The corrector multiplies in one clock, so one multiplier of 31 by 19 bits
+  sets most of the logic's area, although the word needs only six products
+  in 32 clocks.
 * No bench dips the supply. The start-up scenario called a rail drop drops
   the input.

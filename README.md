@@ -47,9 +47,13 @@ The extracted and model figures come from `signoff run signoff/vco_adc.toml` and
 | model_slips (project row, whole converter in the model bench) | at most 0 clocks | | 0 | 0 | every corner |
 | model_offsets (project row, model, 4 samples) | at least 36 dB | | | 44.5 | tt_27C_1v80 sample 3 |
 | model_offset_spread (project row, 4 samples) | at least 1 mV | | | 7.5 | tt_27C_1v80 sample 2 |
-| logic_bench | at most 0 failures | | 0 | 0 | RTL around the model |
+| word_sndr (project row, model codes through the RTL, calibrated) | at least 45 dB | | 59.1 | 51.0 | ss_70C_1v62 |
+| word_sndr_offsets (project row, 4 samples) | at least 45 dB | | | 58.3 | tt_27C_1v80 sample 4 |
+| mean_error (project row, calibrated 1024-clock mean) | at most 0.5 % of span | | 0.043 | 0.070 | fs_0C_1v62 |
+| word_mismatches (project row, RTL against the reference arithmetic) | at most 0 edges | | 0 | 0 | every corner |
+| logic_bench (with the transistors' q through the word path) | at most 0 failures | | 0 | 0 | RTL around the model |
 | flow_violations | 0 | | 0 | 0 | OpenROAD flow |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | | 0.86, 0.19 | 0.19 | fast library |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | | 0.85, 0.19 | 0.19 | fast library |
 
 The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rest of the rise to 0.595 mW comes with the extracted wiring and the sampler's clock buffer, which were not measured apart.
 

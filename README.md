@@ -184,13 +184,14 @@ A slip is a clock whose code differs from the number of stage crossings between 
 
 The project adds ten rows to the locked ones. Four judge the telemetry word, the calibrated reading that the logic makes from the codes (see the datasheet). The model bench calibrates from the RTL's own test-mode frames of the model's codes and then runs the model's codes through the RTL in Icarus: word_sndr holds the SNDR of the calibrated words of the -6 dBFS sine to the specification's stretch level, 45 dB, at every corner, and word_sndr_offsets does the same with the four sampler offsets of each model_offsets sample. mean_error holds the calibrated 1024-clock mean within 0.5% of span at nine levels across the span and just above each whole-step advance inside it. word_mismatches counts the codes, words and means of the RTL that differ from the Python reference arithmetic on the same q, at every edge of both runs, and must be 0. The logic bench makes the same comparison on the transistors' own q at tt_27C_1v80, cycled over 4400 clocks with a calibrated set loaded in the middle of a word, and counts any difference among its failures. model_offsets and model_offset_spread run the model with four sampler offsets drawn from mismatch (see the results). model_slips counts slips on q in the model bench's whole-converter runs, 100 clocks at each of three inputs at every corner, because the top bench judges only about 36 clocks a corner. startup_scenarios holds the start-up from power-up, from the complement latch and after a rail drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic, whose q changes 1.22 to 3.25 ns after its clock pin over the five corners at 1.62 and 1.98 V (`signoff sim signoff/vco_adc.toml sampler`, 2026-12-22). The drawn samplers' q changes later, 4.9 ns (ff_0C_1v98) to 16.2 ns (ss_70C_1v62) after the core's clk pin (`signoff sim signoff/vco_core.toml core` at the five corners, extracted, 2026-12-22), and the logic's input delays on q are set from the core bench. The core's configuration holds every change of q between 1 ns and the SDC's maximum input delay (20 ns) after the clock pin's rising edge, at most once a clock, for all four samplers at every corner (core_q_timing).
 
-Four planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
+Five planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
 
 | Fault | Slip | Row that must fail | Caught in the CI run of 2026-12-22 |
 |---|---|---|---|
 | miller_bypass | the op-amp's Miller capacitor wired past its nulling resistor | loop_phase_margin | 28.2 deg at ff_0C_1v98, every corner below 55 |
 | small_mim | the ring stages' MIM loads drawn 5.6 um square instead of 15.6 um in the core's script, so they reach neither plate's wiring and the ring runs about 3.6 times faster | sndr | -18.1 dB at tt_27C_1v80, three corners below 36 |
 | short_window | each test window ends one clock early | logic_bench | 60 failures |
+| swapped_products | c2 and c3 swapped in the corrector's first Horner step | logic_bench | 6443 failures, every one an edge whose word or mean differs from the reference arithmetic |
 | dummy_kick (core's configuration) | the gate of stage 3's kick dummy tied to kick | lvs | LVS mismatch |
 
 The feed cannot carry the fault that moves the model. With its pass device ten times too narrow, the feed's output at 1.30 V moved by 0.1 mV (the model's feed deck at ss_70C_1v62 with the stand-in of the ring at tt_27C_1v80, outside CI), because the loop gain absorbs it, and a sampler offset is shaped like the quantization error. So the fault sits in the ring, whose tuning sets the SNDR. At ff_0C_1v98 the faulty ring advances 7.9 to 13.5 steps over the span, but between 8 and 16 steps over the whole -6 dBFS sine, so every code there wraps by the same 8 and the model still reads 45.4 dB in the CI run's fault run. fs_0C_1v62 read 46.1 dB there too, and the three other corners 8.0 dB and below. A regular-Vt pair in the ring (HD of -41.9 dBc at sf_0C_1v62) and regular-Vt loads (the ring stalls at sf_0C_1v62 and tt_27C_1v80, a crash rather than a figure) were tried and not kept.

@@ -160,8 +160,8 @@ Performance
 -----------
 
 Every figure below comes from one run of ``signoff run
-signoff/vco_adc.toml`` by the project's CI on a clean clone on 2026-12-22
-(commit 2d38ed2), at the five sign-off corners, with the mismatch samples at
+signoff/vco_adc.toml`` by the project's CI on a clean clone on 2026-12-23
+(commit c045ece), at the five sign-off corners, with the mismatch samples at
 tt_27C_1v80, unless its row says otherwise. Every bench that holds the core
 simulated the netlist extracted from its layout (capacitance only). The bias
 mirror and the feed are schematics. Model figures come from the model of
@@ -700,9 +700,9 @@ same as without it.
 Accuracy
 ~~~~~~~~
 
-The figures below come from the model bench at each corner
-(``signoff sim signoff/vco_adc.toml model``, commit 32b5d3a, one corner at a
-time). The bench calibrates each corner from the RTL's own test-mode frames
+The figures below come from the model bench at each corner in the CI run
+of commit c045ece, which gave the same figures as ``signoff sim`` of the
+bench at commit 32b5d3a, one corner at a time. The bench calibrates each corner from the RTL's own test-mode frames
 of the model's codes, then runs the model's codes through the RTL in Icarus:
 the -6 dBFS sine over 2048 words, nine DC levels at the centres of nine
 equal parts of the span, and one level just above each whole-step advance
@@ -748,6 +748,8 @@ thousandths of a step of a whole-step advance, some of which the nine levels
 also hit (1.05 V at tt_27C_1v80, 1.1833 V at sf_0C_1v62). Near a half step
 (1.05 V at ss_70C_1v62, 1.51 steps) a single word erred by 1.07%, and at
 every other level by 0.32% of span or less. Read the mean for DC telemetry.
+With four sampler offsets drawn from mismatch, the four samples of the same
+CI run at tt_27C_1v80 gave word SNDRs from 58.3 to 59.0 dB.
 
 The calibration holds at the temperature at which it was made. ``make
 drift`` calibrates the model at tt_27C_1v80 and reads the mean at nine
@@ -756,9 +758,7 @@ mean then errs by up to 5.3% of span at 0 C and 6.9% at 70 C, against 0.07%
 at 27 C, because the ring's tuning moves with temperature (1.756 to 3.231
 steps over the span at 0 C, 1.815 to 3.045 steps at 70 C). Calibrate at the
 temperature at which you will read the converter. A correction over
-temperature has not been simulated. With four sampler offsets drawn from mismatch, two
-samples at tt_27C_1v80 gave word SNDRs of 58.7 and 59.0 dB
-(``signoff sim signoff/vco_adc.toml model_offsets --samples 2``).
+temperature has not been simulated.
 
 Test mode
 ---------
@@ -980,7 +980,7 @@ levels from 0.98 to 1.32 V, the sampler's input offset, and a jitter from
      - 1.13 (bound 2.45)
 
 Every figure in this table comes from the model bench in the CI run of
-commit 2d38ed2. The jitter is an
+commit c045ece. The jitter is an
 estimate. ngspice has no periodic noise analysis and its devices are silent
 in transient, so the stage is linearized where its own outputs cross. At
 these levels jitter adds nothing visible to the SNDR.
@@ -990,7 +990,7 @@ directions. Near it the decision chatters over a band, which the model
 treats as a random threshold. A corner loads no mismatch models, so the
 offset in this table is the systematic one. The model_offsets row draws four
 offsets from mismatch in each of four samples at tt_27C_1v80. Their spread
-was 7.5 to 18.7 mV rms in the CI run of commit 2d38ed2, and the SNDR stayed
+was 7.5 to 18.7 mV rms in the CI run of commit c045ece, and the SNDR stayed
 between 44.5 and 45.2 dB. Static threshold errors of this kind are shaped like the
 quantization error, because the code is a difference of phases.
 
@@ -998,7 +998,7 @@ Curves
 ------
 
 The plots are drawn by ``doc/plots.py`` (``make plots``) from the run folders
-of the CI run of commit 4fd1d69.
+of the CI run of commit c045ece.
 
 .. figure:: tuning.png
 

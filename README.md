@@ -19,7 +19,7 @@ Four StrongARM samplers capture the ring's state on every rising clock edge as a
 
 ## Results
 
-The extracted and model figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-22 (commit 2d38ed2), whose last lines were `SIGNOFF PASS` for both configurations, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
+The extracted and model figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-23 (commit c045ece), whose last lines were `SIGNOFF PASS` for both configurations, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
 
 | Row | Limit | Schematic, tt_27C_1v80 | Extracted, tt_27C_1v80 | Extracted, worst | Where |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The extracted and model figures come from `signoff run signoff/vco_adc.toml` and
 | flow_violations | 0 | | 0 | 0 | OpenROAD flow |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | | 0.85, 0.19 | 0.19 | fast library |
 
-The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rest of the rise to 0.595 mW comes with the extracted wiring and the sampler's clock buffer, which were not measured apart.
+The routed logic holds 49,741 um2 of cells (flow.area_um2 in the same run), most of it the corrector's multiplier, and the datasheet gives the word's accuracy at each corner and its drift over temperature. The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rest of the rise to 0.595 mW comes with the extracted wiring and the sampler's clock buffer, which were not measured apart.
 
 The slip count leaves a clock unjudged where a stage is within 50 mV of its crossing, so a sampler's input offset must stay inside 50 mV. `make offset` runs one sampler through a slow input ramp at 24 mismatch samples (schematic with the clock buffer, tt_27C_1v80, outside CI, 2026-12-22). It gives a mean of 0.0 mV and 12.5 mV rms, so the mean plus and minus three sigma lies between -37.6 and 37.5 mV, and the samples range from -41.9 to 15.6 mV. The run of 2026-12-21, before the buffer, gave 13.7 mV rms. The drawn sampler adds 0.03 mV of offset and 1.0 mV of hysteresis (one extracted sampler, see the design failures), read with input steps of 2.5 mV a clock, so both lie below the step of the run.
 
@@ -141,7 +141,7 @@ Run the tests (the measurement package, the logic's Icarus benches and the co-si
 make test
 ```
 
-`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-22 (commit 2d38ed2) on eight cores its rows took 16.8 minutes and its three planted faults 11.2 minutes. The core's own configuration runs beside it and took 2.5 minutes. The whole `.ci/run` took 148.7 CPU-minutes and 29.0 minutes. The model bench costs 3.3 to 3.9 CPU-minutes a corner (`signoff sim`, five corners), and each model_offsets sample about 3.4, because its four samplers each ramp both ways. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
+`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-23 (commit c045ece) on eight cores its rows took 16.5 minutes and its four planted faults 5.9 minutes. The core's own configuration runs beside it and took 1.9 minutes. The whole `.ci/run` took 152.2 CPU-minutes and 22.5 minutes. The model bench costs 3.4 to 3.8 CPU-minutes a corner (`signoff sim`, five corners), about 12 s of it for the word runs in Icarus, and it runs the whole converter beside its block runs, so it takes about 2 minutes. Each model_offsets sample costs about 4.3 CPU-minutes, because its four samplers each ramp both ways. The logic's flow costs about 10.4 CPU-minutes, most of it in detailed routing of the corrector's multiplier. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
 
 These targets run outside CI and print their results:
 
@@ -186,7 +186,7 @@ The project adds ten rows to the locked ones. Four judge the telemetry word, the
 
 Five planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
 
-| Fault | Slip | Row that must fail | Caught in the CI run of 2026-12-22 |
+| Fault | Slip | Row that must fail | Caught in the CI run of 2026-12-23 |
 |---|---|---|---|
 | miller_bypass | the op-amp's Miller capacitor wired past its nulling resistor | loop_phase_margin | 28.2 deg at ff_0C_1v98, every corner below 55 |
 | small_mim | the ring stages' MIM loads drawn 5.6 um square instead of 15.6 um in the core's script, so they reach neither plate's wiring and the ring runs about 3.6 times faster | sndr | -18.1 dB at tt_27C_1v80, three corners below 36 |

@@ -891,8 +891,12 @@ code is guaranteed not to wrap, and an over-voltage can read low. At the
 1.62 V corners VRING tops out at 1.60 V, which gives at most 5.34 steps
 (ff_70C_1v62). Below 1.00 V the ring slows, and near 0 V it stops and the
 watchdog kicks it. What the codes read from a stopped ring cannot be
-simulated, because ngspice's devices are silent in transient. Do not rely
-on a reading outside 1.00 to 1.30 V.
+simulated, because ngspice's devices are silent in transient. The word and
+the mean saturate with their over or under flag beyond the ends of the
+calibrated span, and read 0 with the under flag while the watchdog restarts
+a stalled ring (see Timing and validity). What they read over the whole
+input range up to vdd has not been simulated. Do not rely on a reading
+outside 1.00 to 1.30 V.
 
 Corrected SNDR over the tuning
 ------------------------------

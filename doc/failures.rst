@@ -535,3 +535,25 @@ so the calibration raised and would have ended the bench before the
 agreement and the slips were printed. An uncalibratable set now leaves only
 the word figures out, so their rows fail as not measured while the other
 figures are still printed.
+
+No valid reading from a ring at a whole cycle a clock
+-----------------------------------------------------
+
+In the first CI run of the word path, the small_mim fault's rerun of the
+model bench at ff_0C_1v98 ended with an error, so the fault was not caught.
+That ring advances about 8 steps a clock, so its samples barely move, the
+watchdog kicks it, and no DC level had a valid word or mean. The bench now
+leaves out only the word figures that such a converter cannot give, so their
+rows fail as not measured, and reports the rest. The next CI run caught the
+fault at every corner it fails.
+
+Routing time of the logic
+-------------------------
+
+The same CI run took 186.1 CPU-minutes and 32.4 minutes, over the 170 and
+30 of the budget. The logic's flow alone took 16.5 CPU-minutes, 12.4 of
+them in detailed routing, which started from about 1,700 violations with the
+cells at 40% and the stock placement density. At 25% and a density of 0.35
+the flow takes about 10.4 CPU-minutes. With the model bench's whole-converter
+run beside its block runs and the mismatch samples started first, the next
+CI run took 152.2 CPU-minutes and 22.5 minutes.

@@ -1,4 +1,4 @@
-Ring start-up after reset release and after a rail drop
+Ring start-up after reset release and after an input drop
 * scenario 0: power-up from 0 V in reset
 * scenario 1: reset released from the latch with stages 1 and 3 low
 * scenario 2: reset released from the complement latch

@@ -280,11 +280,11 @@ its corner.
      - 0.131
      - 0.151 (ss_70C_1v62)
      - extracted
-   * - Start-up from power-up, the complement latch and a rail drop
+   * - Start-up from power-up, the complement latch and an input drop
      - at most 5 us
      - 0.095
      -
-     - 0.704 (sf_0C_1v62, rail drop)
+     - 0.704 (sf_0C_1v62, input drop)
      - extracted
    * - Analog power at 1.30 V input
      - at most 0.8 mW at typical
@@ -524,7 +524,7 @@ release during the ramp have not been simulated.
 The table gives the time from the event to the ring's full oscillation for
 each scenario of the start-up bench, one run of ``signoff sim
 signoff/vco_adc.toml startup --corner NAME --samples 0`` at each corner on
-2026-12-22 (extracted core with the RTL). The rail drop drops the input to
+2026-12-22 (extracted core with the RTL). The input drop takes the input to
 0 V for 2 us and restores it with no reset, and its time counts from the
 input's return.
 
@@ -535,7 +535,7 @@ input's return.
      - Power-up, from reset release (us)
      - Latch with stages 1 and 3 low, from reset release (us)
      - Complement latch, from reset release (us)
-     - Rail drop, from the input's return (us)
+     - Input drop, from the input's return (us)
    * - tt_27C_1v80
      - 0.114
      - 0.131

@@ -83,7 +83,7 @@ test or run that covers it.
      - ``power`` bench at typical, ``loop`` bench.
    * - R8
      - With no tail, the ring's four stages form a non-inverting common-mode
-       loop with a stable latch, which a symmetric power-up or a rail drop
+       loop with a stable latch, which a symmetric power-up or an input drop
        reaches.
      - critical
      - A kick device on the ring, driven during reset and by a stall
@@ -92,7 +92,7 @@ test or run that covers it.
        kick devices on the outn of stages 1 and 2 are driven together (see
        the design failures).
      - ``startup`` bench from power-up, from the latch and its complement
-       set by ``.ic``, and after a rail drop, at every corner.
+       set by ``.ic``, and after an input drop, at every corner.
    * - R9
      - A sampling instant within 0.1 to 0.3 ns of a crossing gives a +1 and
        -1 pair of codes, which is correct, but a plain code-against-count

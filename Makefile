@@ -16,7 +16,7 @@ CELLS := bias_mirror feed_amp ring_stage sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings offset lock drift loop-probe tuning-spread flow clean
+.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings offset lock drift loop-probe tuning-spread input-sweep wiring-spread flow clean
 
 all: netlist layout logic
 
@@ -105,6 +105,25 @@ lock: netlist
 drift: all
 	signoff sim bench/drift.toml model -j 3 --out build/drift
 	$(PYTHON) -m vcoadc.drift build/drift
+
+# Inputs from the supply down to 0 V at the five corners and the crossing
+# corners, run outside CI. The summary takes each corner's calibration from
+# the model runs under MODEL_RUNS where there is one, and fails on a corner
+# whose mean falls, whose flags are not set outside the span, or whose code
+# wraps.
+input-sweep: all
+	signoff sim bench/input_sweep.toml input_sweep -j 3 --out build/input-sweep; status=$$?; \
+	  $(PYTHON) -m vcoadc.input_sweep summary build/input-sweep $(MODEL_RUNS)/spec/model && exit $$status
+
+# Extracted wiring of the core scaled by 0.85 and 1.15 at the corners that
+# bound advance_min, advance_max and distortion, run outside CI
+WIRING_CORNERS ?= sf_0C_1v62,ff_0C_1v98
+wiring-spread: all
+	signoff sim signoff/vco_core.toml wiring --corner tt_27C_1v80 --out build/wiring/extracted
+	for scale in 0.85 1.15; do \
+	  $(PYTHON) -m vcoadc.wiring scale build/wiring/extracted/netlists/vco_core.spice $$scale build/wiring/vco_core_$$scale.spice && \
+	  signoff sim bench/wiring_spread.toml span tune -D scale=$$scale --samples 0 --corner $(WIRING_CORNERS) -j 4 --out build/wiring/run_$$scale || exit 1; \
+	done
 
 # Feed loop at three probe frequencies, run outside CI
 PROBE_OUT ?= build/loop-probe

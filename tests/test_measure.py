@@ -300,6 +300,18 @@ def test_startup_counts_from_the_rising_mark():
     assert startup_of(waves) == pytest.approx(1.5625e-6, abs=0.1e-9)
 
 
+def test_startup_after_a_supply_dip_counts_from_the_supply_return():
+    # The ring runs before the dip, so only its restart after the mark may count
+    waves = startup_waves(event=3.0e-6, onset=3.0625e-6)
+    time = waves["time"]
+    dipped = (time >= 1.0e-6) & (time < 3.0e-6)
+    waves["vdd"] = np.where(dipped, 0.0, synthetic.VDD)
+    waves["vring"] = np.where(dipped, 0.2, 1.15)
+    amplitude = np.where((time < 1.0e-6) | (time >= 3.0625e-6), 0.9 * 1.15, 0.02)
+    waves["stages"] = synthetic.ring_stages(8e6 * time, amplitude)
+    assert startup_of(waves) == pytest.approx(0.0625e-6, abs=0.1e-9)
+
+
 def test_small_swing_is_not_full_oscillation():
     waves = startup_waves(event=1.0e-6, onset=5e-6)
     with pytest.raises(MeasurementError):

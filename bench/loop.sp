@@ -1,4 +1,4 @@
-Feed loop phase margin and output impedance
+Feed loop phase margin, output impedance and supply rejection
 .include $ROOT/spice/feed.spice
 .include $ROOT/spice/ring.spice
 .include $ROOT/spice/vco_core.spice
@@ -10,7 +10,7 @@ Feed loop phase margin and output impedance
 .option noinit
 
 * Supply and bias the feed
-vsupply vdd 0 {vdd}
+vsupply vdd 0 dc {vdd} ac 0
 ibias vdd ibias 10u
 xbias ibias nbias pbias vdd 0 bias_mirror
 
@@ -58,6 +58,10 @@ echo "probe_hz = $probe_freq"
 set pm_worst = 1000
 set z_worst = 0
 set failed = 0
+set psrr_10k = -1000
+set psrr_100k = -1000
+set psrr_1meg = -1000
+set psrr_levels = 0
 
 foreach level 1.00 1.15 1.30
   alterparam vlevel = $level
@@ -160,6 +164,38 @@ foreach level 1.00 1.15 1.30
   end
   alter @igate[acmag] = 0
 
+* Drive the supply for its rejection
+* Names carry the level as 1v00, because signoff reads no figure whose name holds a dot.
+  strslice whole $level 0 1
+  strslice fraction $level 2 2
+  set tag = "{$whole}v{$fraction}"
+  alter @vsupply[acmag] = 1
+  ac dec 10 5k 2meg
+  let rejection_db = db(v(vring))
+  let rejection_10k = 1000
+  let rejection_100k = 1000
+  let rejection_1meg = 1000
+  meas ac rejection_10k find rejection_db at=10k
+  meas ac rejection_100k find rejection_db at=100k
+  meas ac rejection_1meg find rejection_db at=1meg
+  alter @vsupply[acmag] = 0
+  if rejection_10k < 1000 & rejection_100k < 1000 & rejection_1meg < 1000
+    echo "psrr_db_{$tag}_10k = $&rejection_10k"
+    echo "psrr_db_{$tag}_100k = $&rejection_100k"
+    echo "psrr_db_{$tag}_1meg = $&rejection_1meg"
+    if rejection_10k > $psrr_10k
+      set psrr_10k = $&rejection_10k
+    end
+    if rejection_100k > $psrr_100k
+      set psrr_100k = $&rejection_100k
+    end
+    if rejection_1meg > $psrr_1meg
+      set psrr_1meg = $&rejection_1meg
+    end
+    let counted = $psrr_levels + 1
+    set psrr_levels = $&counted
+  end
+
 * Shift the supply to both ends
   alter vsupply dc = 1.62
   op
@@ -175,6 +211,16 @@ end
 if $failed = 0
   echo "pm_deg = $pm_worst"
   echo "zout_ohm = $z_worst"
+end
+
+* Report the least rejection and the tone of 10 mV supply ripple at 100 kHz
+* VRING's ripple counts as input ripple, against a full-scale sine of 0.15 V amplitude.
+if $psrr_levels = 3
+  echo "psrr_db_10k = $psrr_10k"
+  echo "psrr_db_100k = $psrr_100k"
+  echo "psrr_db_1meg = $psrr_1meg"
+  let tone_dbfs = $psrr_100k + db(0.01 / 0.15)
+  echo "tone_dbfs = $&tone_dbfs"
 end
 
 * Print the run time

@@ -140,6 +140,15 @@ def test_figure_reads_the_printed_value():
     assert plots.figure(CASES / "plots_loop_run.txt", "zout_ohm") == pytest.approx(8.36714)
 
 
+def test_figure_reads_the_loop_figures_beside_the_supply_rejection():
+    log = CASES / "plots_loop_run_rejection.txt"
+    assert plots.figure(log, "pm_deg") == pytest.approx(74.3681)
+    assert plots.figure(log, "pm_deg_1.00") == pytest.approx(76.3295)
+    assert plots.figure(log, "fc_mhz_1.30") == pytest.approx(12.3142)
+    assert plots.figure(log, "zout_ohm") == pytest.approx(8.36714)
+    assert plots.figure(log, "psrr_db_100k") == pytest.approx(-65.1238)
+
+
 def test_absent_figure_fails():
     with pytest.raises(plots.PlotError, match="no fc_mhz_1.15"):
         plots.figure(CASES / "plots_loop_run.txt", "fc_mhz_1.15")

@@ -10,14 +10,15 @@ import numpy as np
 import pytest
 
 import synthetic
+from vcoadc.wrdata import read_wrdata
 from synthetic import write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def post(bench, folder):
+def post(bench, folder, **extra):
     """Run the post script and return its exit code, figures and messages."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), **extra)
     result = subprocess.run([sys.executable, "-m", "vcoadc.post", bench], cwd=ROOT,
                             env=environment, capture_output=True, text=True, check=False)
     figures = {m.group(1): float(m.group(2))
@@ -195,7 +196,104 @@ def test_startup_without_oscillation_fails(tmp_path):
 
 # Missing and garbled inputs
 
-@pytest.mark.parametrize("bench", ["tune", "span", "supply", "top", "ramp", "startup"])
+# Sampler threshold and chatter band
+
+def write_band(folder, rising, falling, up_band=None, down_band=None, span=5e-3, step=0.1e-3):
+    """A sampler on a ramp up and back down, with its decisions held on q.
+
+    On the way up it decides high above rising, and on the way down above
+    falling. Inside a band (low, high) its decisions alternate, high first.
+    """
+    start = 0.2e-6
+    ramp = 2 * span / step * synthetic.CLOCK_PERIOD
+    time = synthetic.time_axis(start + 2 * ramp + 0.1e-6, 0.5e-9)
+    differential = np.interp(time, [0, start, start + ramp, start + 2 * ramp],
+                             [-span, -span, span, -span])
+    edges = synthetic.clock_edges(time[-1])
+    inputs = np.interp(edges, time, differential)
+    decisions = np.zeros(edges.size, dtype=int)
+    for way, level, band in ((edges < start + ramp, rising, up_band),
+                             (edges >= start + ramp, falling, down_band)):
+        decisions[way] = inputs[way] > level
+        if band is not None:
+            inside = way & (inputs > band[0]) & (inputs < band[1])
+            decisions[inside] = np.cumsum(inside)[inside] % 2
+    held = np.searchsorted(edges + 5e-9, time) - 1
+    q = np.where(held >= 0, decisions[np.clip(held, 0, None)], 0) * synthetic.VDD
+    write_wrdata(folder / "band.dat", {"time": time, "clock_drive": synthetic.clock_wave(time),
+                                       "differential": differential, "q": q})
+
+
+def band(folder):
+    return post("sampler_band", folder, SIGNOFF_VDD=str(synthetic.VDD))
+
+
+@pytest.mark.parametrize("rising, falling", [(1.2e-3, 0.4e-3), (0.4e-3, 1.2e-3)])
+def test_sampler_band_of_a_clean_ramp_gives_both_fifty_percent_points(tmp_path, rising, falling):
+    write_band(tmp_path, rising, falling)
+    code, figures, messages = band(tmp_path)
+    assert code == 0, messages
+    assert figures["rising_mv"] == pytest.approx(rising * 1e3, abs=0.01)
+    assert figures["falling_mv"] == pytest.approx(falling * 1e3, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(0.8, abs=0.01)
+    # The band holds the hysteresis less one step of the ramp
+    assert figures["band_mv"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_sampler_band_of_one_clean_step_is_zero(tmp_path):
+    write_band(tmp_path, -1.2e-3, -1.2e-3)
+    code, figures, messages = band(tmp_path)
+    assert code == 0, messages
+    assert figures["offset_mv"] == pytest.approx(-1.2, abs=0.01)
+    assert figures["band_mv"] == 0
+
+
+def test_sampler_band_spans_the_mixed_decisions_of_both_ways(tmp_path):
+    write_band(tmp_path, 2.5e-3, 0.5e-3, up_band=(0.5e-3, 2.5e-3), down_band=(-1.5e-3, 0.5e-3))
+    code, figures, messages = band(tmp_path)
+    assert code == 0, messages
+    assert figures["band_mv"] == pytest.approx(2.45 + 1.35, abs=0.01)
+    assert figures["rising_mv"] == pytest.approx(1.5, abs=0.01)
+    assert figures["falling_mv"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_sampler_band_short_of_the_ramp_fails(tmp_path):
+    write_band(tmp_path, 1e-3, -6e-3)
+    code, figures, messages = band(tmp_path)
+    assert code != 0
+    assert "chatter band" in messages
+    assert figures == {}
+
+
+def test_sampler_band_without_a_ramp_fails(tmp_path):
+    write_band(tmp_path, 1e-3, 1e-3)
+    path = tmp_path / "band.dat"
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    flat = [" ".join(row[:2] + ["-5e-03"] + row[3:]) for row in rows]
+    path.write_text("\n".join([lines[0]] + flat) + "\n")
+    code, figures, messages = band(tmp_path)
+    assert code != 0
+    assert "never ramps" in messages
+    assert figures == {}
+
+
+def test_sampler_band_needs_q_and_the_supply(tmp_path):
+    write_band(tmp_path, 1e-3, 1e-3)
+    code, figures, messages = post("sampler_band", tmp_path)
+    assert code != 0
+    assert "SIGNOFF_VDD" in messages
+    data = read_wrdata(tmp_path / "band.dat")
+    del data["q"]
+    write_wrdata(tmp_path / "band.dat", data)
+    code, figures, messages = band(tmp_path)
+    assert code != 0
+    assert "q" in messages
+    assert figures == {}
+
+
+@pytest.mark.parametrize("bench", ["tune", "span", "supply", "top", "ramp", "startup", "sampler_band"])
 def test_empty_run_folder_fails(tmp_path, bench):
     code, figures, messages = post(bench, tmp_path)
     assert code != 0

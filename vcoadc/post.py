@@ -21,6 +21,7 @@ from vcoadc.measure import (
     tuning_fit,
     windows,
 )
+from vcoadc.sampler_runs import ramp_decisions, threshold
 from vcoadc.timing import q_timing, sdc_q_max_delay
 from vcoadc.wrdata import DataError, read_wrdata, require
 
@@ -166,6 +167,39 @@ def post_core(folder, sdc=SDC):
     report("hold_ok", int(held))
 
 
+def ramp_turns(time, differential):
+    """Start of the ramp and the time of one way, from its floor and its peak."""
+    peak = int(np.argmax(differential))
+    floor = differential[0]
+    if not differential[peak] > floor:
+        raise MeasurementError("the input never ramps up")
+    flat = np.nonzero(differential[:peak] <= floor)[0]
+    if flat.size == 0:
+        raise MeasurementError("the input ramps from the first sample, with no floor to start from")
+    start = time[flat[-1]]
+    if not differential[-1] < differential[peak]:
+        raise MeasurementError("the input never ramps back down")
+    return start, time[peak] - start
+
+
+def post_sampler_band(folder):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise DataError("environment lacks SIGNOFF_VDD")
+    path = Path(folder) / "band.dat"
+    progress(f"reading {path.name}")
+    columns = ["time", "clock_drive", "differential", "q"]
+    time, clock, differential, q = require(read_wrdata(path), columns, path.name)
+    start, ramp = ramp_turns(time, differential)
+    times, inputs, decisions = ramp_decisions(time, clock, differential, q, vdd)
+    progress(f"{decisions.size} decisions over {ramp * 1e6:.2f} us each way")
+    found = threshold(times, inputs, decisions, start, ramp)
+    report("offset_mv", found.offset * 1e3)
+    report("band_mv", found.band * 1e3)
+    report("rising_mv", found.rising * 1e3)
+    report("falling_mv", found.falling * 1e3)
+
+
 BENCHES = {
     "core": post_core,
     "tune": post_tune,
@@ -174,6 +208,7 @@ BENCHES = {
     "top": post_top,
     "ramp": post_ramp,
     "startup": post_startup,
+    "sampler_band": post_sampler_band,
 }
 
 

@@ -57,8 +57,10 @@ proc kind {model w l nf} {
 }
 
 # Place a device with its diffusion bottom at db
+# A device named in detached is only recorded, with its wiring drawn here,
+# and the level above places it.
 proc dev {name model w l nf x db} {
-    global devs
+    global devs detached placed
     set def [kind $model $w $l $nf]
     if {[string match *pfet* $model]} {
         set off 0.18
@@ -68,8 +70,12 @@ proc dev {name model w l nf x db} {
         set gap 0.16
     }
     set y [expr {$db - $off + $w / 2.0}]
-    box [u $x] [u $y] [u $x] [u $y]
-    getcell $def child 0 0 parent [u $x] [u $y]
+    if {[info exists detached] && [lsearch $detached $name] >= 0} {
+        lappend placed [list $def $x $y]
+    } else {
+        box [u $x] [u $y] [u $x] [u $y]
+        getcell $def child 0 0 parent [u $x] [u $y]
+    }
     set devs($name) [list $x $db $w $l $nf [expr {$db - $gap}]]
 }
 
@@ -385,8 +391,12 @@ proc ring_stage {} {
 # common net or a left and right pair of mirror nets, so the cross-coupled
 # nets change sides only on the crossing levels at the foot of the cell, and
 # ground tracks sit between the levels.
+# The clock branch inverter is wired here but placed by the core, which holds
+# it in the schematic, so this cell alone matches the sampler's schematic.
 proc sampler {} {
-    global sampler_geometry tracks
+    global sampler_geometry tracks detached placed
+    set detached {mbn mbp}
+    set placed {}
     open_cell sampler
     set p sky130_fd_pr__pfet_01v8
     set n sky130_fd_pr__nfet_01v8
@@ -395,7 +405,7 @@ proc sampler {} {
     # The clock chain's nets are grouped by the direction of their edges, so
     # that no net's neighbour swings against it.
     set top [channel ch0 0 {g0a outp.x g0b q.x g0c qb.x g0d outn.x g0e clkc clkd1 clkd3 late1 lateb clkb
-                             g0j clk0 clkd2 clkd4 late2 g0f outp.a|outn.a g0g outn.b|outp.b g0h q|qb g0i}]
+                             g0j clk clkd2 clkd4 late2 g0f outp.a|outn.a g0g outn.b|outp.b g0h q|qb g0i}]
 
     # NMOS row, the clock chain first and then the mirrored core
     set db [expr {$top + 1.1}]
@@ -413,7 +423,7 @@ proc sampler {} {
         "m17 $n 0.42 0.15 1" "m18 $n 0.42 0.15 1"]
     set vss_y [expr {$db + 1.19}]
     rail ch1 vss p 0 50 $vss_y
-    set top [channel ch1 [expr {$vss_y + 0.81}] {stack xp|xn g1a clkb late1 lateb clkd1 g1f clkd4 late2 clk0 g1k clkd3 g1l clkd2
+    set top [channel ch1 [expr {$vss_y + 0.81}] {stack xp|xn g1a clkb late1 lateb clkd1 g1f clkd4 late2 clk g1k clkd3 g1l clkd2
                                                  g1b qb.a|q.a g1c outp|outn g1d q.b|qb.b g1e clkc pbias inp|inn}]
 
     # PMOS row, the input pair in its own well at the axis
@@ -434,12 +444,12 @@ proc sampler {} {
     rail ch2 vdd n 46.3 50 $vdd_y
     rail island tail n 41.0 45.0 $vdd_y
     set top [channel ch2 [expr {$vdd_y + 0.95}] {vdd tail source g2a xp|xn g2b stackqb|stackq g2c qb|q g2d
-                                                 outn|outp g2e clk0 clkd2 clkd4 late2 g2f clkd1 clkd3 late1 lateb clkb}]
+                                                 outn|outp g2e clk clkd2 clkd4 late2 g2f clkd1 clkd3 late1 lateb clkb}]
     set top [expr {$top + 0.1}]
 
     # Clock chain straps and gates
-    foreach {name right g} {m24 clkd1 clk0 m26 clkd2 clkd1 m36 clkd3 clkd2 m38 clkd4 clkd3
-                           m28 late1 clkd4 m30 late2 late1 m32 lateb late2 mbn clk0 clkc} {
+    foreach {name right g} {m24 clkd1 clk m26 clkd2 clkd1 m36 clkd3 clkd2 m38 clkd4 clkd3
+                           m28 late1 clkd4 m30 late2 late1 m32 lateb late2 mbn clk clkc} {
         sd $name 0 ch1 vss
         sd $name 1 ch1 $right
         gate $name ch0 $g
@@ -450,10 +460,10 @@ proc sampler {} {
     sd m34 0 ch1 stack
     sd m34 1 ch1 vss
     gate m34 ch0 lateb
-    foreach {name left right g} {m23 vdd clkd1 clk0 m25 vdd clkd2 clkd1 m35 vdd clkd3 clkd2
+    foreach {name left right g} {m23 vdd clkd1 clk m25 vdd clkd2 clkd1 m35 vdd clkd3 clkd2
                                 m37 vdd clkd4 clkd3 m27 vdd late1 clkd4 m29 vdd late2 late1
                                 m31 vdd lateb late2 m13 vdd clkb clkd4 m33 clkb vdd lateb
-                                mbp vdd clk0 clkc} {
+                                mbp vdd clk clkc} {
         sd $name 0 ch2 $left
         sd $name 1 ch2 $right
         gate $name ch1 $g
@@ -496,7 +506,7 @@ proc sampler {} {
     tie ch2 vdd 49.85
     tie island tail 43.0 ch2
     # Spines of opposite edges stay 2 um or more apart.
-    foreach {net x} {clk0 1.5 clkd1 3.5 clkd2 5.5 clkd3 7.5 clkd4 9.5 late1 12.0 late2 14.5
+    foreach {net x} {clk 1.5 clkd1 3.5 clkd2 5.5 clkd3 7.5 clkd4 9.5 late1 12.0 late2 14.5
                      lateb 17.0 clkb 21.5} {
         spine $net $x {ch0 ch1 ch2}
     }
@@ -542,7 +552,7 @@ proc sampler {} {
         }
     }
     foreach {ch g} {ch0 g0j ch1 g1f ch1 g1k ch1 g1l ch2 g2f} {
-        foreach net {clk0 clkd1 clkd2 clkd3 clkd4 late1 late2 lateb clkb} {
+        foreach net {clk clkd1 clkd2 clkd3 clkd4 late1 late2 lateb clkb} {
             if {[info exists tracks($ch/$net)]} { cover $ch $g $net }
         }
     }
@@ -562,16 +572,18 @@ proc sampler {} {
     stack 0.5 [expr {$vss_y + 0.265}]
     rect metal4 0.3 [expr {$vss_y + 0.265}] 0.7 $top
     set vdd_track [track_y ch2 vdd]
+    set clock_track [track_y ch1 clk]
     finish ch2/vdd 0 50
+    set detached {}
 
     # Pins
-    foreach {name x y} [list clkc 19.0 -0.8 pbias 24.0 -0.8 q 47.5 -0.8 \
+    foreach {name x y} [list clk 1.5 $clock_track pbias 24.0 -0.8 q 47.5 -0.8 \
                             inp 36.9 [expr {$top - 0.2}] inn 49.1 [expr {$top - 0.2}]] {
         pin $name metal4 $x $y
     }
     pin vss metal1 0.05 [expr {$vss_y + 0.265}]
     pin vdd metal3 0.05 $vdd_track
-    set sampler_geometry [list $top [expr {$vss_y + 0.265}] $vdd_track]
+    set sampler_geometry [list $top [expr {$vss_y + 0.265}] $vdd_track $placed]
 }
 
 # Shared clock inverter
@@ -611,7 +623,7 @@ proc vco_core {} {
     set pitch 50.0
     set width [expr {4 * $pitch}]
     global sampler_geometry
-    lassign $sampler_geometry sampler_top sampler_vss sampler_vdd
+    lassign $sampler_geometry sampler_top sampler_vss sampler_vdd branch
     set channel_y [expr {$sampler_top + 0.5}]
     set stage_y [expr {$channel_y + 13.3}]
 
@@ -622,6 +634,11 @@ proc vco_core {} {
         getcell ring_stage child 0 0 parent [u $x] [u $stage_y]
         box [u $x] 0 [u $x] 0
         getcell sampler child 0 0 parent [u $x] 0
+        foreach device $branch {
+            lassign $device def dx dy
+            box [u [expr {$x + $dx}]] [u $dy] [u [expr {$x + $dx}]] [u $dy]
+            getcell $def child 0 0 parent [u [expr {$x + $dx}]] [u $dy]
+        }
     }
     set clock_x [expr {94.0 - 5.0}]
     set clock_y -14.5

@@ -513,14 +513,16 @@ proc sampler {} {
     spine clkc 19.0 {ch0 ch1} -1.0
     spine pbias 24.0 {ch1} -1.0
 
-    # Mirrored spines of the core, each left one at 43 - d and its image at 43 + d.
-    # A ground spine separates the two spines of outp and outn on each side.
+    # Mirrored spines of the core, each left one at 43 - d and its image at 43 + d,
+    # on a pitch of 0.7 um with a ground spine beside every output spine.
+    # Spines are 0.3 um wide between their via pads, which keeps the StrongARM's
+    # outputs near the load they had before the ground spines came in.
     foreach {x net levels} {
         42.5 xp {ch1/xp ch2/xp}                       43.5 xn {ch1/xn ch2/xn}
-        41.7 outp {ch0/outp.a ch0/outp.x ch1/outp}     44.3 outn {ch0/outn.a ch0/outn.x ch1/outn}
-        40.1 outn {ch0/outn.b ch0/outn.x ch2/outn}     45.9 outp {ch0/outp.b ch0/outp.x ch2/outp}
-        39.3 q {ch0/q ch0/q.x ch1/q.b}                 46.7 qb {ch0/qb ch0/qb.x ch1/qb.b}
-        38.5 qb {ch1/qb.a ch2/qb ch0/qb.x}             47.5 q {ch1/q.a ch2/q ch0/q.x}} {
+        41.8 outp {ch0/outp.a ch0/outp.x ch1/outp}     44.2 outn {ch0/outn.a ch0/outn.x ch1/outn}
+        40.4 outn {ch0/outn.b ch0/outn.x ch2/outn}     45.6 outp {ch0/outp.b ch0/outp.x ch2/outp}
+        39.0 q {ch0/q ch0/q.x ch1/q.b}                 47.0 qb {ch0/qb ch0/qb.x ch1/qb.b}
+        38.3 qb {ch1/qb.a ch2/qb ch0/qb.x}             47.7 q {ch1/q.a ch2/q ch0/q.x}} {
         set ys {}
         foreach level $levels {
             lassign [split $level /] ch track
@@ -532,7 +534,7 @@ proc sampler {} {
         # Run every crossing spine down to the cell's foot, so the mirror
         # images have the same length and q reaches its pin.
         if {$net ni {xp xn}} { lappend ys -1.0 }
-        rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+        rect metal4 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
     }
     # The inputs keep a ground spine between them and the latch outputs.
     spine inp 36.9 {ch1} "" $top
@@ -556,14 +558,18 @@ proc sampler {} {
             if {[info exists tracks($ch/$net)]} { cover $ch $g $net }
         }
     }
-    foreach x {37.7 40.9 45.1 48.3} {
+    # The spines at 39.7 and 46.3 shield q and qb from outn and outp down to the
+    # foot. Without them each pair shared 4.5 fF, and the latch's last state
+    # made the sampler alternate over 1.5 mV.
+    foreach x {37.6 39.7 41.1 44.9 46.3 48.4} {
         set ys {}
         foreach {ch g} $grounds {
             set y [track_y $ch $g]
             via3 $x $y
             lappend ys $y
         }
-        rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+        if {$x in {39.7 46.3}} { lappend ys -1.0 }
+        rect metal4 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
     }
     tie ch1 vss 30.0 ch1 g1a
 
@@ -577,7 +583,7 @@ proc sampler {} {
     set detached {}
 
     # Pins
-    foreach {name x y} [list clk 1.5 $clock_track pbias 24.0 -0.8 q 47.5 -0.8 \
+    foreach {name x y} [list clk 1.5 $clock_track pbias 24.0 -0.8 q 47.7 -0.8 \
                             inp 36.9 [expr {$top - 0.2}] inn 49.1 [expr {$top - 0.2}]] {
         pin $name metal4 $x $y
     }
@@ -687,8 +693,8 @@ proc vco_core {} {
         set x [expr {$k * $pitch}]
         spine [expr {$k < 2 ? "clkl" : "clkr"}] [expr {$x + 19.0}] {cc} -0.8
         spine pbias [expr {$x + 24.0}] {cc} -0.8
-        rect metal4 [expr {$x + 47.3}] -4.8 [expr {$x + 47.7}] -1.0
-        pin q$k metal4 [expr {$x + 47.5}] -4.6
+        rect metal4 [expr {$x + 47.5}] -4.8 [expr {$x + 47.9}] -1.0
+        pin q$k metal4 [expr {$x + 47.7}] -4.6
     }
     spine clka 94.0 {cc} [expr {$clock_y + 10.3}]
     set ya [track_y cc clka]

@@ -3,8 +3,7 @@ Sampler threshold and chatter band
 * differential ramp up and back down about the ring's crossing level.
 .include $ROOT/build/netlist/sampler.spice
 .param vcm=0.12 span=5m step=0.1m start=0.2u reltol=1e-5
-.param ramp={2 * span / step * 50n}
-.csparam stop={start + 2 * ramp + 0.1u}
+.csparam stop={start + 4 * span / step * 50n + 0.1u}
 .csparam relative_tolerance={reltol}
 
 * Supply and bias
@@ -21,7 +20,8 @@ xbranchn clk clkc 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.1
 
 * Ramp the input
 vcm cm 0 {vcm}
-vdiff dp cm pwl(0 {-span / 2} {start} {-span / 2} {start + ramp} {span / 2} {start + 2 * ramp} {-span / 2})
+vdiff dp cm pwl(0 {-span / 2} {start} {-span / 2} {start + 2 * span / step * 50n} {span / 2}
++ {start + 4 * span / step * 50n} {-span / 2})
 edn dn cm dp cm -1
 
 * Sampler with a logic input on q

@@ -16,7 +16,7 @@ CELLS := bias_mirror feed_amp ring_stage sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings offset lock drift loop-probe tuning-spread flow clean
+.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings offset sampler-drawn lock drift loop-probe tuning-spread flow clean
 
 all: netlist layout logic
 
@@ -94,6 +94,10 @@ crossings: all
 # Sampler offset under mismatch, run outside CI and recorded in the README
 offset: netlist
 	signoff sim bench/offset.toml offset --corner tt_27C_1v80 --out build/offset
+
+# Threshold and chatter band of the drawn sampler at every corner, run outside CI
+sampler-drawn: netlist layout
+	signoff sim bench/sampler_drawn.toml sampler_band --samples 0 -j 2 --out build/sampler-drawn
 
 # Ring lock near rational advances, run outside CI
 # The summary runs even when a sweep misses its row, and make then fails.

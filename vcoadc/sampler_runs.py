@@ -10,12 +10,12 @@ from vcoadc.wrdata import read_wrdata, require
 
 CLOCK_PERIOD = 50e-9
 
-# The input ramps up and back down by RAMP_STEP a clock. 0.25 mV a clock
-# resolves the typical band of about 6 mV in 24 decisions and keeps the run
-# of four samplers near two CPU-minutes. A span of 60 mV each way holds the
-# widest band seen (ss_70C_1v62) and mismatch offsets beyond four sigma.
-RAMP_SPAN = 60e-3
-RAMP_STEP = 0.25e-3
+# Each input moves by RAMP_STEP a clock and spans RAMP_SPAN each way, so the
+# differential input ramps by twice both. 1 mV a clock resolves the 50% point
+# to 0.5 mV against mismatch offsets of about 12.5 mV rms, and 60 mV each way
+# holds offsets beyond four sigma.
+RAMP_SPAN = 30e-3
+RAMP_STEP = 0.5e-3
 RAMP_START = 0.2e-6
 RAMP_TIME = 2 * RAMP_SPAN / RAMP_STEP * CLOCK_PERIOD
 

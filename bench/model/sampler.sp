@@ -23,6 +23,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clock_drive dp dn @SAVED@
+* Tighten the tolerance, because with the default of 1e-3 the integration
+* error of the latch's regeneration decides small inputs, which reads as a
+* chatter band of up to 58 mV.
+option reltol=1e-5
 tran 0.5n @STOP@
 let differential = v(dp) - v(dn)
 wrdata sampler.dat clock_drive differential @SAVED@

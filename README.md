@@ -173,7 +173,7 @@ Most benches are plain ngspice decks under `bench/`. The whole-converter benches
 | sampler | one sampler (schematic) with a small and a large input of both signs, at 1.62 and 1.98 V | sampler.hold_ok |
 | core | the drawn core alone, its ring supply driven at 1.00 and 1.30 V through 5 ohm, clocked through 50 ohm, q loaded by logic inputs | core.advance_steps, core.hold_ok with the clock-to-q of each sampler |
 | lock | vco_adc at inputs 0.5 mV apart over 8 mV around whole and half advances, outside CI | lock.residual_pct |
-| model | the model's block runs at the corner (the drawn core on a driven ring supply at 9 levels with a 5 MHz probe, the feed with the ring's stand-in, one sampler on an input ramp of 0.25 mV a clock up and down for its offset and chatter band, .noise of one ring stage balanced where its outputs cross), the model's spectra of 65,536 clocks, the whole converter for 100 clocks at each of 1.00, 1.15 and 1.30 V, and the RTL in Icarus on the model's own codes: test-mode frames at 1.00, 1.10, 1.20 and 1.30 V, their calibration, then the -6 dBFS sine and the DC levels in word mode | model.sndr_db, model.sndr_cubic_db, model.agreement_pct from whole ring cycles, model.slips on the converter's own q, with the samplers' instant fitted after the clk pin (model.sampling_delay_ns), model.word_sndr_db, model.mean_error_pct, model.word_error_pct, model.word_mismatches and the calibrated set (model.cal_c0 to model.cal_c3) |
+| model | the model's block runs at the corner (the drawn core on a driven ring supply at 9 levels with a 5 MHz probe, the feed with the ring's stand-in, one sampler on a differential input ramp of 1 mV a clock up and down for its offset and chatter band, .noise of one ring stage balanced where its outputs cross), the model's spectra of 65,536 clocks, the whole converter for 100 clocks at each of 1.00, 1.15 and 1.30 V, and the RTL in Icarus on the model's own codes: test-mode frames at 1.00, 1.10, 1.20 and 1.30 V, their calibration, then the -6 dBFS sine and the DC levels in word mode | model.sndr_db, model.sndr_cubic_db, model.agreement_pct from whole ring cycles, model.slips on the converter's own q, with the samplers' instant fitted after the clk pin (model.sampling_delay_ns), model.word_sndr_db, model.mean_error_pct, model.word_error_pct, model.word_mismatches and the calibrated set (model.cal_c0 to model.cal_c3) |
 | model_offsets | the same block runs with four samplers under mismatch, the model's spectrum, and the calibrated words of the sine | model_offsets.sndr_db, model_offsets.offset_spread_mv, model_offsets.word_sndr_db |
 | logic | the whole converter at 1.00 and 1.30 V for the tuning secant, the model's q through the tester's procedure into the RTL in Icarus, the reset test at both levels of test, and the transistors' q through the word path against the reference arithmetic | logic.failures (word mismatches included), logic.unknowns, logic.word_mismatches |
 | flow | vco_adc_logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast libraries with a 5% derate | flow.violations, flow.slack_slow_ns, flow.slack_fast_ns, flow.area_um2 |

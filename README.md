@@ -57,7 +57,7 @@ The extracted and model figures come from `signoff run signoff/vco_adc.toml` and
 
 The routed logic holds 49,741 um2 of cells (flow.area_um2 in the same run), most of it the corrector's multiplier, and the datasheet gives the word's accuracy at each corner and its drift over temperature. The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rest of the rise to 0.595 mW comes with the extracted wiring and the sampler's clock buffer, which were not measured apart.
 
-The slip count leaves a clock unjudged where a stage is within 50 mV of its crossing, so a sampler's input offset must stay inside 50 mV. `make offset` runs one sampler through a slow input ramp at 24 mismatch samples (schematic with the clock buffer, tt_27C_1v80, outside CI, 2026-12-22). It gives a mean of 0.0 mV and 12.5 mV rms, so the mean plus and minus three sigma lies between -37.6 and 37.5 mV, and the samples range from -41.9 to 15.6 mV. The run of 2026-12-21, before the buffer, gave 13.7 mV rms. The drawn sampler adds 0.03 mV of offset and 1.0 mV of hysteresis (one extracted sampler, see the design failures), read with input steps of 2.5 mV a clock, so both lie below the step of the run.
+The slip count leaves a clock unjudged where a stage is within 50 mV of its crossing, so a sampler's input offset must stay inside 50 mV. `make offset` runs one sampler behind its clock branch inverter through a ramp of 1 mV a clock up and back down at 24 mismatch samples, and takes the offset as the mean of the two 50% points (schematic, tt_27C_1v80, outside CI, 2026-12-23). It gives a mean of -3.4 mV and 13.9 mV rms, so the mean plus and minus three sigma lies between -45.2 and 38.4 mV, and the samples range from -27.0 to 27.0 mV. No sample shows a chatter band. The run of 2026-12-22, which took the last turn of q on a rising ramp of 2.5 mV a clock, gave a mean of 0.0 mV and 12.5 mV rms (-37.6 to 37.5 mV). The bench now holds more devices and its fixed seeds give other mismatch draws, so the two runs differ as two sets of 24 samples, which know the rms to about 15%. The drawn sampler adds 0.40 to 0.80 mV of offset over the five corners, with a chatter band of at most 0.10 mV (`make sampler-drawn`, ramps of 0.1 mV a clock).
 
 ## Ports
 
@@ -97,14 +97,14 @@ The layout core is vco_core: the ring, the four samplers and their clock tree. `
 
 The four stages sit in a row at a 50 um pitch over their four samplers, with the node channel between the two rows. Each node of the ring has one metal3 track across the whole width of the channel, between two ground tracks, and three metal4 risers that each span the whole channel: one from the stage that drives it, one to the stage it drives and one to its sampler. The crossed link is therefore as long as the others, and the eight nodes carry the same wiring (94.9 to 96.5 fF, extracted). Inside a stage the input pair is drawn as six fingers, dummy, A, B, B, A, dummy, between the two kick devices, and the two 0.5 pF MIM loads are mirror images. The stage's own tracks for each differential pair have equal extents, and vring and vss run on wide tracks along the whole row.
 
-Each sampler sits under its stage, with its own clock branch inverter. Its StrongARM and latch are mirrored about one axis: every track level near the core holds either a common net or a left and right pair of mirror nets, the cross-coupled nets change sides only on crossing levels at the foot of the cell, and ground tracks and spines separate the pairs, the inputs and the latch outputs. The shared clock inverter drives the four branch inverters through a two-level tree, so every sampler sees 75 um of the same wire.
+Each sampler sits under its stage, with its own clock branch inverter. The inverter's two devices are placed by the core, as in the schematic of vco_core, so the layout's sampler cell holds exactly the sampler's schematic and can be extracted alone. Its StrongARM and latch are mirrored about one axis: every track level near the core holds either a common net or a left and right pair of mirror nets, the cross-coupled nets change sides only on crossing levels at the foot of the cell, and ground tracks and spines separate the pairs, the inputs, the latch outputs and the StrongARM's outputs. The shared clock inverter drives the four branch inverters through a two-level tree, so every sampler sees 75 um of the same wire.
 
 | Figure | Value | Run |
 |---|---|---|
 | Area | 26,102 um2 (206.5 by 126.4 um) | `signoff run signoff/vco_core.toml` in the CI run of 2026-12-22 |
 | Devices | 228 MOS (186 in the schematic, plus 8 grounded dummies and 34 fingers drawn apart), 8 MIM | the same run's extracted netlist |
 | Wiring per ring node | 94.9 to 96.5 fF (outp nodes 95.95 fF and outn nodes 95.31 fF on average) | the capacitance on each ring node summed from the extracted netlist of `signoff sim signoff/vco_core.toml core --corner tt_27C_1v80` on 2026-12-22 (commit 7d7349c), which is the same as in the CI run |
-| Sampler offset and hysteresis | 0.03 and 1.0 mV (schematic 0 and 0.6 mV) | one extracted sampler at tt_27C_1v80, rising and falling input ramps in steps of 2.5 mV a clock, see the design failures |
+| Sampler offset and chatter band | 0.70 and 0.10 mV at tt_27C_1v80, 0.40 to 0.80 mV and at most 0.10 mV over the five corners (schematic 0.00 and 0.16 mV at every corner) | the sampler cell extracted alone, ramps of 0.1 mV a clock up and down, `make sampler-drawn` and `signoff sim signoff/vco_adc.toml sampler_band` at each corner |
 | Sampler decision after its clock edge | 0.50 to 1.25 ns over the five corners (schematic 0.14 to 0.28 ns) | one extracted sampler, see the design failures |
 
 `signoff run signoff/vco_core.toml` checks the drawn core alone. It requires zero errors in the kit's KLayout DRC deck and in Magic's full rules, an LVS match against the schematic of vco_core (the hand-written levels with the xschem leaves beneath them), and holds `core_advance` on the extracted core at the five corners. One planted fault ties the gate of stage 3's kick dummy to the kick line, and LVS must catch it.
@@ -149,6 +149,7 @@ These targets run outside CI and print their results:
 |---|---|
 | `make crossings` | span, loop, sampler and start-up at the crossing corners |
 | `make offset` | one sampler's input offset over 24 mismatch samples (schematic) |
+| `make sampler-drawn` | the drawn sampler's offset and chatter band at the five corners, from its cell extracted alone |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, as the `flow` bench runs it |
 | `make plots` | the datasheet's plots in `doc/` from a sign-off run's folders (needs matplotlib) |
 | `make lock` | the lock bench, 8 mV sweeps around 2.5, 3 and 3.5 steps at tt_27C_1v80 and 4 steps at ff_0C_1v98 |

@@ -282,7 +282,8 @@ Sampler offset from the layout
 ------------------------------
 
 A bench of one extracted sampler with a slow input ramp (the
-``sampler_offset`` deck with the sampler's clock branch, tt_27C_1v80, no
+``sampler_offset`` deck, since replaced by ``sampler_band``, with the
+sampler's clock branch, tt_27C_1v80, no
 mismatch) measured the offset that the wiring adds. The extractions of the
 sampler alone and these runs are not kept in the project. The deck ramps
 the differential input by 2.5 mV a clock, so each figure below is known to
@@ -557,3 +558,59 @@ cells at 40% and the stock placement density. At 25% and a density of 0.35
 the flow takes about 10.4 CPU-minutes. With the model bench's whole-converter
 run beside its block runs and the mismatch samples started first, the next
 CI run took 152.2 CPU-minutes and 22.5 minutes.
+
+A chatter band made by the simulator's tolerance
+------------------------------------------------
+
+The sampler seemed to decide either way over a band of up to 59.8 mV at
+ss_70C_1v62 (the model bench's sampler run, 0.5 ns maximum step), and 3.1 mV
+at tt_27C_1v80 on the new band deck at ngspice's default relative tolerance
+of 1e-3. At ff_0C_1v98 the band was wider than the deck's ramp of plus and
+minus 5 mV, and a maximum step of 0.1 ns did not narrow it (70 ps did).
+Before a decision the internal nodes are the same whatever the last decision
+was, so the circuit holds no memory from clock to clock. The latch starts to
+regenerate from differences of microvolts, and at the default tolerance the
+integration error decides them. The band deck and the model's sampler deck
+now run at a relative tolerance of 1e-5, which matches a reference run at a
+20 ps step figure for figure at every corner, and the band is 0.16 mV at
+0.1 mV a clock (``signoff sim signoff/vco_adc.toml sampler_band``, five
+corners). The sampler's schematic did not change.
+
+The first band deck drove each input with the whole ramp, so the
+differential input moved twice the intended step. The model's sampler deck
+has the same factor, and its ramp is now stated as the differential step.
+
+The drawn sampler could not be extracted alone
+----------------------------------------------
+
+The drawn sampler cell held its clock branch inverter and a pin named clkc,
+so signoff refused to extract the cell on its own ("the port clk has no
+label"), and its band could not be measured. The inverter's two devices are
+now placed by vco_core, as in its schematic, and the flattened core is the
+same geometry as before.
+
+Ground spines that slowed the sampler
+-------------------------------------
+
+The first ground spines between the latch outputs and the StrongARM outputs
+were 0.4 um wide on a 0.7 um pitch and added 2.5 fF to each StrongARM
+output, to 33.7 fF. A 3 mV decision at ss_70C_1v62 took 0.5 ns longer and
+the core's latest q moved to 19.91 ns after the clock pin, against the SDC's
+20 ns (``signoff sim signoff/vco_core.toml core --corner ss_70C_1v62``).
+Spine bodies of 0.3 um bring the load back to 31.7 fF (31.2 fF without
+spines) and the latest q to 16.55 ns. The coupling from q to outn fell from
+4.51 to 0.79 fF, and the drawn sampler's band from 1.50 to 0.10 mV at
+tt_27C_1v80.
+
+The drawn sampler's metastable tail
+-----------------------------------
+
+With the coupling gone, an input within about 0.15 mV of the threshold at
+ss_70C_1v62 puts q later than 20 ns after the clock (20.4 ns at 0.1 mV,
+about 21.6 ns at a few microvolts, on the extracted sampler). The old
+coupling decided such inputs early from the last decision, which hid the
+tail. The core's bench judges 140 clocks, none that close, so core_q_timing
+passes. q still settles about 28 ns before the logic's capture edge, so no
+code is lost, but the SDC's input delay does not cover the whole evaluation
+window yet. That input delay is set from the sampler's whole window with the
+analog top's drawing.

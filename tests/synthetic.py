@@ -13,13 +13,21 @@ EDGE_TIME = 0.1e-9
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def top_clocks():
-    """Settled clocks at each input, as bench/top.sp sets them."""
-    text = (ROOT / "bench" / "top.sp").read_text()
+def bench_clocks(deck):
+    """Settled clocks in each window, as the deck's clocks parameter sets them."""
+    text = (ROOT / "bench" / deck).read_text()
     match = re.search(r"^\.param clocks=(\d+)\b", text, re.M)
     if not match:
-        raise ValueError("bench/top.sp sets no clocks parameter")
+        raise ValueError(f"bench/{deck} sets no clocks parameter")
     return int(match.group(1))
+
+
+def top_clocks():
+    return bench_clocks("top.sp")
+
+
+def range_clocks():
+    return bench_clocks("range.sp")
 
 
 def write_wrdata(path, columns):

@@ -133,6 +133,128 @@ def test_top_without_a_window_fails(tmp_path):
     assert "window never rises" in messages
 
 
+# Input at the supply
+
+def write_range(folder, frequency, vring=1.72, kick_at=None, stall=False, **options):
+    """One range run. kick_at holds kick high over four clocks from that edge on.
+
+    With stall the ring stops while kick is high, as a kicked ring does.
+    """
+    options.setdefault("clocks", synthetic.range_clocks())
+    columns, edges, codes = synthetic.converter(frequency, **options)
+    time = columns["time"]
+    kick = np.zeros(time.size)
+    if kick_at is not None:
+        begin, end = edges[kick_at] - 10e-9, edges[kick_at + 3] + 10e-9
+        kick = np.where((time > begin) & (time < end), synthetic.VDD, 0.0)
+        if stall:
+            held = np.clip(time - begin, 0, end - begin)
+            phase = options.get("phase0", 0.03) + frequency * (time - held)
+            for k, stage in enumerate(synthetic.ring_stages(phase), 1):
+                columns[f"d{k}"] = stage
+    columns["vring"] = np.full(time.size, vring)
+    columns["kick"] = kick
+    write_wrdata(folder / "range.dat", columns)
+    return edges, codes
+
+
+def test_range_prints_advance_increment_and_vring(tmp_path):
+    write_range(tmp_path, 16e6, vring=1.72)
+    code, figures, messages = post("range", tmp_path)
+    assert code == 0, messages
+    assert figures["advance_steps"] == pytest.approx(6.4, rel=1e-3)
+    assert figures["increment_max"] == 7
+    assert figures["wrapped"] == 0
+    assert figures["kick_clocks"] == 0
+    assert figures["judged"] > 0
+    assert figures["vring_v"] == pytest.approx(1.72)
+
+
+@pytest.mark.parametrize("phase0, place", [(0.3, 1), (0.15, 6), (0.0, 11)])
+def test_range_catches_one_wrapped_clock(tmp_path, phase0, place):
+    # At 7.04 steps a clock one interval in 25 advances by 8 and reads 0
+    frequency = 17.6e6
+    edges, codes = write_range(tmp_path, frequency, phase0=phase0)
+    increments = np.diff(np.floor(8 * (phase0 + frequency * (edges + 0.2e-9))))
+    assert np.flatnonzero(increments[:16] >= 8).tolist() == [place]
+    assert codes[place] == 0
+    code, figures, messages = post("range", tmp_path)
+    assert code == 0, messages
+    assert figures["wrapped"] == 1
+    assert figures["increment_max"] == 8
+    assert figures["advance_steps"] == pytest.approx(7.04, rel=1e-3)
+
+
+def test_range_catches_a_wrong_code(tmp_path):
+    write_range(tmp_path, 6.25e6, phase0=0.0, gained=8)
+    code, figures, messages = post("range", tmp_path)
+    assert code == 0, messages
+    assert figures["wrapped"] == 1
+    assert figures["increment_max"] == 3
+
+
+def test_range_wraps_every_clock_past_eight_steps(tmp_path):
+    write_range(tmp_path, 20.6e6)
+    code, figures, messages = post("range", tmp_path)
+    assert code == 0, messages
+    assert figures["increment_max"] == 9
+    assert figures["wrapped"] >= 14
+    assert figures["advance_steps"] == pytest.approx(8.24, rel=1e-3)
+
+
+@pytest.mark.parametrize("kick_at", [3, 12])
+def test_range_takes_the_advance_outside_a_kick(tmp_path, kick_at):
+    write_range(tmp_path, 16e6, kick_at=kick_at, stall=True)
+    code, figures, messages = post("range", tmp_path)
+    assert code == 0, messages
+    assert figures["kick_clocks"] == 4
+    assert figures["advance_steps"] == pytest.approx(6.4, rel=2e-3)
+
+
+def test_range_without_its_file_fails(tmp_path):
+    write_top(tmp_path, 0, 6.1e6)
+    code, figures, messages = post("range", tmp_path)
+    assert code != 0
+    assert "range.dat" in messages
+    assert "advance_steps" not in figures
+
+
+def test_range_garbled_fails(tmp_path):
+    write_range(tmp_path, 16e6)
+    path = tmp_path / "range.dat"
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200][:40]
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, messages = post("range", tmp_path)
+    assert code != 0
+    assert "range.dat:201" in messages
+    assert figures == {}
+
+
+def test_range_without_kick_column_fails(tmp_path):
+    columns, edges, codes = synthetic.converter(16e6, clocks=synthetic.range_clocks())
+    columns["vring"] = np.full(columns["time"].size, 1.72)
+    write_wrdata(tmp_path / "range.dat", columns)
+    code, figures, messages = post("range", tmp_path)
+    assert code != 0
+    assert "kick" in messages
+
+
+def test_range_with_two_windows_fails(tmp_path):
+    write_range(tmp_path, 16e6)
+    path = tmp_path / "range.dat"
+    data = np.loadtxt(path, skiprows=1)
+    header = path.read_text().splitlines()[0]
+    names = header.split()
+    time = data[:, names.index("time")]
+    gap = (time > 0.4e-6) & (time < 0.5e-6)
+    data[gap, names.index("window")] = 0.0
+    np.savetxt(path, data, fmt="% .8e", header=header, comments="")
+    code, figures, messages = post("range", tmp_path)
+    assert code != 0
+    assert "2 windows" in messages
+
+
 # Ramp
 
 def write_ramp(folder, codes):
@@ -195,7 +317,7 @@ def test_startup_without_oscillation_fails(tmp_path):
 
 # Missing and garbled inputs
 
-@pytest.mark.parametrize("bench", ["tune", "span", "supply", "top", "ramp", "startup"])
+@pytest.mark.parametrize("bench", ["tune", "span", "supply", "top", "range", "ramp", "startup"])
 def test_empty_run_folder_fails(tmp_path, bench):
     code, figures, messages = post(bench, tmp_path)
     assert code != 0

@@ -167,7 +167,8 @@ def slip_count(time, clock, vdd, stages, bits):
     only where every stage stays at least 50 mV from its crossing over both
     spans, because a crossing at a sampling instant may fall on either side of
     it. An increment of 8 or more wraps the code and is a slip wherever it
-    happens. Returns a dict of slips, judged intervals, intervals and mean code.
+    happens. Returns a dict of slips, judged intervals, intervals, mean code
+    and the largest true increment.
     """
     instants = clock_instants(time, clock, vdd)
     codes = interval_codes(time, bits, vdd, instants)
@@ -190,6 +191,7 @@ def slip_count(time, clock, vdd, stages, bits):
         "judged": int(np.count_nonzero(judged)),
         "intervals": int(codes.size),
         "mean_code": float(np.mean(codes)),
+        "increment_max": int(np.max(increment)),
     }
 
 

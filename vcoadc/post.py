@@ -112,6 +112,64 @@ def post_top(folder):
     report("slips", total)
 
 
+def post_range(folder):
+    """Advance, largest increment and wrapped clocks in the settled window at vin = vdd."""
+    columns = ["time", "vin", "vring", "vdd", "clk", "kick", "d1", "d2", "d3", "d4",
+               "dout0", "dout1", "dout2", "window"]
+    path = Path(folder) / "range.dat"
+    progress(f"reading {path.name}")
+    data = dict(zip(columns, require(read_wrdata(path), columns, path.name)))
+    spans = windows(data["time"], data["window"], data["vdd"])
+    if len(spans) != 1:
+        raise MeasurementError(f"{path.name}: {len(spans)} windows, one expected")
+    start, stop = spans[0]
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    part = {name: values[inside] for name, values in data.items()}
+
+    # Count the increments on the stage crossings
+    result = slip_count(part["time"], part["clk"], part["vdd"],
+                        [part[f"d{k}"] for k in range(1, 5)],
+                        [part[f"dout{k}"] for k in range(3)])
+    if result["judged"] == 0:
+        raise MeasurementError(f"{path.name}: no clock interval could be judged")
+    progress(f"{path.name} from {start * 1e6:.2f} us at {np.mean(part['vin']):.3f} V: "
+             f"{result['slips']} wrapped or wrong, {result['judged']} judged "
+             f"of {result['intervals']} intervals")
+
+    # Take the advance where the watchdog leaves the ring running
+    # Near 8 steps q barely moves, so the watchdog kicks a running ring, and
+    # the stopped clocks would pull the mean down.
+    kicked = part["kick"] > part["vdd"] / 2
+    instants = clock_instants(part["time"], part["clk"], part["vdd"])
+    kick_clocks = int(np.count_nonzero(np.interp(instants, part["time"], kicked) > 0.5))
+    free = longest_run(~kicked)
+    if kick_clocks:
+        progress(f"{path.name}: kick high at {kick_clocks} clocks, advance taken "
+                 f"from {part['time'][free.start] * 1e6:.3f} to "
+                 f"{part['time'][free.stop - 1] * 1e6:.3f} us")
+    advance = float(advance_steps(ring_frequency(part["time"][free], part["d1"][free])))
+
+    report("advance_steps", advance)
+    report("increment_max", result["increment_max"])
+    report("mean_code", result["mean_code"])
+    report("judged", result["judged"])
+    report("wrapped", result["slips"])
+    report("kick_clocks", kick_clocks)
+    report("vring_v", np.mean(part["vring"]))
+    report("vin_v", np.mean(part["vin"]))
+
+
+def longest_run(flags):
+    """Slice of the longest run of true samples."""
+    flags = np.concatenate(([False], np.asarray(flags, dtype=bool), [False]))
+    edges = np.flatnonzero(np.diff(flags.astype(int)))
+    if edges.size == 0:
+        raise MeasurementError("no sample is free of the kick")
+    starts, stops = edges[0::2], edges[1::2]
+    best = int(np.argmax(stops - starts))
+    return slice(int(starts[best]), int(stops[best]))
+
+
 def post_ramp(folder):
     columns = ["time", "vin", "vdd", "clk", "dout0", "dout1", "dout2"]
     path = Path(folder) / "ramp.dat"
@@ -173,6 +231,7 @@ BENCHES = {
     "supply": post_supply,
     "top": post_top,
     "ramp": post_ramp,
+    "range": post_range,
     "startup": post_startup,
 }
 

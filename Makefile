@@ -16,7 +16,7 @@ CELLS := bias_mirror feed_amp ring_stage sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings offset lock drift loop-probe tuning-spread flow clean
+.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings limit-step offset lock drift loop-probe tuning-spread flow clean
 
 all: netlist layout logic
 
@@ -89,7 +89,11 @@ sim: all
 
 # Crossing corners, run outside CI and recorded in the README
 crossings: all
-	signoff sim bench/crossings.toml span loop sampler startup --samples 0 --out build/crossings
+	signoff sim bench/crossings.toml span loop sampler startup range --samples 0 --out build/crossings
+
+# Feed's VRING limit after an input step to vdd, run outside CI
+limit-step: all
+	signoff sim bench/limit.toml limit_step --samples 0 --out build/limit-step
 
 # Sampler offset under mismatch, run outside CI and recorded in the README
 offset: netlist

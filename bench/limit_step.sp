@@ -33,37 +33,29 @@ while index < bins
 end
 
 * Judge the settling against the last four clocks
+* A reversal is a change of sign of the deviation between clocks more than
+* 3 mV from the final value, so a single overshoot gives two and ringing more.
 let final = mean(average[bins - 4, bins - 1])
-let peak = vecmax(average)
 let deviation = average - final
-let overshoot_mv = (peak - final) * 1e3
-let index = bins - 1
+let overshoot_mv = vecmax(deviation) * 1e3
 let settle_ns = 0
-while index > 0
-  if abs(deviation[index]) > 2m
-    let settle_ns = (index + 1) * 50
-    break
-  end
-  let index = index - 1
-end
-
-* Find the deepest dip below the final value after the peak
-let after_peak = 0
-let undershoot_mv = 0
+let reversals = 0
+let sign = 0
 let index = 0
 while index < bins
-  if average[index] = peak
-    let after_peak = 1
-  end
-  if after_peak = 1 & -deviation[index] * 1e3 > undershoot_mv
-    let undershoot_mv = -deviation[index] * 1e3
+  if abs(deviation[index]) > 3m
+    let settle_ns = (index + 1) * 50
+    if deviation[index] * sign < 0
+      let reversals = reversals + 1
+    end
+    let sign = deviation[index] / abs(deviation[index])
   end
   let index = index + 1
 end
 echo "vring_before_v = $&before"
 echo "vring_final_v = $&final"
 echo "overshoot_mv = $&overshoot_mv"
-echo "undershoot_mv = $&undershoot_mv"
+echo "reversals = $&reversals"
 echo "settle_ns = $&settle_ns"
 rusage time
 .endc

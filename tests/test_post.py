@@ -211,6 +211,21 @@ def test_range_takes_the_advance_outside_a_kick(tmp_path, kick_at):
     assert figures["advance_steps"] == pytest.approx(6.4, rel=2e-3)
 
 
+def test_range_counts_wraps_where_no_clock_is_judged(tmp_path):
+    # At 5.5 steps a crossing 0.5 ns after every other edge leaves each interval
+    # with one edge inside the aperture
+    frequency = 13.75e6
+    edge = synthetic.FIRST_EDGE + 4 * synthetic.CLOCK_PERIOD
+    phase0 = 5 / 8 - frequency * (edge + 0.5e-9)
+    write_range(tmp_path, frequency, phase0=phase0)
+    code, figures, messages = post("range", tmp_path)
+    assert code == 0, messages
+    assert figures["judged"] == 0
+    assert figures["wrapped"] == 0
+    assert figures["increment_max"] == 6
+    assert "no clock interval could be judged" in messages
+
+
 def test_range_without_its_file_fails(tmp_path):
     write_top(tmp_path, 0, 6.1e6)
     code, figures, messages = post("range", tmp_path)

@@ -126,12 +126,14 @@ def post_range(folder):
     inside = (data["time"] >= start) & (data["time"] <= stop)
     part = {name: values[inside] for name, values in data.items()}
 
-    # Count the increments on the stage crossings
     result = slip_count(part["time"], part["clk"], part["vdd"],
                         [part[f"d{k}"] for k in range(1, 5)],
                         [part[f"dout{k}"] for k in range(3)])
+    # Count wraps on every clock, codes only where judged
+    # A ring locked near a half step can leave no clock judged, and the wrap
+    # count from the crossings still holds there.
     if result["judged"] == 0:
-        raise MeasurementError(f"{path.name}: no clock interval could be judged")
+        progress(f"{path.name}: no clock interval could be judged, so only increments are counted")
     progress(f"{path.name} from {start * 1e6:.2f} us at {np.mean(part['vin']):.3f} V: "
              f"{result['slips']} wrapped or wrong, {result['judged']} judged "
              f"of {result['intervals']} intervals")

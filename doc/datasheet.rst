@@ -881,22 +881,75 @@ band. Four levels take about 0.83 ms and their settling on the tester.
 Outside the input span
 ----------------------
 
-Defined behaviour outside the span is not built yet. What is known today
-comes from a probe run of the span deck on the extracted core at commit
-b538096, outside CI. Above 1.30 V the feed follows the input until its pass
-device runs out of headroom, about 20 mV below vdd. At ff_0C_1v98 the
-advance is 5.95 steps at 1.60 V, 7.09 steps at 1.80 V and 7.93 steps at
-1.98 V, so near the supply the advance passes the 6.5 steps at which the
-code is guaranteed not to wrap, and an over-voltage can read low. At the
-1.62 V corners VRING tops out at 1.60 V, which gives at most 5.34 steps
-(ff_70C_1v62). Below 1.00 V the ring slows, and near 0 V it stops and the
-watchdog kicks it. What the codes read from a stopped ring cannot be
-simulated, because ngspice's devices are silent in transient. The word and
-the mean saturate with their over or under flag beyond the ends of the
-calibrated span, and read 0 with the under flag while the watchdog restarts
-a stalled ring (see Timing and validity). What they read over the whole
-input range up to vdd has not been simulated. Do not rely on a reading
-outside 1.00 to 1.30 V.
+Above 1.30 V the feed follows the input until a limiter in the feed takes
+over. The limiter compares VRING with 14/17 of vdd and, once VRING passes
+that level, lifts the pass device's gate against the op-amp, so VRING stops
+60 to 125 mV above 14/17 of vdd whatever the input (1.40 to 1.46 V at
+1.62 V, 1.56 V at 1.80 V and 1.69 V at 1.98 V). The limit is a fraction
+of vdd because only a high supply can carry VRING to a wrap, and because the
+ring's speed at a given VRING varies with process, temperature and
+capacitance more than any threshold or resistor level on the chip tracks.
+
+The range bench holds the input at vdd and reads 20 settled clocks of the
+whole converter with its logic (``signoff sim signoff/vco_adc.toml range``
+on the extracted core, 2026-12-23, the limit from commit 032c3dc). Before
+the limit, the ring at ff_0C_1v98 advanced 7.94 steps a clock, 11 of the
+window's 16 codes wrapped, and q moved so slowly that the watchdog kicked
+the running ring.
+
+.. list-table:: The converter with its input at vdd
+   :header-rows: 1
+
+   * - Corner
+     - VRING (V)
+     - Advance (steps)
+     - Wrapped clocks
+     - Without the limit: VRING, advance, wrapped
+   * - tt_27C_1v80
+     - 1.563
+     - 4.38
+     - 0
+     - 1.781, 5.35, 0
+   * - ss_70C_1v62
+     - 1.449
+     - 2.88
+     - 0
+     - 1.602, 3.41, 0
+   * - ff_0C_1v98
+     - 1.694
+     - 6.51
+     - 0
+     - 1.960, 7.94, 11
+   * - sf_0C_1v62
+     - 1.458
+     - 3.20
+     - 0
+     - 1.545, 3.57, 0
+   * - fs_0C_1v62
+     - 1.400
+     - 3.77
+     - 0
+     - 1.601, 4.77, 0
+
+At the ten crossing corners the advance at vdd is at most 5.50 steps
+(ff_0C_1v98_high_rc, 6.71 without the limit) and no clock wraps. The limiter
+is off inside the span: VRING at 1.30 V moved by at most 0.013 mV at either
+end of the supply range. The limiter's diode adds a little capacitance to
+the pass gate, and the feed's phase margin fell by 0.2 deg. When the input steps
+from 1.30 V to vdd, VRING averaged over each clock overshoots by 79 mV
+(tt_27C_1v80) and 85 mV (ff_0C_1v98) for about two clocks, while the
+limiter's output charges, then returns within 3 mV in 700 and 350 ns
+without ringing (``make limit-step``). A code taken during that overshoot
+can read high or wrap.
+
+Below 1.00 V the ring slows, and near 0 V it stops and the watchdog kicks
+it. What the codes read from a stopped ring cannot be simulated, because
+ngspice's devices are silent in transient. The word and the mean saturate
+with their over or under flag beyond the ends of the calibrated span, and
+read 0 with the under flag while the watchdog restarts a stalled ring (see
+Timing and validity). With the input at vdd the advance stays above its
+value at 1.30 V at every corner, so the reading lies above the span. Do not
+rely on a reading outside 1.00 to 1.30 V.
 
 Corrected SNDR over the tuning
 ------------------------------

@@ -79,7 +79,7 @@ The analog top (vco_adc, SPICE) exports q[3:0] and takes kick from the logic top
 |---|---|---|
 | bias_mirror | xschem | NMOS diode for ibias, copied into a PMOS diode (pbias) and a second NMOS diode (nbias) |
 | feed_amp | xschem | Two-stage Miller op-amp, LVT NMOS pair with a PMOS mirror, PMOS second stage, nulling resistor in series with the Miller capacitor |
-| feed | SPICE | feed_amp, PMOS pass device, and an LVT PMOS bleed on VRING whose gate is held by a replica and a low-pass, so it carries a fixed 75 uA and acts as a 1 mS transconductance above 350 kHz |
+| feed | SPICE | feed_amp, PMOS pass device, an LVT PMOS bleed on VRING whose gate is held by a replica and a low-pass, so it carries a fixed 75 uA and acts as a 1 mS transconductance above 350 kHz, and a limiter that lifts the pass gate through a diode once VRING passes 14/17 of vdd |
 | ring_stage | xschem | LVT NMOS pair with grounded sources, cross-coupled LVT PMOS loads from VRING, a 0.5 pF MIM capacitor and a kick NMOS on each output |
 | ring | SPICE | Four stages with stage 4 crossed into stage 1. The kick devices on the outn of stages 1 and 2 take kick and the six others are dummies |
 | sampler | xschem | StrongARM with a small PMOS pair (W=1.6 L=0.6) and an 80 uA biased PMOS tail, evaluating after each delayed and buffered rising edge, for about 11 ns on the schematic (8 to 16 ns over the corners) and about 19 ns on the drawn core at tt_27C_1v80, and a NOR SR latch that holds q for the rest of the clock |
@@ -147,7 +147,8 @@ These targets run outside CI and print their results:
 
 | Target | What it runs |
 |---|---|
-| `make crossings` | span, loop, sampler and start-up at the crossing corners |
+| `make crossings` | span, loop, sampler, start-up and range at the crossing corners |
+| `make limit-step` | the feed's VRING limit after an input step from 1.30 V to vdd, at tt_27C_1v80 and ff_0C_1v98 |
 | `make offset` | one sampler's input offset over 24 mismatch samples (schematic) |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, as the `flow` bench runs it |
 | `make plots` | the datasheet's plots in `doc/` from a sign-off run's folders (needs matplotlib) |
@@ -170,6 +171,8 @@ Most benches are plain ngspice decks under `bench/`. The whole-converter benches
 | power | vco_adc at 1.30 V, average supply current over 2 us | power.analog_mw |
 | top | vco_adc with its logic, 20 settled clocks at each of 1.00, 1.15 and 1.30 V | top.slips |
 | ramp | vco_adc with its logic, the input ramped over its span in 512 clocks | ramp.reversals |
+| range | vco_adc with its logic, 20 settled clocks with the input at vdd | range.advance_steps from whole ring cycles, range.wrapped, with range.increment_max and range.vring_v beside them |
+| limit_step | vco_adc with the input stepped from 1.30 V to vdd, VRING averaged over each clock, outside CI | limit_step.reversals, limit_step.settle_ns, with the overshoot beside them |
 | sampler | one sampler (schematic) with a small and a large input of both signs, at 1.62 and 1.98 V | sampler.hold_ok |
 | core | the drawn core alone, its ring supply driven at 1.00 and 1.30 V through 5 ohm, clocked through 50 ohm, q loaded by logic inputs | core.advance_steps, core.hold_ok with the clock-to-q of each sampler |
 | lock | vco_adc at inputs 0.5 mV apart over 8 mV around whole and half advances, outside CI | lock.residual_pct |
@@ -182,9 +185,9 @@ The operating point of the clocked core does not converge in the tune, span and 
 
 A slip is a clock whose code differs from the number of stage crossings between its two sampling instants. The drawn samplers decide 0.5 to 1.25 ns after the falling edge of their internal clock, so each sampling instant is taken to lie anywhere in the 1.5 ns after that edge, and a clock is judged only where every stage stays at least 50 mV from its crossing over both spans. A reversal is a fall of the 64-clock mean code from one block to the next.
 
-The project adds ten rows to the locked ones. Four judge the telemetry word, the calibrated reading that the logic makes from the codes (see the datasheet). The model bench calibrates from the RTL's own test-mode frames of the model's codes and then runs the model's codes through the RTL in Icarus: word_sndr holds the SNDR of the calibrated words of the -6 dBFS sine to the specification's stretch level, 45 dB, at every corner, and word_sndr_offsets does the same with the four sampler offsets of each model_offsets sample. mean_error holds the calibrated 1024-clock mean within 0.5% of span at nine levels across the span and just above each whole-step advance inside it. word_mismatches counts the codes, words and means of the RTL that differ from the Python reference arithmetic on the same q, at every edge of both runs, and must be 0. The logic bench makes the same comparison on the transistors' own q at tt_27C_1v80, cycled over 4400 clocks with a calibrated set loaded in the middle of a word, and counts any difference among its failures. model_offsets and model_offset_spread run the model with four sampler offsets drawn from mismatch (see the results). model_slips counts slips on q in the model bench's whole-converter runs, 100 clocks at each of three inputs at every corner, because the top bench judges only about 36 clocks a corner. startup_scenarios holds the start-up from power-up, from the complement latch and after an input drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic, whose q changes 1.22 to 3.25 ns after its clock pin over the five corners at 1.62 and 1.98 V (`signoff sim signoff/vco_adc.toml sampler`, 2026-12-22). The drawn samplers' q changes later, 4.9 ns (ff_0C_1v98) to 16.2 ns (ss_70C_1v62) after the core's clk pin (`signoff sim signoff/vco_core.toml core` at the five corners, extracted, 2026-12-22), and the logic's input delays on q are set from the core bench. The core's configuration holds every change of q between 1 ns and the SDC's maximum input delay (20 ns) after the clock pin's rising edge, at most once a clock, for all four samplers at every corner (core_q_timing).
+The project adds twelve rows to the locked ones. Four judge the telemetry word, the calibrated reading that the logic makes from the codes (see the datasheet). The model bench calibrates from the RTL's own test-mode frames of the model's codes and then runs the model's codes through the RTL in Icarus: word_sndr holds the SNDR of the calibrated words of the -6 dBFS sine to the specification's stretch level, 45 dB, at every corner, and word_sndr_offsets does the same with the four sampler offsets of each model_offsets sample. mean_error holds the calibrated 1024-clock mean within 0.5% of span at nine levels across the span and just above each whole-step advance inside it. word_mismatches counts the codes, words and means of the RTL that differ from the Python reference arithmetic on the same q, at every edge of both runs, and must be 0. The logic bench makes the same comparison on the transistors' own q at tt_27C_1v80, cycled over 4400 clocks with a calibrated set loaded in the middle of a word, and counts any difference among its failures. model_offsets and model_offset_spread run the model with four sampler offsets drawn from mismatch (see the results). model_slips counts slips on q in the model bench's whole-converter runs, 100 clocks at each of three inputs at every corner, because the top bench judges only about 36 clocks a corner. startup_scenarios holds the start-up from power-up, from the complement latch and after an input drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. range_advance and range_wraps hold the whole converter with its input at vdd at every corner: the advance from whole ring cycles over 20 settled clocks must stay at or below 7 steps, and no clock may advance 8 steps or more or read a code other than its crossings where it can be judged, so an over-voltage never reads low. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic, whose q changes 1.22 to 3.25 ns after its clock pin over the five corners at 1.62 and 1.98 V (`signoff sim signoff/vco_adc.toml sampler`, 2026-12-22). The drawn samplers' q changes later, 4.9 ns (ff_0C_1v98) to 16.2 ns (ss_70C_1v62) after the core's clk pin (`signoff sim signoff/vco_core.toml core` at the five corners, extracted, 2026-12-22), and the logic's input delays on q are set from the core bench. The core's configuration holds every change of q between 1 ns and the SDC's maximum input delay (20 ns) after the clock pin's rising edge, at most once a clock, for all four samplers at every corner (core_q_timing).
 
-Five planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
+Six planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
 
 | Fault | Slip | Row that must fail | Caught in the CI run of 2026-12-23 |
 |---|---|---|---|
@@ -193,6 +196,7 @@ Five planted faults are checked by `signoff run`, each a patch in `tests/faults/
 | short_window | each test window ends one clock early | logic_bench | 60 failures |
 | swapped_products | c2 and c3 swapped in the corrector's first Horner step | logic_bench | 6443 failures, every one an edge whose word or mean differs from the reference arithmetic |
 | dummy_kick (core's configuration) | the gate of stage 3's kick dummy tied to kick | lvs | LVS mismatch |
+| limit_top_tap | the feed's limiter takes its reference from the divider's top tap, 16/17 of vdd, instead of 14/17 | range_advance | added after that run; 7.70 steps with VRING at 1.914 V at ff_0C_1v98 (`signoff sim` of the range bench on a patched copy, 2026-12-23) |
 
 The feed cannot carry the fault that moves the model. With its pass device ten times too narrow, the feed's output at 1.30 V moved by 0.1 mV (the model's feed deck at ss_70C_1v62 with the stand-in of the ring at tt_27C_1v80, outside CI), because the loop gain absorbs it, and a sampler offset is shaped like the quantization error. So the fault sits in the ring, whose tuning sets the SNDR. At ff_0C_1v98 the faulty ring advances 7.9 to 13.5 steps over the span, but between 8 and 16 steps over the whole -6 dBFS sine, so every code there wraps by the same 8 and the model still reads 45.4 dB in the CI run's fault run. fs_0C_1v62 read 46.1 dB there too, and the three other corners 8.0 dB and below. A regular-Vt pair in the ring (HD of -41.9 dBc at sf_0C_1v62) and regular-Vt loads (the ring stalls at sf_0C_1v62 and tt_27C_1v80, a crash rather than a figure) were tried and not kept.
 
@@ -214,6 +218,8 @@ Each block's shortest bench was run once outside CI at the crossings that the ra
 | ff_0C_1v98_high_rc | 2.01 | 3.51 | 82.7 | 7.5 | 0.33 | held |
 
 Two rows are worse here than at any CI corner, both inside their limits: the least advance, 1.24 steps at ss_0C_1v62 against 1.25 at sf_0C_1v62, and the phase margin, 59.7 deg at fs_70C_1v62_low_rc against 64.9 deg at ff_0C_1v98 (CI figures from the table above). On the schematic (`make crossings`, 2026-12-21) the same two rows were the worst, at 1.44 steps and 60.6 deg.
+
+The range bench ran once at each crossing corner with the feed's limit (`signoff sim bench/crossings.toml range`, one corner at a time, 2026-12-23). The advance with the input at vdd is at most 5.50 steps (ff_0C_1v98_high_rc, 6.71 without the limit), VRING at most 1.694 V, and no clock wraps. At ff_0C_1v98_high_rc the ring runs at 5.50 steps, where every other sampling instant falls within 1.5 ns of a crossing, so no clock can be judged there and the bench counts increments alone.
 
 ## Loop probe
 

@@ -23,11 +23,10 @@ XCF bleed vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44 MF=1 m=1 $ 4 pF
 cw_gate gate vss 10f
 
 * Limit VRING above the span
-* The limit is 14/17 of vdd. The advance at a given VRING spreads with process, temperature and
-* capacitance more than a threshold or resistor level tracks (a threshold level rises in the cold,
-* where the ring is fastest), and only a high supply lets VRING reach a wrap. The ratio clears the
-* span at 1.62 V, holds the fastest ring (ff, 0 C, low C) near 6.5 steps at 1.98 V, and does not
-* move with the resistor corner.
+* The limit is 14/17 of vdd. Only a high supply lets VRING reach a wrap, and the ring's speed at a
+* given VRING spreads with process, temperature and capacitance more than a threshold or resistor
+* level tracks (a threshold level rises in the cold, where the ring is fastest). The ratio clears the
+* span at 1.62 V, holds the fastest ring near 6.5 steps at 1.98 V and ignores the resistor corner.
 XRL1 vdd divide_1 vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1 $ 17 units of 20 kohm, 6 uA at 1.98 V
 XRL2 divide_1 divide_2 vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
 XRL3 divide_2 limit vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1

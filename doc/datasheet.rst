@@ -933,7 +933,7 @@ the running ring.
 
 At the ten crossing corners the advance at vdd is at most 5.50 steps
 (ff_0C_1v98_high_rc, 6.71 without the limit) and no clock wraps. The limiter
-is off inside the span: VRING at 1.30 V moved by at most 0.013 mV at either
+is off inside the span: VRING at 1.30 V moved by at most 0.018 mV at either
 end of the supply range. The limiter's diode adds a little capacitance to
 the pass gate, and the feed's phase margin fell by 0.2 deg. When the input steps
 from 1.30 V to vdd, VRING averaged over each clock overshoots by 79 mV

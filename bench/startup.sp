@@ -11,11 +11,9 @@ Ring start-up after reset release, an input drop and a supply dip
 * the supply's rising edge. A dip falls over 1 us, holds for 2 us and rises
 * over 1 us, while the logic stays on its own supply.
 * A run ends 1.5 us after reset release, time for one watchdog retry, or 2 us
-* after the input returns, where the watchdog's phase sets the restart. After
-* a dip it ends 5.4 us after the supply returns, so a ring that starts within
-* the 5 us limit still completes its one and a half judged cycles at the
-* slowest corner. A ring that needs longer fails the row, because no full
-* oscillation is recorded.
+* after the input or the supply returns, where the watchdog's phase sets the
+* restart. A ring that needs longer fails the row, because no full
+* oscillation is recorded, so these runs hold the start-up well inside 5 us.
 * traces=1 also writes kick and dout from the start of the run, outside CI.
 .param vdd_level={vdd} scenario=1 traces=0
 .param power_up={scenario == 0 ? 1 : 0}
@@ -32,7 +30,7 @@ Ring start-up after reset release, an input drop and a supply dip
 .param event={scenario == 3 ? drop_end : (dip ? dip_end : reset_end)}
 .param mark_from={dip ? event : 0}
 .param saved_from={traces ? 0 : (scenario >= 3 ? event - 1u : 0)}
-.param run_to={event + (scenario == 3 ? 2u : (dip ? 5.4u : 1.5u))}
+.param run_to={event + (scenario >= 3 ? 2u : 1.5u)}
 .csparam run_to={run_to} saved_from={saved_from} mark_from={mark_from} traces={traces}
 .include $ROOT/bench/adc_fixture.spice
 .include $ROOT/bench/logic_fixture.spice

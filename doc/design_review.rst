@@ -346,13 +346,16 @@ test or run that covers it.
      - major
      - The offset is the 50% point of a slow ramp in both directions, and
        the band is reported apart and modelled as a random threshold. The
-       band itself is open, to be mended at its cause (incomplete reset or
-       kickback memory).
-     - Offset: the ``model`` bench's sampler run
-       (0.50 mV with a 5.8 mV band at tt_27C_1v80, 0.00 mV with a
-       59.8 mV band at ss_70C_1v62, sampler schematic, ramps of 0.25 mV a
-       clock both ways)
-       and pytest. Band: open, covered by the sampler work still to come.
+       band's cause was ngspice's default relative tolerance of 1e-3, at
+       which the integration error decides the latch's regeneration from
+       microvolts. The sampler holds no memory from clock to clock, and its
+       schematic did not change. The band deck and the model's sampler deck
+       run at a relative tolerance of 1e-5, which matches a run at a 20 ps
+       step at every corner.
+     - ``sampler_band`` bench and its project row (band at most 3 mV, 0.16 mV
+       at every corner on a ramp of 0.1 mV a clock both ways, sampler
+       schematic), the model's sampler run, ``make offset`` (13.9 mV rms,
+       no sample with a band) and pytest.
    * - E4
      - Six mutations of the model passed every test: the sample delay
        negated, the starting phase shifted by 3 steps, the first turn of the
@@ -414,19 +417,27 @@ test or run that covers it.
        sampler's offset and hysteresis in the documents (0.03 and 1.0 mV)
        were read with steps of 2.5 mV.
      - minor
-     - Open. Ground spines between the two, and offsets measured with a ramp
-       of 0.1 mV a clock or finer in both directions.
-     - Open, covered by the sampler work still to come.
+     - Ground spines between q and outn and between qb and outp, 0.3 um
+       wide so that the StrongARM outputs gain only 0.5 fF. The coupling
+       fell from 4.51 to 0.79 fF. The sampler cell is extracted alone and
+       measured with ramps of 0.1 mV a clock in both directions.
+     - ``make sampler-drawn`` (band at most 0.10 mV over the five corners,
+       1.50 mV at tt_27C_1v80 before the spines, offset 0.40 to 0.80 mV,
+       extracted sampler) and ``core`` bench.
    * - E11
      - The extracted netlist is the same at every corner, so the rc corners
        do not move the 95 fF of wiring on each ring node, and no check would
        catch a drawn core with 25 fF between complements, which still met
        core_advance (1.74 and 3.07 steps).
      - minor
-     - Open. A wiring run outside CI with every extracted capacitance scaled
-       by plus and minus 15%, and a measurement of node spread and
-       complement coupling on each extracted netlist, with a test.
-     - Open, covered by the range and supply work still to come.
+     - A wiring run outside CI with every extracted capacitance scaled by
+       0.85 and 1.15 at the corners that bound advance_min, advance_max and
+       distortion, and a measurement of node spread and complement coupling
+       on the extracted netlist, with a test and two project rows in the
+       core's configuration.
+     - ``make wiring-spread`` (figures in the README) and the ``wiring``
+       bench of the core's configuration (rows ring_node_spread and
+       complement_coupling), with pytest.
    * - E12
      - The ``top`` bench keeps 20 settled clocks at each input, and with the
        1.5 ns aperture the slip check judges about 36 clocks a corner,
@@ -443,8 +454,11 @@ test or run that covers it.
      - The start-up scenario called a rail drop drops the input, not the
        supply. No bench dips vdd, which a power-management chip will do.
      - major
-     - Open. A supply dip joins the start-up scenarios.
-     - Open, covered by the supply work still to come.
+     - The scenario is called the input drop, and two scenarios dip the
+       analog vdd for 2 us with 1 us edges, to 1.2 V and to 0 V, with the
+       logic on its own undipped supply and no reset.
+     - ``startup`` bench's scenarios 4 and 5 in the startup_scenarios row at
+       every corner, and at the crossing corners outside CI.
    * - E14
      - The documents contradicted each other or named no run: the node
        wiring, the loop's margin above its limit, the final sampler's offset,

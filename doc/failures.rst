@@ -614,3 +614,47 @@ passes. q still settles about 28 ns before the logic's capture edge, so no
 code is lost, but the SDC's input delay does not cover the whole evaluation
 window yet. That input delay is set from the sampler's whole window with the
 analog top's drawing.
+
+A ring at a whole cycle a clock that the watchdog kicked
+--------------------------------------------------------
+
+Before the feed had a limit, the range bench at ff_0C_1v98 read the ring at
+7.94 steps a clock with the input at vdd (``signoff sim
+signoff/vco_adc.toml range``, extracted core). q barely moved from clock to
+clock, so the watchdog kicked the running ring, and the advance over the
+whole window read 6.30 steps, which passed the row while 11 of the 16 codes
+wrapped. The bench now takes the advance from the longest stretch of the
+window without a kick and prints the kicked clocks. The same run at
+ff_0C_1v98_high_rc, with the limit, found the ring locked at 5.50 steps,
+where every other sampling instant lies within 1.5 ns of a crossing and no
+clock can be judged. The bench then counts wraps from the increments alone.
+
+Limiters that reached into the span
+-----------------------------------
+
+The feed's VRING limit took five designs, each probed on the feed with a
+stand-in for the ring (outside CI):
+
+* A regular-Vt PMOS mirror on the limiter's pair needs about 1.1 V of
+  gate-source voltage, so its diode pulled the pair's drain onto the tail at
+  ff_0C_1v98 and the limit never engaged. The mirror is LVT.
+* The limiter's output straight into the pass gate gave the limiting loop
+  51 deg of margin, and at 1.62 V its residual current acted inside the
+  span (loop crossover 46 MHz against 16 MHz). A dead zone of 40 uA now sits
+  ahead of a diode into the pass gate.
+* A Miller capacitor across the limiter's output cut the in-span margin at
+  1.62 V from 62.4 to 47.0 deg, and was not kept.
+* A 50 kohm resistor clamping the op-amp's target left the input node
+  unheld, and the in-span margin fell to 48.8 deg. Not kept.
+* The dead zone's sink on the shared nbias coupled the limiter's swing into
+  the op-amp's tail and output sink, for a margin of -13 deg at 1.62 V with
+  a small output capacitor. The limiter now has its own bias diode fed from
+  pbias.
+* An NMOS diode into the pass gate lost its headroom to body effect, so the
+  limit sat at 1.84 V. The diode is an LVT PMOS with its body at vdd.
+
+The limit is a fraction of vdd because the VRING that gives 6.7 steps runs
+from 1.727 V (ff, 0 C, low capacitance) to above 1.98 V over fifteen
+corners, a threshold level rises in the cold where the ring is fastest, and
+a current limit has only about 10 mV of window on a pass gate in weak to
+moderate inversion.

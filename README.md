@@ -156,25 +156,29 @@ These targets run outside CI and print their results:
 | `make lock` | the lock bench, 8 mV sweeps around 2.5, 3 and 3.5 steps at tt_27C_1v80 and 4 steps at ff_0C_1v98 |
 | `make drift` | the model bench at tt_0C_1v80, tt_27C_1v80 and tt_70C_1v80, then the calibrated mean at each temperature with the set calibrated at 27 C |
 | `make loop-probe` | the loop bench at tt_27C_1v80 with its probe at 2, 5 and 12 MHz |
+| `make input-sweep` | the whole converter with its logic, the input stepped down from vdd to 0 V in 50 mV steps at the five corners and the crossing corners, then the calibrated mean and its flags at each level |
+| `make wiring-spread` | the span and tuning benches on the extracted core with every wiring capacitance scaled by 0.85 and 1.15, at sf_0C_1v62 and ff_0C_1v98 |
 | `make picture` | the layout picture in `doc/` |
 
 ## Verification
 
-Most benches are plain ngspice decks under `bench/`. The whole-converter benches run the RTL in Icarus inside ngspice through d_cosim, one transient per ngspice run, because Icarus cannot be restarted within one run. Python post scripts in `vcoadc/` turn the waveforms into figures. Four benches are commands rather than decks: `model` and `model_offsets` run the model and its block simulations, `logic` runs the logic around the model, and `flow` runs the OpenROAD flow.
+Most benches are plain ngspice decks under `bench/`. The whole-converter benches run the RTL in Icarus inside ngspice through d_cosim, one transient per ngspice run, because Icarus cannot be restarted within one run. Python post scripts in `vcoadc/` turn the waveforms into figures. Five benches are commands rather than decks: `model` and `model_offsets` run the model and its block simulations, `logic` runs the logic around the model, `flow` runs the OpenROAD flow, and the core's `wiring` reads its extracted netlist.
 
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | tune | vco_adc at 9 DC inputs, ring frequency from stage 1's crossings | tune.hd_dbc, from the cubic fit at -6 dBFS |
 | span | vco_adc at 1.00 and 1.30 V | span.advance_min_steps, span.advance_max_steps |
 | supply | vco_adc at 1.00, 1.15 and 1.30 V, at 1.62 and 1.98 V supply | supply.shift_pct, with the VRING shift beside it |
-| loop | feed and bias with the ring as its average conductance and capacitance, taken from a transient of vco_core at each input | loop.pm_deg, loop.zout_ohm |
-| startup | vco_adc with its logic: power-up in reset, reset release from each latch state set by .ic, and an input drop to 0 V and back with no reset | startup.time_us |
+| loop | feed and bias with the ring as its average conductance and capacitance, taken from a transient of vco_core at each input, and an AC run with the stimulus on the supply | loop.pm_deg, loop.zout_ohm, with the supply rejection (VRING over vdd) at 10 kHz, 100 kHz and 1 MHz and the tone of 10 mV of 100 kHz ripple (loop.tone_dbfs) beside them |
+| startup | vco_adc with its logic: power-up in reset, reset release from each latch state set by .ic, an input drop to 0 V and back, and dips of the analog vdd to 1.2 V and to 0 V for 2 us with 1 us edges, each with no reset and the logic on its own supply | startup.time_us |
 | power | vco_adc at 1.30 V, average supply current over 2 us | power.analog_mw |
 | top | vco_adc with its logic, 20 settled clocks at each of 1.00, 1.15 and 1.30 V | top.slips |
 | ramp | vco_adc with its logic, the input ramped over its span in 512 clocks | ramp.reversals |
 | range | vco_adc with its logic, 20 settled clocks with the input at vdd | range.advance_steps from whole ring cycles, range.wrapped, with range.increment_max and range.vring_v beside them |
 | limit_step | vco_adc with the input stepped from 1.30 V to vdd, VRING averaged over each clock, outside CI | limit_step.reversals, limit_step.settle_ns, with the overshoot beside them |
 | sampler | one sampler (schematic) with a small and a large input of both signs, at 1.62 and 1.98 V | sampler.hold_ok |
+| sampler_band | one sampler (schematic) behind its clock branch inverter on a differential ramp of 0.1 mV a clock over 5 mV, up and back down, at a relative tolerance of 1e-5 | sampler_band.band_mv, with both 50% points and the offset beside it |
+| wiring (core's configuration) | the extracted netlist of vco_core, read for the wiring capacitance on each ring node and between the two outputs of each stage | wiring.node_spread_pct, wiring.complement_ff_max |
 | core | the drawn core alone, its ring supply driven at 1.00 and 1.30 V through 5 ohm, clocked through 50 ohm, q loaded by logic inputs | core.advance_steps, core.hold_ok with the clock-to-q of each sampler |
 | lock | vco_adc at inputs 0.5 mV apart over 8 mV around whole and half advances, outside CI | lock.residual_pct |
 | model | the model's block runs at the corner (the drawn core on a driven ring supply at 9 levels with a 5 MHz probe, the feed with the ring's stand-in, one sampler on a differential input ramp of 1 mV a clock up and down for its offset and chatter band, .noise of one ring stage balanced where its outputs cross), the model's spectra of 65,536 clocks, the whole converter for 100 clocks at each of 1.00, 1.15 and 1.30 V, and the RTL in Icarus on the model's own codes: test-mode frames at 1.00, 1.10, 1.20 and 1.30 V, their calibration, then the -6 dBFS sine and the DC levels in word mode | model.sndr_db, model.sndr_cubic_db, model.agreement_pct from whole ring cycles, model.slips on the converter's own q, with the samplers' instant fitted after the clk pin (model.sampling_delay_ns), model.word_sndr_db, model.mean_error_pct, model.word_error_pct, model.word_mismatches and the calibrated set (model.cal_c0 to model.cal_c3) |

@@ -207,24 +207,22 @@ The feed cannot carry the fault that moves the model. With its pass device ten t
 
 ## Crossing corners
 
-Each block's shortest bench was run once outside CI at the crossings that the ranges allow, with `make crossings` (extracted core, 2026-12-22, `signoff sim bench/crossings.toml span loop sampler startup --samples 0 -j 3`). The low_rc and high_rc corners put low or high resistance and capacitance against the process, so the skewed corners with low capacitance bound the fastest ring. Every figure meets its limit. The sampler hold runs on the sampler's schematic.
+Each block's shortest bench was run once outside CI at the crossings that the ranges allow, with the feed's limit, the sampler's ground spines and the supply dips (`signoff sim bench/crossings.toml span loop sampler startup range --samples 0 -j 3`, extracted core, 2026-12-23, commit 7599bee). The low_rc and high_rc corners put low or high resistance and capacitance against the process, so the skewed corners with low capacitance bound the fastest ring. Every figure meets its limit. The sampler hold runs on the sampler's schematic. Each start-up run covered the six scenarios, the dips in runs that end 5.4 us after the supply's return (CI's end 2 us after it).
 
-| Corner | Advance min (steps) | Advance max (steps) | Phase margin (deg) | Zout (ohm) | Start-up, worst scenario (us) | Sampler hold |
-|---|---|---|---|---|---|---|
-| ss_0C_1v62 | 1.24 | 2.44 | 83.7 | 10.0 | 0.49 | held |
-| ff_70C_1v62 | 2.40 | 3.86 | 61.9 | 7.8 | 0.26 | held |
-| sf_70C_1v62 | 1.40 | 2.47 | 81.9 | 11.9 | 0.50 | held |
-| fs_70C_1v62 | 1.86 | 3.04 | 76.6 | 10.3 | 0.27 | held |
-| sf_0C_1v62_low_rc | 1.48 | 2.98 | 67.1 | 7.9 | 0.67 | held |
-| sf_70C_1v62_low_rc | 1.66 | 2.93 | 66.8 | 9.4 | 0.41 | held |
-| fs_0C_1v62_low_rc | 2.20 | 3.88 | 61.4 | 6.4 | 0.23 | held |
-| fs_70C_1v62_low_rc | 2.21 | 3.60 | 59.7 | 8.2 | 0.24 | held |
-| ss_70C_1v62_low_rc | 1.59 | 2.79 | 65.8 | 9.6 | 0.40 | held |
-| ff_0C_1v98_high_rc | 2.01 | 3.51 | 82.7 | 7.5 | 0.33 | held |
+| Corner | Advance min (steps) | Advance max (steps) | Phase margin (deg) | Zout (ohm) | Supply rejection at 10 kHz (dB) | Start-up, worst scenario (us) | Advance at vin = vdd (steps) | Sampler hold |
+|---|---|---|---|---|---|---|---|---|
+| ss_0C_1v62 | 1.24 | 2.44 | 83.5 | 10.0 | -76.2 | 0.49 (input drop) | 3.04 | held |
+| ff_70C_1v62 | 2.40 | 3.86 | 60.5 | 7.8 | -43.4 | 0.26 (input drop) | 4.35 | held |
+| sf_70C_1v62 | 1.40 | 2.47 | 81.7 | 11.9 | -71.7 | 0.50 (input drop) | 3.02 | held |
+| fs_70C_1v62 | 1.86 | 3.04 | 73.8 | 10.3 | -40.6 | 0.27 (input drop) | 3.43 | held |
+| sf_0C_1v62_low_rc | 1.48 | 2.98 | 66.8 | 7.9 | -60.0 | 0.67 (input drop) | 3.79 | held |
+| sf_70C_1v62_low_rc | 1.66 | 2.93 | 66.6 | 9.4 | -71.7 | 0.41 (input drop) | 3.58 | held |
+| fs_0C_1v62_low_rc | 2.20 | 3.88 | 61.2 | 6.4 | -80.9 | 0.24 (input drop) | 4.47 | held |
+| fs_70C_1v62_low_rc | 2.21 | 3.60 | 57.8 | 8.2 | -40.6 | 0.24 (input drop) | 4.06 | held |
+| ss_70C_1v62_low_rc | 1.59 | 2.79 | 65.6 | 9.6 | -79.0 | 0.40 (input drop) | 3.41 | held |
+| ff_0C_1v98_high_rc | 2.01 | 3.51 | 82.5 | 7.5 | -85.8 | 0.33 (input drop) | 5.50 | held |
 
-Two rows are worse here than at any CI corner, both inside their limits: the least advance, 1.24 steps at ss_0C_1v62 against 1.25 at sf_0C_1v62, and the phase margin, 59.7 deg at fs_70C_1v62_low_rc against 64.9 deg at ff_0C_1v98 (CI figures from the table above). On the schematic (`make crossings`, 2026-12-21) the same two rows were the worst, at 1.44 steps and 60.6 deg.
-
-The range bench ran once at each crossing corner with the feed's limit (`signoff sim bench/crossings.toml range`, one corner at a time, 2026-12-23). The advance with the input at vdd is at most 5.50 steps (ff_0C_1v98_high_rc, 6.71 without the limit), VRING at most 1.694 V, and no clock wraps. At ff_0C_1v98_high_rc the ring runs at 5.50 steps, where every other sampling instant falls within 1.5 ns of a crossing, so no clock can be judged there and the bench counts increments alone.
+Three figures are worse here than at any CI corner, all inside their limits: the least advance, 1.24 steps at ss_0C_1v62 against 1.25 at sf_0C_1v62, the phase margin, 57.8 deg at fs_70C_1v62_low_rc, and the supply rejection, -40.6 dB at 10 kHz at fs_70C_1v62 and fs_70C_1v62_low_rc, where 10 mV of 100 kHz supply ripple gives a tone of -59.5 dBFS. Before the limit (`make crossings`, 2026-12-22) the phase margins there were 59.7 and 76.6 deg, so the limiter's diode on the pass gate costs up to 2.8 deg at the hot corners with a fast PMOS, against 0.2 deg at the CI corners. The advance with the input at vdd is at most 5.50 steps (ff_0C_1v98_high_rc, 6.71 without the limit), VRING at most 1.694 V, and no clock wraps. At ff_0C_1v98_high_rc the ring runs at 5.50 steps, where every other sampling instant falls within 1.5 ns of a crossing, so no clock can be judged there and the bench counts increments alone.
 
 ## Loop probe
 

@@ -116,12 +116,13 @@ drift: all
 
 # Inputs from the supply down to 0 V at the five corners and the crossing
 # corners, run outside CI. The summary takes each corner's calibration from
-# the model runs under MODEL_RUNS where there is one, and fails on a corner
+# the model runs under MODEL_RUNS where there is one, draws the datasheet's
+# plot of those corners (needs matplotlib), and fails on a corner
 # whose mean falls, whose flags are not set outside the span, or whose code
 # wraps.
 input-sweep: all
 	signoff sim bench/input_sweep.toml input_sweep -j 3 --out build/input-sweep; status=$$?; \
-	  $(PYTHON) -m vcoadc.input_sweep summary build/input-sweep $(MODEL_RUNS)/spec/model && exit $$status
+	  $(PYTHON) -m vcoadc.input_sweep summary build/input-sweep $(MODEL_RUNS)/spec/model doc/input_sweep.png && exit $$status
 
 # Extracted wiring of the core scaled by 0.85 and 1.15 at the corners that
 # bound advance_min, advance_max and distortion, run outside CI

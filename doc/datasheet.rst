@@ -878,8 +878,11 @@ applies it after the decimator and the sum, never to the raw 3-bit codes,
 because on the codes it would fold the shaped quantization noise into the
 band. Four levels take about 0.83 ms and their settling on the tester.
 
-Outside the input span
-----------------------
+Inputs outside the span and supply disturbances
+-----------------------------------------------
+
+Above the span
+~~~~~~~~~~~~~~
 
 Above 1.30 V the feed follows the input until a limiter in the feed takes
 over. The limiter compares VRING with 14/17 of vdd and, once VRING passes
@@ -935,21 +938,200 @@ At the ten crossing corners the advance at vdd is at most 5.50 steps
 (ff_0C_1v98_high_rc, 6.71 without the limit) and no clock wraps. The limiter
 is off inside the span: VRING at 1.30 V moved by at most 0.018 mV at either
 end of the supply range. The limiter's diode adds a little capacitance to
-the pass gate, and the feed's phase margin fell by 0.2 deg. When the input steps
+the pass gate, and the feed's phase margin fell by 0.2 deg at the five
+corners and by up to 2.8 deg at the hot crossing corners with a fast PMOS
+(57.8 deg at fs_70C_1v62_low_rc, see the README). When the input steps
 from 1.30 V to vdd, VRING averaged over each clock overshoots by 79 mV
 (tt_27C_1v80) and 85 mV (ff_0C_1v98) for about two clocks, while the
 limiter's output charges, then returns within 3 mV in 700 and 350 ns
-without ringing (``make limit-step``). A code taken during that overshoot
-can read high or wrap.
+without ringing (``make limit-step``). At ff_0C_1v98 the ring then advances
+about 7.1 steps a clock (its advance at VRING = 1.80 V before the limit, from
+the input sweep below), short of the 8 steps at which a code wraps.
 
-Below 1.00 V the ring slows, and near 0 V it stops and the watchdog kicks
-it. What the codes read from a stopped ring cannot be simulated, because
-ngspice's devices are silent in transient. The word and the mean saturate
-with their over or under flag beyond the ends of the calibrated span, and
-read 0 with the under flag while the watchdog restarts a stalled ring (see
-Timing and validity). With the input at vdd the advance stays above its
-value at 1.30 V at every corner, so the reading lies above the span. Do not
-rely on a reading outside 1.00 to 1.30 V.
+Over the whole input range
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make input-sweep`` runs the whole converter with its logic and steps the
+input from vdd down to 0 V on a 50 mV grid, one level a microsecond, at the
+five corners and the ten crossing corners (extracted core, 2026-12-23,
+outside CI). At each level it reads the advance from the stage crossings
+over the last 0.6 us and counts the watchdog's kicks. The calibrated mean
+at each level is the one that the word path reads for a steady ring at that
+advance, through the reference arithmetic of the corrector, with the
+coefficients of the model bench at the five corners (CI run of commit
+c045ece) and, at the crossing corners, a calibration from the sweep's own
+advance at 1.00, 1.10, 1.20 and 1.30 V. While the watchdog kicks, the mean
+reads 0 with under_range set, as the logic's Icarus benches show.
+
+.. list-table:: The converter from 0 V to vdd (make input-sweep, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Ring runs from (V)
+     - Watchdog kicks at and below (V)
+     - Largest advance (steps)
+     - Wrapped clocks
+     - Mean rises, flags set outside the span
+     - Calibration
+   * - tt_27C_1v80
+     - 0.60
+     - 0.55
+     - 4.38
+     - 0
+     - yes
+     - model bench
+   * - ss_70C_1v62
+     - 0.60
+     - 0.55
+     - 2.88
+     - 0
+     - yes
+     - model bench
+   * - ff_0C_1v98
+     - 0.55
+     - 0.50
+     - 6.51
+     - 0
+     - yes
+     - model bench
+   * - sf_0C_1v62
+     - 0.70
+     - 0.65
+     - 3.21
+     - 0
+     - yes
+     - model bench
+   * - fs_0C_1v62
+     - 0.65
+     - 0.60
+     - 3.77
+     - 0
+     - yes
+     - model bench
+   * - ff_0C_1v98_high_rc
+     - 0.60
+     - 0.55
+     - 5.50
+     - 0
+     - yes
+     - own levels
+   * - ff_70C_1v62
+     - 0.50
+     - 0.45
+     - 4.35
+     - 0
+     - yes
+     - own levels
+   * - fs_0C_1v62_low_rc
+     - 0.65
+     - 0.60
+     - 4.47
+     - 0
+     - yes
+     - own levels
+   * - fs_70C_1v62
+     - 0.55
+     - 0.50
+     - 3.44
+     - 0
+     - yes
+     - own levels
+   * - fs_70C_1v62_low_rc
+     - 0.55
+     - 0.50
+     - 4.06
+     - 0
+     - yes
+     - own levels
+   * - sf_0C_1v62_low_rc
+     - 0.70
+     - 0.65
+     - 3.80
+     - 0
+     - yes
+     - own levels
+   * - sf_70C_1v62
+     - 0.60
+     - 0.55
+     - 3.02
+     - 0
+     - yes
+     - own levels
+   * - sf_70C_1v62_low_rc
+     - 0.60
+     - 0.55
+     - 3.58
+     - 0
+     - yes
+     - own levels
+   * - ss_0C_1v62
+     - 0.70
+     - 0.65
+     - 3.04
+     - 0
+     - yes
+     - own levels
+   * - ss_70C_1v62_low_rc
+     - 0.60
+     - 0.55
+     - 3.41
+     - 0
+     - yes
+     - own levels
+
+After each kick at the lowest inputs the ring can run a few cycles before it
+stops again, so a kicked level may show a brief advance. No level above
+the span was kicked at any corner.
+
+At every corner the calibrated mean rises with the input over the whole
+range, reads 0 with under_range set below the span and 65,535 with
+over_range set above it, and no code wraps. Near 0.5 to 0.7 V the ring stops
+and the watchdog starts to kick it, once every 20 clocks. What the codes
+read from a stopped ring cannot be simulated, because ngspice's devices are
+silent in transient, so the words of a stopped ring are blanked rather than
+trusted (see Timing and validity). Do not rely on a reading outside 1.00 to
+1.30 V, and take over_range or under_range as the sign of an input outside
+the span.
+
+.. figure:: input_sweep.png
+   :alt: Advance and calibrated mean against the input from 0 V to vdd
+
+   Advance a clock and the calibrated mean's reading against the input from
+   0 V to vdd at the five corners (``make input-sweep``, extracted core).
+   The span is shaded, and the dashed line marks 7 steps.
+
+Supply dips
+~~~~~~~~~~~
+
+Two scenarios of the start-up bench dip the analog vdd from its corner
+value for 2 us, with 1 us edges, and restore it with no reset, while the
+logic stays on its own undipped supply: one to 1.2 V and one to 0 V. Both
+are held in the startup_scenarios row, which requires full oscillation
+within 5 us of the supply's return (the run ends 2 us after it). Read from
+the waveforms of separate runs with kick and dout saved (``--at traces=1``,
+outside CI):
+
+* In a dip to 1.2 V the limiter holds VRING at about 1.04 V, 14/17 of vdd
+  and its dead zone, so the codes read low, about 2.0 steps at tt_27C_1v80
+  against 2.5 steps before the dip at a 1.15 V input. At sf_0C_1v62 VRING
+  falls as low as 0.94 V, the samplers stop deciding, every code of the hold
+  is 0, and the watchdog kicks the running ring twice. The codes are normal
+  from the first clock after the supply is back at every corner.
+* In a dip to 0 V the ring stops during the fall, VRING holds 0.18 to
+  0.35 V on its own capacitance (tt_27C_1v80 and sf_0C_1v62), every code of
+  the hold is 0, and the watchdog kicks once a microsecond. The ring
+  restarts by itself as vdd rises through 1.3 to 1.4 V, and is in full
+  oscillation within 0.06 us of the supply's return.
+
+The logic cannot tell a dip from a low input, and no flag is raised while
+the ring keeps running. Discard the words for 5 us (the kernel's 94 clocks)
+and the means for 52 us (1024 clocks) after the analog supply has returned
+from any dip below 1.62 V.
+
+Supply ripple
+~~~~~~~~~~~~~
+
+RIPPLE
 
 Corrected SNDR over the tuning
 ------------------------------

@@ -219,10 +219,16 @@ def plot(curves, out):
     import matplotlib.pyplot as plt
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
+    kicked = []
     for name, (levels, marks) in curves.items():
-        volts = [level.volts for level in levels]
-        top.plot(volts, [level.advance for level in levels], marker=".", label=name)
-        bottom.plot(volts, [reading_volts(mark[0]) for mark in marks], marker=".", label=name)
+        quiet = [level for level in levels if level.kicks == 0]
+        kicked += [level for level in levels if level.kicks > 0]
+        top.plot([level.volts for level in quiet], [level.advance for level in quiet],
+                 marker=".", label=name)
+        bottom.plot([level.volts for level in levels], [reading_volts(mark[0]) for mark in marks],
+                    marker=".", label=name)
+    top.plot([level.volts for level in kicked], [level.advance for level in kicked], "x",
+             color="0.4", label="kicked by the watchdog")
     for axis in (top, bottom):
         axis.axvspan(SPAN_LOW, SPAN_HIGH, color="0.9")
         axis.grid(True, alpha=0.4)
@@ -246,8 +252,12 @@ def post(folder):
         print(f"{key} = {value:.6g}", flush=True)
 
 
-def summary(run, model_runs=None):
-    """Table and plot of every corner under a run folder; 1 where a corner fails."""
+def summary(run, model_runs=None, plot_path=None):
+    """Table of every corner under a run folder and a plot; 1 where a corner fails.
+
+    The plot holds the corners calibrated from a model run, or every corner
+    where none is.
+    """
     runs = Path(run) / "spec" / "input_sweep"
     if not runs.is_dir():
         raise MeasurementError(f"{runs}: no such folder")
@@ -264,7 +274,8 @@ def summary(run, model_runs=None):
     if not rows:
         raise MeasurementError(f"{runs}: no corner folders")
     write_table(rows, Path(run) / "input_sweep.csv")
-    plot(curves, Path(run) / "input_sweep.png")
+    modelled = {name: curve for name, curve in curves.items() if rows[name][1] == "model bench"}
+    plot(modelled or curves, plot_path or Path(run) / "input_sweep.png")
     return status
 
 
@@ -276,12 +287,12 @@ def main(arguments):
                 raise MeasurementError("SIGNOFF_DIR does not name a run folder")
             post(folder)
             return 0
-        if arguments[:1] == ["summary"] and len(arguments) in (2, 3):
+        if arguments[:1] == ["summary"] and len(arguments) in (2, 3, 4):
             return summary(*arguments[1:])
     except (MeasurementError, DataError) as error:
         progress(f"input sweep: {error}")
         return 1
-    progress("usage: python3 -m vcoadc.input_sweep post | summary RUN_FOLDER [MODEL_RUNS]")
+    progress("usage: python3 -m vcoadc.input_sweep post | summary RUN_FOLDER [MODEL_RUNS [PLOT]]")
     return 2
 
 

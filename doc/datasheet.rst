@@ -1370,14 +1370,21 @@ Limitations
 * The feed and the bias mirror are simulated as schematics, with estimated
   wire loads. Only the core is drawn.
 * The core was extracted with capacitance only, and its wiring is the same
-  at every corner.
+  at every corner. Scaled by 0.85 and 1.15, it moves the advance by about
+  2% and the distortion by less than 0.1 dB (``make wiring-spread``, see the
+  README).
+* Every bench drives ibias from an ideal 10 uA source, which keeps flowing
+  through a supply dip and adds no supply coupling to the rejection figures.
 * The sign-off's DRC leaves antenna rules aside on the core.
 * The jitter is an estimate from .noise, as above.
-* The sampler's chatter band is not mended yet.
+* The SDC's input delay on q (20 ns) does not cover the drawn sampler's
+  whole evaluation window. An input within about 0.15 mV of a sampler's
+  threshold at ss_70C_1v62 puts q as late as 21.6 ns after the clock, still
+  about 28 ns before the logic takes it.
+* The feed's VRING limit is 14/17 of vdd, so in a supply dip below the
+  supply range the converter reads low without a flag (see Supply dips).
 * The calibration of the word holds at its own temperature only (see
   Accuracy).
 * The corrector multiplies in one clock, so one multiplier of 31 by 19 bits
   sets most of the logic's area, although the word needs only six products
   in 32 clocks.
-* No bench dips the supply. The start-up scenario called a rail drop drops
-  the input.

@@ -103,11 +103,19 @@ Each sampler sits under its stage, with its own clock branch inverter. The inver
 |---|---|---|
 | Area | 26,102 um2 (206.5 by 126.4 um) | `signoff run signoff/vco_core.toml` in the CI run of 2026-12-22 |
 | Devices | 228 MOS (186 in the schematic, plus 8 grounded dummies and 34 fingers drawn apart), 8 MIM | the same run's extracted netlist |
-| Wiring per ring node | 94.9 to 96.5 fF (outp nodes 95.95 fF and outn nodes 95.31 fF on average) | the capacitance on each ring node summed from the extracted netlist of `signoff sim signoff/vco_core.toml core --corner tt_27C_1v80` on 2026-12-22 (commit 7d7349c), which is the same as in the CI run |
+| Wiring per ring node | 94.9 to 96.5 fF, a spread of 1.6% of the mean, and 3.1 fF between the two outputs of each stage | the core's `wiring` bench on its extracted netlist (rows ring_node_spread, at most 3%, and complement_coupling, at most 6 fF), the same before and after the sampler's ground spines |
 | Sampler offset and chatter band | 0.70 and 0.10 mV at tt_27C_1v80, 0.40 to 0.80 mV and at most 0.10 mV over the five corners (schematic 0.00 and 0.16 mV at every corner) | the sampler cell extracted alone, ramps of 0.1 mV a clock up and down, `make sampler-drawn` and `signoff sim signoff/vco_adc.toml sampler_band` at each corner |
 | Sampler decision after its clock edge | 0.50 to 1.25 ns over the five corners (schematic 0.14 to 0.28 ns) | one extracted sampler, see the design failures |
 
-`signoff run signoff/vco_core.toml` checks the drawn core alone. It requires zero errors in the kit's KLayout DRC deck and in Magic's full rules, an LVS match against the schematic of vco_core (the hand-written levels with the xschem leaves beneath them), and holds `core_advance` on the extracted core at the five corners. One planted fault ties the gate of stage 3's kick dummy to the kick line, and LVS must catch it.
+`signoff run signoff/vco_core.toml` checks the drawn core alone. It requires zero errors in the kit's KLayout DRC deck and in Magic's full rules, an LVS match against the schematic of vco_core (the hand-written levels with the xschem leaves beneath them), and holds `core_advance` and `core_q_timing` on the extracted core at the five corners and the wiring rows at tt_27C_1v80 (the extracted netlist is the same at every corner). One planted fault ties the gate of stage 3's kick dummy to the kick line, and LVS must catch it.
+
+Magic's wiring capacitance does not move with the rc corners, so `make wiring-spread` scales every extracted capacitance of the core by 0.85 and 1.15 and runs the span and tuning benches at the corners that bound each row (extracted core with the feed's limit and the sampler's spines, 2026-12-23, outside CI). Every row keeps its margin:
+
+| Row (corner) | Wiring times 0.85 | Wiring as drawn (CI) | Wiring times 1.15 | Limit |
+|---|---|---|---|---|
+| advance_min (sf_0C_1v62) | 1.271 steps | WIREMIN | 1.222 steps | at least 0.5 |
+| advance_max (ff_0C_1v98) | 4.247 steps | WIREMAX | 4.058 steps | at most 6.5 |
+| distortion (sf_0C_1v62) | -44.23 dBc | WIREHD | -44.29 dBc | at most -38 |
 
 ## Using it
 

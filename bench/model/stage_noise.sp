@@ -28,14 +28,24 @@ set trim_value = 0
 
 * Else trim the input pair's own offset, which mismatch draws, so that the
 * outputs cross. The sweep only serves a stage without hysteresis, and the
-* balance printed below shows whether it did.
+* balance printed below shows whether it did. The sweep can jump between
+* operating points and cross zero twice beside the jump, so the last
+* crossing is tried where the first does not balance the stage.
 if abs(unbalance) > 1e-3
   dc vinp -50m 50m 0.25m
   let unbalance = v(outp) - v(outn)
-  meas dc trim when unbalance=0
-  set trim_value = "$&trim"
+  meas dc first when unbalance=0
+  meas dc last when unbalance=0 cross=LAST
+  set first_value = "$&first"
+  set last_value = "$&last"
+  set trim_value = $first_value
   alter @vinp[dc] = $trim_value
   op
+  if abs(v(outp) - v(outn)) > 1e-3
+    set trim_value = $last_value
+    alter @vinp[dc] = $trim_value
+    op
+  end
 end
 
 let outp_v = v(outp)

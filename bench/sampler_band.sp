@@ -2,7 +2,7 @@ Sampler threshold and chatter band
 * One sampler behind its own clock branch inverter, as in the core, takes a
 * differential ramp up and back down about the ring's crossing level.
 .include $ROOT/build/netlist/sampler.spice
-.param vcm=0.12 span=5m step=0.1m start=0.2u reltol=1e-5
+.param vcm=0.12 span=3m step=0.1m start=0.2u reltol=1e-5
 .csparam stop={start + 4 * span / step * 50n + 0.1u}
 .csparam relative_tolerance={reltol}
 

@@ -185,7 +185,7 @@ Most benches are plain ngspice decks under `bench/`. The whole-converter benches
 | range | vco_adc with its logic, 20 settled clocks with the input at vdd | range.advance_steps from whole ring cycles, range.wrapped, with range.increment_max and range.vring_v beside them |
 | limit_step | vco_adc with the input stepped from 1.30 V to vdd, VRING averaged over each clock, outside CI | limit_step.reversals, limit_step.settle_ns, with the overshoot beside them |
 | sampler | one sampler (schematic) with a small and a large input of both signs, at 1.62 and 1.98 V | sampler.hold_ok |
-| sampler_band | one sampler (schematic) behind its clock branch inverter on a differential ramp of 0.1 mV a clock over 5 mV, up and back down, at a relative tolerance of 1e-5 | sampler_band.band_mv, with both 50% points and the offset beside it |
+| sampler_band | one sampler (schematic) behind its clock branch inverter on a differential ramp of 0.1 mV a clock from -3 to +3 mV, up and back down, at a relative tolerance of 1e-5 | sampler_band.band_mv, with both 50% points and the offset beside it |
 | wiring (core's configuration) | the extracted netlist of vco_core, read for the wiring capacitance on each ring node and between the two outputs of each stage | wiring.node_spread_pct, wiring.complement_ff_max |
 | core | the drawn core alone, its ring supply driven at 1.00 and 1.30 V through 5 ohm, clocked through 50 ohm, q loaded by logic inputs | core.advance_steps, core.hold_ok with the clock-to-q of each sampler |
 | lock | vco_adc at inputs 0.5 mV apart over 8 mV around whole and half advances, outside CI | lock.residual_pct |

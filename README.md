@@ -248,12 +248,12 @@ Near a rational ratio of ring and clock frequency, the samplers' kickback pulls 
 
 | Sweep | Schematic: centre (V), slope (kHz/mV), residual (% of span) | Extracted: centre (V), slope (kHz/mV), residual (% of span) |
 |---|---|---|
-| tt_27C_1v80, 2.5 steps | 1.0751 V, 13.31, 0.007 | 1.1608 V, 11.47, 0.039 |
-| tt_27C_1v80, 3 steps | 1.1676 V, 13.15, 0.278 | 1.2689 V, 11.45, 0.129 |
-| tt_27C_1v80, 3.5 steps | 1.2567 V, 13.98, 0.028 | 1.3748 V, above the span, no figure |
-| ff_0C_1v98, 4 steps | 1.1609 V, 17.36, 0.185 | 1.2753 V, 15.02, 0.072 |
+| tt_27C_1v80, 2.5 steps | 1.0751 V, 13.31, 0.007 | 1.1609 V, 11.47, 0.038 |
+| tt_27C_1v80, 3 steps | 1.1676 V, 13.15, 0.278 | 1.2690 V, 11.45, 0.131 |
+| tt_27C_1v80, 3.5 steps | 1.2567 V, 13.98, 0.028 | 1.3749 V, above the span, no figure |
+| ff_0C_1v98, 4 steps | 1.1609 V, 17.36, 0.185 | 1.2755 V, 15.03, 0.074 |
 
-The schematic sweeps ran on 2026-12-22 before the core was drawn (70 CPU-minutes, 36.5 minutes on three cores). The extracted sweeps ran on 2026-12-22 on the drawn core (`signoff sim bench/lock.toml lock -j 3`), partly beside the CI run. The extracted ring is slower, so its whole and half advances sit at higher inputs. Every residual is below 0.3% of span, so the samplers' kickback was not changed. The largest, 0.278% at 3 steps on the schematic, is 0.129% on the extracted core. On the extracted core 3.5 steps at tt_27C_1v80 falls at 1.3748 V, and the bench refuses a sweep outside the input span, so that point has no figure.
+The schematic sweeps ran on 2026-12-22 before the core was drawn (70 CPU-minutes, 36.5 minutes on three cores). The extracted sweeps ran on 2026-12-23 on the drawn core with the sampler's ground spines and the feed's limit (`make lock` from commit 7599bee, and the sweep at ff_0C_1v98 again alone with `signoff sim bench/lock.toml lock --corner ff_0C_1v98 --at advance=4`, because beside the crossing runs it passed signoff's 30-minute time-out). They moved by at most 0.002% of span from the run of 2026-12-22 before those changes. The extracted ring is slower, so its whole and half advances sit at higher inputs. Every residual is below 0.3% of span, so the samplers' kickback was not changed. The largest, 0.278% at 3 steps on the schematic, is 0.131% on the extracted core. On the extracted core 3.5 steps at tt_27C_1v80 falls at 1.3748 V, and the bench refuses a sweep outside the input span, so that point has no figure.
 
 ## Datasheet
 

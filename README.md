@@ -198,7 +198,7 @@ The operating point of the clocked core does not converge in the tune, span and 
 
 A slip is a clock whose code differs from the number of stage crossings between its two sampling instants. The drawn samplers decide 0.5 to 1.25 ns after the falling edge of their internal clock, so each sampling instant is taken to lie anywhere in the 1.5 ns after that edge, and a clock is judged only where every stage stays at least 50 mV from its crossing over both spans. A reversal is a fall of the 64-clock mean code from one block to the next.
 
-The project adds twelve rows to the locked ones. Four judge the telemetry word, the calibrated reading that the logic makes from the codes (see the datasheet). The model bench calibrates from the RTL's own test-mode frames of the model's codes and then runs the model's codes through the RTL in Icarus: word_sndr holds the SNDR of the calibrated words of the -6 dBFS sine to the specification's stretch level, 45 dB, at every corner, and word_sndr_offsets does the same with the four sampler offsets of each model_offsets sample. mean_error holds the calibrated 1024-clock mean within 0.5% of span at nine levels across the span and just above each whole-step advance inside it. word_mismatches counts the codes, words and means of the RTL that differ from the Python reference arithmetic on the same q, at every edge of both runs, and must be 0. The logic bench makes the same comparison on the transistors' own q at tt_27C_1v80, cycled over 4400 clocks with a calibrated set loaded in the middle of a word, and counts any difference among its failures. model_offsets and model_offset_spread run the model with four sampler offsets drawn from mismatch (see the results). model_slips counts slips on q in the model bench's whole-converter runs, 100 clocks at each of three inputs at every corner, because the top bench judges only about 36 clocks a corner. startup_scenarios holds the start-up from power-up, from the complement latch and after an input drop to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. range_advance and range_wraps hold the whole converter with its input at vdd at every corner: the advance from whole ring cycles over 20 settled clocks must stay at or below 7 steps, and no clock may advance 8 steps or more or read a code other than its crossings where it can be judged, so an over-voltage never reads low. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic, whose q changes 1.22 to 3.25 ns after its clock pin over the five corners at 1.62 and 1.98 V (`signoff sim signoff/vco_adc.toml sampler`, 2026-12-22). The drawn samplers' q changes later, 4.9 ns (ff_0C_1v98) to 16.2 ns (ss_70C_1v62) after the core's clk pin (`signoff sim signoff/vco_core.toml core` at the five corners, extracted, 2026-12-22), and the logic's input delays on q are set from the core bench. The core's configuration holds every change of q between 1 ns and the SDC's maximum input delay (20 ns) after the clock pin's rising edge, at most once a clock, for all four samplers at every corner (core_q_timing).
+The project adds fifteen rows to the locked ones, twelve in the converter's configuration and three in the core's. Four judge the telemetry word, the calibrated reading that the logic makes from the codes (see the datasheet). The model bench calibrates from the RTL's own test-mode frames of the model's codes and then runs the model's codes through the RTL in Icarus: word_sndr holds the SNDR of the calibrated words of the -6 dBFS sine to the specification's stretch level, 45 dB, at every corner, and word_sndr_offsets does the same with the four sampler offsets of each model_offsets sample. mean_error holds the calibrated 1024-clock mean within 0.5% of span at nine levels across the span and just above each whole-step advance inside it. word_mismatches counts the codes, words and means of the RTL that differ from the Python reference arithmetic on the same q, at every edge of both runs, and must be 0. The logic bench makes the same comparison on the transistors' own q at tt_27C_1v80, cycled over 4400 clocks with a calibrated set loaded in the middle of a word, and counts any difference among its failures. model_offsets and model_offset_spread run the model with four sampler offsets drawn from mismatch (see the results). model_slips counts slips on q in the model bench's whole-converter runs, 100 clocks at each of three inputs at every corner, because the top bench judges only about 36 clocks a corner. startup_scenarios holds the start-up from power-up, from the complement latch, after an input drop and after dips of the analog vdd to 1.2 V and to 0 V to 5 us at every corner, because each is a run of its own (the locked ring_startup row runs the latch with stages 1 and 3 low, and its description in the locked file still calls the input drop a rail drop). sampler_hold checks that q holds from 5 ns after one rising edge to 1 ns after the next, at both ends of the supply range. range_advance and range_wraps hold the whole converter with its input at vdd at every corner: the advance from whole ring cycles over 20 settled clocks must stay at or below 7 steps, and no clock may advance 8 steps or more or read a code other than its crossings where it can be judged, so an over-voltage never reads low. sampler_band holds the chatter band of the sampler's decision, from the lowest input decided high to the highest decided low on a ramp of 0.1 mV a clock up and back down, to 3 mV at every corner. In the core's configuration, ring_node_spread and complement_coupling bound the extracted wiring: the spread of the eight ring nodes' capacitance to 3% of its mean and the coupling between the two outputs of any stage to 6 fF, about twice the drawn figures, so that a drawn core with unequal nodes or coupled complements fails even where its advance still passes. The drawn core is extracted flat, so the sampler bench runs the sampler's schematic, whose q changes 1.22 to 3.25 ns after its clock pin over the five corners at 1.62 and 1.98 V (`signoff sim signoff/vco_adc.toml sampler`, 2026-12-22). The drawn samplers' q changes later, 4.9 ns (ff_0C_1v98) to 16.2 ns (ss_70C_1v62) after the core's clk pin (`signoff sim signoff/vco_core.toml core` at the five corners, extracted, 2026-12-22), and the logic's input delays on q are set from the core bench. The core's configuration holds every change of q between 1 ns and the SDC's maximum input delay (20 ns) after the clock pin's rising edge, at most once a clock, for all four samplers at every corner (core_q_timing).
 
 Six planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
 

@@ -658,3 +658,17 @@ from 1.727 V (ff, 0 C, low capacitance) to above 1.98 V over fifteen
 corners, a threshold level rises in the cold where the ring is fastest, and
 a current limit has only about 10 mV of window on a pass gate in weak to
 moderate inversion.
+
+A stage-noise trim that took a jump for a crossing
+--------------------------------------------------
+
+In the CI run of commit af9490a, the model_offsets bench failed at its
+second mismatch sample: the ring stage's outputs differed by 145 mV at the
+operating point that its noise run used. With mismatch the deck trims the
+input pair's offset from a DC sweep, and this sample's sweep jumped between
+operating points near -42 mV and crossed zero twice there, before its true
+crossing at +12.7 mV. The deck took the first crossing. It now tries the
+last crossing where the first does not balance the stage, and the balance
+check still fails the bench if neither does. In the CI run before (commit
+c045ece) the same sample trimmed at +12.7 mV; the inputs of the noise run
+had moved by a few millivolts since.

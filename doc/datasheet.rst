@@ -161,7 +161,7 @@ Performance
 
 Every figure below comes from one run of ``signoff run
 signoff/vco_adc.toml`` by the project's CI on a clean clone on 2026-12-23
-(commit c045ece), at the five sign-off corners, with the mismatch samples at
+(commit fb80073), at the five sign-off corners, with the mismatch samples at
 tt_27C_1v80, unless its row says otherwise. Every bench that holds the core
 simulated the netlist extracted from its layout (capacitance only). The bias
 mirror and the feed are schematics. Model figures come from the model of
@@ -182,37 +182,37 @@ its corner.
      - at least 36 dB
      - 44.6
      - 44.5
-     - 42.5 (sf_0C_1v62)
+     - 42.7 (sf_0C_1v62)
      - model
    * - SNDR after a static cubic correction (stretch)
      - at least 45 dB
-     - 59.7
-     - 59.4
-     - 50.3 (ss_70C_1v62)
+     - 58.7
+     - 58.7
+     - 51.3 (ss_70C_1v62)
      - model
    * - SNDR of the calibrated words at -6 dBFS, 100 kHz band (project row)
      - at least 45 dB
-     - 59.2
-     - 59.1
-     - 51.0 (ss_70C_1v62)
+     - 59.3
+     - 58.9
+     - 51.4 (ss_70C_1v62)
      - model codes through the RTL
    * - Largest error of the calibrated 1024-clock mean at DC (project row)
      - at most 0.5 % of span
-     - 0.043
-     - 0.043
-     - 0.070 (fs_0C_1v62)
+     - 0.045
+     - 0.045
+     - 0.091 (ss_70C_1v62)
      - model codes through the RTL
    * - Largest error of a single calibrated word at DC
      -
-     - 1.23
-     - 1.64
-     - 2.02 (ss_70C_1v62)
+     - 1.27
+     - 1.68
+     - 2.12 (ss_70C_1v62)
      - model codes through the RTL
    * - Word SNDR with four sampler offsets drawn from mismatch (4 samples)
      - at least 45 dB
-     - 59.0
+     - 59.8
      -
-     - 58.3 (sample 4)
+     - 58.6 (sample 4)
      - model codes through the RTL
    * - Words and means that differ from the reference arithmetic
      - 0
@@ -223,14 +223,14 @@ its corner.
    * - Model against transistors at 1.00, 1.15 and 1.30 V
      - at most 1.5 % of span
      -
-     - 0.17
-     - 0.39 (fs_0C_1v62)
+     - 0.18
+     - 0.38 (fs_0C_1v62)
      - model and extracted
    * - SNDR with four sampler offsets drawn from mismatch (4 samples)
      - at least 36 dB
-     - 45.2
+     - 44.9
      -
-     - 44.5 (sample 3)
+     - 44.4 (sample 2)
      - model
    * - HD2 and HD3 combined at -6 dBFS, from the static tuning curve
      - at most -38 dBc
@@ -253,20 +253,20 @@ its corner.
    * - Phase advance under mismatch (10 samples)
      - 0.5 to 6.5 steps
      -
-     - 1.77 to 3.17
+     - 1.77 to 3.16
      -
      - extracted
    * - Ring frequency shift over 1.62 to 1.98 V
      - at most 0.3 % of span
-     - 0.026
-     - 0.051
-     - 0.056 (sf_0C_1v62)
+     - 0.024
+     - 0.052
+     - 0.061 (sf_0C_1v62)
      - extracted
    * - Feed loop phase margin
      - at least 55 deg
-     - 83.1
-     - 74.4
-     - 64.9 (ff_0C_1v98)
+     - 82.9
+     - 74.2
+     - 64.7 (ff_0C_1v98)
      - schematic feed, ring from the extracted core
    * - Feed output impedance at 100 kHz
      - at most 20 ohm
@@ -280,17 +280,30 @@ its corner.
      - 0.131
      - 0.151 (ss_70C_1v62)
      - extracted
-   * - Start-up from power-up, the complement latch and an input drop
+   * - Start-up from power-up, the complement latch, an input drop and two
+       supply dips (project row)
      - at most 5 us
-     - 0.095
+     - 0.008
      -
-     - 0.704 (sf_0C_1v62, input drop)
+     - 0.707 (sf_0C_1v62, input drop)
      - extracted
+   * - Phase advance with the input at vdd (project row)
+     - at most 7 steps, no wrapped clock
+     - 2.88
+     - 4.38
+     - 6.51 (ff_0C_1v98), no clock wrapped
+     - extracted
+   * - Sampler chatter band on a ramp of 0.1 mV a clock both ways (project row)
+     - at most 3 mV
+     - 0.16
+     - 0.16
+     - 0.16 (every corner)
+     - sampler schematic
    * - Analog power at 1.30 V input
      - at most 0.8 mW at typical
-     - 0.473 (sf_0C_1v62)
-     - 0.595
-     - 0.733 (ff_0C_1v98)
+     - 0.570 (sf_0C_1v62)
+     - 0.646
+     - 0.784 (ff_0C_1v98)
      - extracted. The corners other than tt_27C_1v80 are a run outside CI
        (see Supply current)
    * - Slips at three DC inputs, corners and 5 mismatch samples
@@ -409,8 +422,8 @@ averages the supply current over 2 us after the start-up. The current
 includes the 10 uA bias reference, which the bench draws from vdd. The
 logic's own supply current is not included, because the logic runs as RTL
 in every bench. Each figure is one run of ``signoff sim signoff/vco_adc.toml
-power --corner NAME --samples 0`` on 2026-12-22 (extracted core, schematic
-feed and bias). CI judges the power row at tt_27C_1v80 alone. The other
+power --corner NAME --samples 0`` on 2026-12-23 with the feed's limit
+(extracted core, schematic feed and bias). CI judges the power row at tt_27C_1v80 alone. The other
 corners, and every corner at 1.98 V with ``--at vdd=1.98``, are runs outside
 CI.
 
@@ -423,33 +436,40 @@ CI.
      - Current at 1.98 V
      - Power at 1.98 V
    * - tt_27C_1v80 (1.80 V)
-     - 331 uA
-     - 0.595 mW
-     - 341 uA
-     - 0.676 mW
+     - 359 uA
+     - 0.646 mW
+     - 367 uA
+     - 0.726 mW
    * - ss_70C_1v62 (1.62 V)
-     - 297 uA
-     - 0.482 mW
-     - 319 uA
-     - 0.632 mW
+     - 359 uA
+     - 0.582 mW
+     - 344 uA
+     - 0.681 mW
    * - ff_0C_1v98 (1.98 V)
-     - 370 uA
-     - 0.733 mW
-     - 370 uA
-     - 0.733 mW
+     - 396 uA
+     - 0.784 mW
+     - 396 uA
+     - 0.784 mW
    * - sf_0C_1v62 (1.62 V)
-     - 292 uA
-     - 0.473 mW
-     - 315 uA
-     - 0.623 mW
+     - 352 uA
+     - 0.570 mW
+     - 339 uA
+     - 0.671 mW
    * - fs_0C_1v62 (1.62 V)
-     - 335 uA
-     - 0.543 mW
-     - 358 uA
-     - 0.709 mW
+     - 397 uA
+     - 0.643 mW
+     - 383 uA
+     - 0.758 mW
 
-The worst supply current is 370 uA (0.733 mW) at ff_0C_1v98. Plan your
-supply for that figure. The converter has no power-down mode.
+The worst supply current is 397 uA at fs_0C_1v62 and the worst power
+0.784 mW at ff_0C_1v98. Plan your supply for those figures. The converter
+has no power-down mode. The feed's limit adds about 25 uA (its divider, its
+bias copy and its pair's tail). At 1.62 V the top of the span lies about
+34 mV below the limit, where the limiter's pair already steers about 30 uA
+into the dead zone that keeps the pass gate free, so at the 1.62 V corners
+the current at 1.30 V input rises by about 60 uA against the feed without
+the limit (297 to 359 uA at ss_70C_1v62), and less at 1.98 V, where the
+limit lies further above.
 
 Interface timing
 ----------------
@@ -522,11 +542,12 @@ rst_n low in the same way until your supply has settled. Slower ramps and a
 release during the ramp have not been simulated.
 
 The table gives the time from the event to the ring's full oscillation for
-each scenario of the start-up bench, one run of ``signoff sim
-signoff/vco_adc.toml startup --corner NAME --samples 0`` at each corner on
-2026-12-22 (extracted core with the RTL). The input drop takes the input to
-0 V for 2 us and restores it with no reset, and its time counts from the
-input's return.
+each scenario of the start-up bench, from the CI run of commit fb80073
+(extracted core with the RTL). The input drop takes the input to 0 V for
+2 us and restores it with no reset, and its time counts from the input's
+return. The supply dips take the analog vdd to 1.2 V or to 0 V for 2 us
+with 1 us edges, with the logic on its own supply, and their time counts
+from the end of the supply's rising edge (see Supply dips).
 
 .. list-table::
    :header-rows: 1
@@ -536,31 +557,43 @@ input's return.
      - Latch with stages 1 and 3 low, from reset release (us)
      - Complement latch, from reset release (us)
      - Input drop, from the input's return (us)
+     - Dip to 1.2 V, from the supply's return (us)
+     - Dip to 0 V, from the supply's return (us)
    * - tt_27C_1v80
      - 0.114
      - 0.131
      - 0.103
-     - 0.323
+     - 0.324
+     - 0.060
+     - 0.008
    * - ss_70C_1v62
      - 0.131
      - 0.151
      - 0.113
-     - 0.382
+     - 0.383
+     - 0.107
+     - 0.070
    * - ff_0C_1v98
      - 0.101
      - 0.117
      - 0.095
      - 0.266
+     - 0.028
+     - 0.020
    * - sf_0C_1v62
      - 0.132
      - 0.150
      - 0.115
-     - 0.704
+     - 0.707
+     - 0.008
+     - 0.061
    * - fs_0C_1v62
      - 0.110
      - 0.128
      - 0.100
-     - 0.303
+     - 0.304
+     - 0.045
+     - 0.058
 
 After a power-up the ring is therefore running within 0.14 us of the reset
 release at every corner, 1.64 us after the supply starts to rise in this
@@ -701,8 +734,7 @@ Accuracy
 ~~~~~~~~
 
 The figures below come from the model bench at each corner in the CI run
-of commit c045ece, which gave the same figures as ``signoff sim`` of the
-bench at commit 32b5d3a, one corner at a time. The bench calibrates each corner from the RTL's own test-mode frames
+of commit fb80073. The bench calibrates each corner from the RTL's own test-mode frames
 of the model's codes, then runs the model's codes through the RTL in Icarus:
 the -6 dBFS sine over 2048 words, nine DC levels at the centres of nine
 equal parts of the span, and one level just above each whole-step advance
@@ -719,37 +751,38 @@ equalled the Python reference arithmetic on the same q.
      - Largest single-word error (% of span)
    * - tt_27C_1v80
      - 1.780, 3.150
-     - 59.1
-     - 0.043
-     - 1.64
+     - 58.9
+     - 0.045
+     - 1.68
    * - ss_70C_1v62
      - 1.338, 2.359
-     - 51.0
-     - 0.068
-     - 2.02
+     - 51.4
+     - 0.091
+     - 2.12
    * - ff_0C_1v98
      - 2.387, 4.155
-     - 56.2
-     - 0.060
-     - 1.23
+     - 56.5
+     - 0.051
+     - 1.27
    * - sf_0C_1v62
      - 1.244, 2.518
-     - 54.0
-     - 0.046
-     - 1.68
+     - 53.7
+     - 0.081
+     - 1.61
    * - fs_0C_1v62
-     - 1.846, 3.274
-     - 59.2
-     - 0.070
-     - 1.59
+     - 1.846, 3.273
+     - 59.3
+     - 0.056
+     - 1.63
 
 The largest single-word errors are those of words within a few
 thousandths of a step of a whole-step advance, some of which the nine levels
 also hit (1.05 V at tt_27C_1v80, 1.1833 V at sf_0C_1v62). Near a half step
-(1.05 V at ss_70C_1v62, 1.51 steps) a single word erred by 1.07%, and at
+(1.05 V at ss_70C_1v62, 1.51 steps) a single word erred by 1.07% in the CI run
+of commit c045ece, and at
 every other level by 0.32% of span or less. Read the mean for DC telemetry.
 With four sampler offsets drawn from mismatch, the four samples of the same
-CI run at tt_27C_1v80 gave word SNDRs from 58.3 to 59.0 dB.
+CI run at tt_27C_1v80 gave word SNDRs from 58.6 to 59.8 dB.
 
 The calibration holds at the temperature at which it was made. ``make
 drift`` calibrates the model at tt_27C_1v80 and reads the mean at nine
@@ -1131,7 +1164,53 @@ from any dip below 1.62 V.
 Supply ripple
 ~~~~~~~~~~~~~
 
-RIPPLE
+The loop bench drives the supply with a small signal and reads VRING, at
+each of 1.00, 1.15 and 1.30 V input. The table gives the worst of the three
+levels at each frequency, and the in-band tone that 10 mV of supply ripple
+at 100 kHz gives, where VRING's ripple counts one to one as input ripple and
+full scale is a sine over the whole span (CI run of commit fb80073,
+schematic feed with the ring's stand-in from the extracted core).
+
+.. list-table:: Supply rejection, VRING over vdd
+   :header-rows: 1
+
+   * - Corner
+     - 10 kHz (dB)
+     - 100 kHz (dB)
+     - 1 MHz (dB)
+     - Tone of 10 mV at 100 kHz (dBFS)
+   * - tt_27C_1v80
+     - -84.6
+     - -65.1
+     - -36.1
+     - -88.6
+   * - ss_70C_1v62
+     - -78.7
+     - -60.1
+     - -32.5
+     - -83.6
+   * - ff_0C_1v98
+     - -86.4
+     - -68.8
+     - -39.1
+     - -92.3
+   * - sf_0C_1v62
+     - -60.0
+     - -59.5
+     - -32.9
+     - -83.1
+   * - fs_0C_1v62
+     - -80.5
+     - -62.2
+     - -35.3
+     - -85.8
+
+The least rejection at 10 kHz, -60.0 dB at sf_0C_1v62, comes at 1.30 V
+input, where the op-amp's gain is lowest. At the hot crossing corners with
+a fast PMOS the rejection falls to -40.6 dB at 10 kHz, and 10 mV of 100 kHz
+ripple gives a tone of -59.5 dBFS (fs_70C_1v62, see the README). The ring's
+own supply sensitivity apart from VRING is held by the supply-shift row.
+
 
 Corrected SNDR over the tuning
 ------------------------------
@@ -1194,50 +1273,52 @@ levels from 0.98 to 1.32 V, the sampler's input offset, and a jitter from
      - Jitter per crossing (ps rms)
    * - tt_27C_1v80
      - -0.067
-     - 0.50
-     - 5.8
-     - 1.75 (bound 2.81)
+     - 0.00
+     - 0.0
+     - 1.73 (bound 2.81)
    * - ss_70C_1v62
      - -0.064
      - 0.00
-     - 59.8
-     - 2.60 (bound 3.84)
+     - 0.0
+     - 2.61 (bound 3.84)
    * - ff_0C_1v98
      - -0.073
-     - -1.25
-     - 12.7
-     - 1.23 (bound 2.09)
+     - 0.00
+     - 0.0
+     - 1.22 (bound 2.10)
    * - sf_0C_1v62
      - -0.125
-     - 0.25
-     - 1.7
-     - 2.47 (bound 3.50)
+     - 0.00
+     - 0.0
+     - 2.44 (bound 3.51)
    * - fs_0C_1v62
      - -0.072
      - 0.00
      - 0.0
-     - 1.13 (bound 2.45)
+     - 1.14 (bound 2.45)
 
 Every figure in this table comes from the model bench in the CI run of
-commit c045ece. The jitter is an
+commit fb80073. The jitter is an
 estimate. ngspice has no periodic noise analysis and its devices are silent
 in transient, so the stage is linearized where its own outputs cross. At
 these levels jitter adds nothing visible to the SNDR.
 
 The sampler's offset is the 50% point of slow input ramps in both
-directions. Near it the decision chatters over a band, which the model
-treats as a random threshold. A corner loads no mismatch models, so the
-offset in this table is the systematic one. The model_offsets row draws four
-offsets from mismatch in each of four samples at tt_27C_1v80. Their spread
-was 7.5 to 18.7 mV rms in the CI run of commit c045ece, and the SNDR stayed
-between 44.5 and 45.2 dB. Static threshold errors of this kind are shaped like the
+directions, at 1 mV a clock of differential input. A band where the decision
+chatters would be treated as a random threshold, and the sampler shows none
+at a relative tolerance of 1e-5 (0.16 mV at 0.1 mV a clock on the band
+bench). A corner loads no mismatch models, so the offset in this table is
+the systematic one. The model_offsets row draws four offsets from mismatch
+in each of four samples at tt_27C_1v80. Their spread was 4.6 to 15.9 mV rms
+in the CI run of commit fb80073, and the SNDR stayed between 44.4 and
+44.9 dB. Static threshold errors of this kind are shaped like the
 quantization error, because the code is a difference of phases.
 
 Curves
 ------
 
 The plots are drawn by ``doc/plots.py`` (``make plots``) from the run folders
-of the CI run of commit c045ece.
+of the CI run of commit fb80073.
 
 .. figure:: tuning.png
 
@@ -1383,6 +1464,10 @@ Limitations
   about 28 ns before the logic takes it.
 * The feed's VRING limit is 14/17 of vdd, so in a supply dip below the
   supply range the converter reads low without a flag (see Supply dips).
+* At 1.62 V the limiter's pair steers about 30 uA into its dead zone at the
+  top of the span, which costs power without moving VRING (see Supply
+  current). A smaller mirror ratio or a limit further above the span would
+  save it, and neither has been tried.
 * The calibration of the word holds at its own temperature only (see
   Accuracy).
 * The corrector multiplies in one clock, so one multiplier of 31 by 19 bits

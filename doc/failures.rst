@@ -672,3 +672,17 @@ last crossing where the first does not balance the stage, and the balance
 check still fails the bench if neither does. In the CI run before (commit
 c045ece) the same sample trimmed at +12.7 mV; the inputs of the noise run
 had moved by a few millivolts since.
+
+Current that the limiter burns inside the span
+----------------------------------------------
+
+With the feed's limit, the power bench at the 1.62 V corners drew about
+60 uA more at 1.30 V input than before (297 to 359 uA at ss_70C_1v62,
+``signoff sim signoff/vco_adc.toml power`` at each corner, 2026-12-23),
+against about 28 uA at tt_27C_1v80. The limit at 1.62 V lies only about
+34 mV above the top of the span, so the limiter's pair already steers
+about 3 uA of its 10 uA tail to the mirror, whose eleven-fold copy sinks
+about 30 uA into the dead zone. VRING does not move (0.018 mV at most), and
+the power row, judged at tt_27C_1v80, is met at 0.646 mW. The waste is not
+mended yet: a smaller mirror ratio or a limit further above the span would
+save it, at the cost of a later or higher limit at 1.98 V.

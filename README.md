@@ -19,43 +19,47 @@ Four StrongARM samplers capture the ring's state on every rising clock edge as a
 
 ## Results
 
-The extracted and model figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-23 (commit c045ece), whose last lines were `SIGNOFF PASS` for both configurations, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
+The extracted and model figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-23 (commit fb80073), whose last lines were `SIGNOFF PASS` for both configurations, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
 
 | Row | Limit | Schematic, tt_27C_1v80 | Extracted, tt_27C_1v80 | Extracted, worst | Where |
 |---|---|---|---|---|---|
 | distortion (HD2 and HD3, -6 dBFS) | at most -38 dBc | -44.4 | -45.1 | -44.2 | sf_0C_1v62 |
 | advance_min | at least 0.5 steps | 2.11 | 1.78 | 1.25 | sf_0C_1v62 |
 | advance_max | at most 6.5 steps | 3.74 | 3.15 | 4.15 | ff_0C_1v98 |
-| advance_min_mismatch (10 samples) | at least 0.5 steps | 2.08 | | 1.77 | tt_27C_1v80 sample 1 |
-| advance_max_mismatch (10 samples) | at most 6.5 steps | 3.77 | | 3.17 | tt_27C_1v80 sample 6 |
-| supply_shift | at most 0.3 % of span | 0.054 | 0.051 | 0.056 | sf_0C_1v62 |
-| loop_phase_margin | at least 55 deg | 75.3 | 74.4 | 64.9 | ff_0C_1v98 |
+| advance_min_mismatch (10 samples) | at least 0.5 steps | 2.08 | | 1.77 | tt_27C_1v80 sample 2 |
+| advance_max_mismatch (10 samples) | at most 6.5 steps | 3.77 | | 3.16 | tt_27C_1v80 sample 3 |
+| supply_shift | at most 0.3 % of span | 0.054 | 0.052 | 0.061 | sf_0C_1v62 |
+| loop_phase_margin | at least 55 deg | 75.3 | 74.2 | 64.7 | ff_0C_1v98 |
 | feed_impedance (100 kHz) | at most 20 ohm | 8.3 | 8.4 | 12.2 | ss_70C_1v62 |
 | ring_startup | at most 5 us | 0.122 | 0.131 | 0.151 | ss_70C_1v62 |
-| analog_power (1.30 V input) | at most 0.8 mW | 0.548 (bias counted twice) | 0.595 | 0.595 | tt_27C_1v80 |
+| analog_power (1.30 V input) | at most 0.8 mW | 0.548 (bias counted twice) | 0.646 | 0.646 | tt_27C_1v80 |
 | conversion_dc | at most 0 clocks | 0 | 0 | 0 | every corner |
 | conversion_dc_mismatch (5 samples) | at most 0 clocks | 0 | | 0 | every sample |
 | conversion_ramp | at most 0 blocks | 0 | 0 | 0 | tt_27C_1v80 |
-| startup_scenarios (project row) | at most 5 us | 0.268 | 0.323 | 0.704 | sf_0C_1v62, input drop |
+| startup_scenarios (project row, five scenarios with both supply dips) | at most 5 us | 0.268 | 0.324 | 0.707 | sf_0C_1v62, input drop |
 | sampler_hold (project row, sampler schematic) | at least 1 | 1 | 1 | 1 | every corner, 1.62 and 1.98 V |
+| sampler_band (project row, sampler schematic) | at most 3 mV | | 0.16 | 0.16 | every corner |
+| range_advance (project row, input at vdd) | at most 7 steps | | 4.38 | 6.51 | ff_0C_1v98 |
+| range_wraps (project row, input at vdd) | at most 0 clocks | | 0 | 0 | every corner |
 | logic_reset | at most 0 bits | 0 | 0 | 0 | RTL, Icarus |
 | core_advance (drawn core alone) | 0.5 to 6.5 steps | | 1.78 and 3.15 | 1.24 and 4.15 | sf_0C_1v62 and ff_0C_1v98 |
-| core_q_timing (project row, drawn core alone) | at least 1 | | 1 (q 7.1 to 10.0 ns after clk) | 1 (q 4.9 to 16.2 ns after clk) | every corner |
-| sndr (model) | at least 36 dB | | 44.5 | 42.5 | sf_0C_1v62 |
-| sndr_cubic (model, stretch) | at least 45 dB | | 59.4 | 50.3 | ss_70C_1v62 |
-| model_agreement (model against the whole converter, from whole ring cycles) | at most 1.5 % of span | | 0.17 | 0.39 | fs_0C_1v62 |
+| core_q_timing (project row, drawn core alone) | at least 1 | | 1 (q 7.1 to 9.5 ns after clk) | 1 (q 4.9 to 16.6 ns after clk) | every corner |
+| ring_node_spread, complement_coupling (project rows, drawn core alone) | at most 3 %, at most 6 fF | | 1.6 %, 3.1 fF | | the extracted netlist |
+| sndr (model) | at least 36 dB | | 44.5 | 42.7 | sf_0C_1v62 |
+| sndr_cubic (model, stretch) | at least 45 dB | | 58.7 | 51.3 | ss_70C_1v62 |
+| model_agreement (model against the whole converter, from whole ring cycles) | at most 1.5 % of span | | 0.18 | 0.38 | fs_0C_1v62 |
 | model_slips (project row, whole converter in the model bench) | at most 0 clocks | | 0 | 0 | every corner |
-| model_offsets (project row, model, 4 samples) | at least 36 dB | | | 44.5 | tt_27C_1v80 sample 3 |
-| model_offset_spread (project row, 4 samples) | at least 1 mV | | | 7.5 | tt_27C_1v80 sample 2 |
-| word_sndr (project row, model codes through the RTL, calibrated) | at least 45 dB | | 59.1 | 51.0 | ss_70C_1v62 |
-| word_sndr_offsets (project row, 4 samples) | at least 45 dB | | | 58.3 | tt_27C_1v80 sample 4 |
-| mean_error (project row, calibrated 1024-clock mean) | at most 0.5 % of span | | 0.043 | 0.070 | fs_0C_1v62 |
+| model_offsets (project row, model, 4 samples) | at least 36 dB | | | 44.4 | tt_27C_1v80 sample 2 |
+| model_offset_spread (project row, 4 samples) | at least 1 mV | | | 4.6 | tt_27C_1v80 sample 2 |
+| word_sndr (project row, model codes through the RTL, calibrated) | at least 45 dB | | 58.9 | 51.4 | ss_70C_1v62 |
+| word_sndr_offsets (project row, 4 samples) | at least 45 dB | | | 58.6 | tt_27C_1v80 sample 4 |
+| mean_error (project row, calibrated 1024-clock mean) | at most 0.5 % of span | | 0.045 | 0.091 | ss_70C_1v62 |
 | word_mismatches (project row, RTL against the reference arithmetic) | at most 0 edges | | 0 | 0 | every corner |
 | logic_bench (with the transistors' q through the word path) | at most 0 failures | | 0 | 0 | RTL around the model |
 | flow_violations | 0 | | 0 | 0 | OpenROAD flow |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | | 0.85, 0.19 | 0.19 | fast library |
 
-The routed logic holds 49,741 um2 of cells (flow.area_um2 in the same run), most of it the corrector's multiplier, and the datasheet gives the word's accuracy at each corner and its drift over temperature. The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rest of the rise to 0.595 mW comes with the extracted wiring and the sampler's clock buffer, which were not measured apart.
+The routed logic holds 49,741 um2 of cells (flow.area_um2 in the same run), most of it the corrector's multiplier, and the datasheet gives the word's accuracy at each corner and its drift over temperature. The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rise to 0.595 mW in the CI run of c045ece came with the extracted wiring and the sampler's clock buffer, which were not measured apart, and the feed's limit adds the rest, 0.051 mW at 1.30 V input (its divider and its bias copy). The model figures moved from the CI run of c045ece because the model's sampler run now reads no chatter band (see the design failures).
 
 The slip count leaves a clock unjudged where a stage is within 50 mV of its crossing, so a sampler's input offset must stay inside 50 mV. `make offset` runs one sampler behind its clock branch inverter through a ramp of 1 mV a clock up and back down at 24 mismatch samples, and takes the offset as the mean of the two 50% points (schematic, tt_27C_1v80, outside CI, 2026-12-23). It gives a mean of -3.4 mV and 13.9 mV rms, so the mean plus and minus three sigma lies between -45.2 and 38.4 mV, and the samples range from -27.0 to 27.0 mV. No sample shows a chatter band. The run of 2026-12-22, which took the last turn of q on a rising ramp of 2.5 mV a clock, gave a mean of 0.0 mV and 12.5 mV rms (-37.6 to 37.5 mV). The bench now holds more devices and its fixed seeds give other mismatch draws, so the two runs differ as two sets of 24 samples, which know the rms to about 15%. The drawn sampler adds 0.40 to 0.80 mV of offset over the five corners, with a chatter band of at most 0.10 mV (`make sampler-drawn`, ramps of 0.1 mV a clock).
 
@@ -149,7 +153,7 @@ Run the tests (the measurement package, the logic's Icarus benches and the co-si
 make test
 ```
 
-`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-23 (commit c045ece) on eight cores its rows took 16.5 minutes and its four planted faults 5.9 minutes. The core's own configuration runs beside it and took 1.9 minutes. The whole `.ci/run` took 152.2 CPU-minutes and 22.5 minutes. The model bench costs 3.4 to 3.8 CPU-minutes a corner (`signoff sim`, five corners), about 12 s of it for the word runs in Icarus, and it runs the whole converter beside its block runs, so it takes about 2 minutes. Each model_offsets sample costs about 4.3 CPU-minutes, because its four samplers each ramp both ways. The logic's flow costs about 10.4 CPU-minutes, most of it in detailed routing of the corrector's multiplier. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
+`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-23 (commit fb80073) on eight cores its rows took 21.3 minutes and its five planted faults 4.5 minutes. The core's own configuration runs beside it and took 3.3 minutes. The whole `.ci/run` took 184.9 CPU-minutes and 25.9 minutes, which misses the budget of 170 CPU-minutes. Against the run of commit c045ece (152.2 CPU-minutes) the two supply dips add 12.8 CPU-minutes over the five corners, the range bench and its planted fault 5.3 and the sampler's band 1.6, while small_mim's move to advance_max saves about 14. The same machine was slower that day: the unchanged power bench took 26.5 s against 24.6 s in the run of c045ece. The start-up bench is now the largest at 25.5 CPU-minutes (the two dips 12.8 of them), then the model bench at about 6.6 CPU-minutes a corner (3.5 of them in its whole-converter run) and the top bench at 14.4. Each model_offsets sample costs about 4.1 CPU-minutes, because its four samplers each ramp both ways. The logic's flow costs about 10.4 CPU-minutes, most of it in detailed routing of the corrector's multiplier. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
 
 These targets run outside CI and print their results:
 
@@ -202,16 +206,16 @@ The project adds fifteen rows to the locked ones, twelve in the converter's conf
 
 Six planted faults are checked by `signoff run`, each a patch in `tests/faults/`.
 
-| Fault | Slip | Row that must fail | Caught in the CI run of 2026-12-23 |
+| Fault | Slip | Row that must fail | Caught in the CI run of commit fb80073 |
 |---|---|---|---|
-| miller_bypass | the op-amp's Miller capacitor wired past its nulling resistor | loop_phase_margin | 28.2 deg at ff_0C_1v98, every corner below 55 |
-| small_mim | the ring stages' MIM loads drawn 5.6 um square instead of 15.6 um in the core's script, so they reach neither plate's wiring and the ring runs about 3.6 times faster | sndr | -18.1 dB at tt_27C_1v80, three corners below 36 |
-| short_window | each test window ends one clock early | logic_bench | 60 failures |
-| swapped_products | c2 and c3 swapped in the corrector's first Horner step | logic_bench | 6443 failures, every one an edge whose word or mean differs from the reference arithmetic |
+| miller_bypass | the op-amp's Miller capacitor wired past its nulling resistor | loop_phase_margin | 28.1 deg at ff_0C_1v98, every corner below 55 |
+| small_mim | the ring stages' MIM loads drawn 5.6 um square instead of 15.6 um in the core's script, so they reach neither plate's wiring and the ring runs about 3.6 times faster | advance_max | 13.4 steps at ff_0C_1v98, 9.0 to 13.4 steps at every corner |
+| short_window | each test window ends one clock early | logic_bench | 58 failures |
+| swapped_products | c2 and c3 swapped in the corrector's first Horner step | logic_bench | 6379 failures, every one an edge whose word or mean differs from the reference arithmetic |
 | dummy_kick (core's configuration) | the gate of stage 3's kick dummy tied to kick | lvs | LVS mismatch |
-| limit_top_tap | the feed's limiter takes its reference from the divider's top tap, 16/17 of vdd, instead of 14/17 | range_advance | added after that run; 7.70 steps with VRING at 1.914 V at ff_0C_1v98 (`signoff sim` of the range bench on a patched copy, 2026-12-23) |
+| limit_top_tap | the feed's limiter takes its reference from the divider's top tap, 16/17 of vdd, instead of 14/17 | range_advance | 7.70 steps at ff_0C_1v98 (VRING 1.914 V) |
 
-The feed cannot carry the fault that moves the model. With its pass device ten times too narrow, the feed's output at 1.30 V moved by 0.1 mV (the model's feed deck at ss_70C_1v62 with the stand-in of the ring at tt_27C_1v80, outside CI), because the loop gain absorbs it, and a sampler offset is shaped like the quantization error. So the fault sits in the ring, whose tuning sets the SNDR. At ff_0C_1v98 the faulty ring advances 7.9 to 13.5 steps over the span, but between 8 and 16 steps over the whole -6 dBFS sine, so every code there wraps by the same 8 and the model still reads 45.4 dB in the CI run's fault run. fs_0C_1v62 read 46.1 dB there too, and the three other corners 8.0 dB and below. A regular-Vt pair in the ring (HD of -41.9 dBc at sf_0C_1v62) and regular-Vt loads (the ring stalls at sf_0C_1v62 and tt_27C_1v80, a crash rather than a figure) were tried and not kept.
+small_mim was aimed at the model's SNDR row until the CI run of commit c045ece, which reran the model bench at every corner (about 17 CPU-minutes). The same slip takes the advance at 1.30 V to 9.0 to 13.4 steps, far past advance_max, and the span bench finds it at every corner in about 3 CPU-minutes. A regular-Vt pair in the ring (HD of -41.9 dBc at sf_0C_1v62) and regular-Vt loads (the ring stalls at sf_0C_1v62 and tt_27C_1v80, a crash rather than a figure) were tried as faults and not kept.
 
 ## Crossing corners
 

@@ -992,7 +992,7 @@ over the last 0.6 us and counts the watchdog's kicks. The calibrated mean
 at each level is the one that the word path reads for a steady ring at that
 advance, through the reference arithmetic of the corrector, with the
 coefficients of the model bench at the five corners (CI run of commit
-c045ece) and, at the crossing corners, a calibration from the sweep's own
+fb80073) and, at the crossing corners, a calibration from the sweep's own
 advance at 1.00, 1.10, 1.20 and 1.30 V. While the watchdog kicks, the mean
 reads 0 with under_range set, as the logic's Icarus benches show.
 

@@ -568,6 +568,10 @@ test or run that covers it.
      - major
      - The small configurations run beside the converter's, and the word
        runs reuse the model bench's own block runs, adding about 10 s of
-       Icarus and Python a corner.
-     - The CI log's CPU and wall time.
+       Icarus and Python a corner. small_mim is aimed at advance_max rather
+       than the model's SNDR, which saves about 14 CPU-minutes.
+     - The CI log's CPU and wall time: 25.9 minutes, inside 30, but
+       184.9 CPU-minutes, over the budget of 170, after the supply dips,
+       the range bench and the sampler's band were added (CI run of commit
+       fb80073). Open.
 

@@ -84,6 +84,16 @@ def post_supply(folder):
     report("vring_shift_mv", vring_mv)
 
 
+def window_slips(data, start, stop):
+    """The columns from start to stop, and slip_count's result over them."""
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    part = {name: values[inside] for name, values in data.items()}
+    result = slip_count(part["time"], part["clk"], part["vdd"],
+                        [part[f"d{k}"] for k in range(1, 5)],
+                        [part[f"dout{k}"] for k in range(3)])
+    return part, result
+
+
 def post_top(folder):
     """Slips in every settled window of the DC runs, and each window's mean code."""
     columns = ["time", "vin", "vdd", "clk", "d1", "d2", "d3", "d4",
@@ -93,11 +103,7 @@ def post_top(folder):
         progress(f"reading {path.name}")
         data = dict(zip(columns, require(read_wrdata(path), columns, path.name)))
         for start, stop in windows(data["time"], data["window"], data["vdd"]):
-            inside = (data["time"] >= start) & (data["time"] <= stop)
-            part = {name: values[inside] for name, values in data.items()}
-            result = slip_count(part["time"], part["clk"], part["vdd"],
-                                [part[f"d{k}"] for k in range(1, 5)],
-                                [part[f"dout{k}"] for k in range(3)])
+            part, result = window_slips(data, start, stop)
             if result["judged"] == 0:
                 raise MeasurementError(f"{path.name}: no clock interval could be judged "
                                        f"from {start * 1e6:.2f} us")
@@ -124,12 +130,7 @@ def post_range(folder):
     if len(spans) != 1:
         raise MeasurementError(f"{path.name}: {len(spans)} windows, one expected")
     start, stop = spans[0]
-    inside = (data["time"] >= start) & (data["time"] <= stop)
-    part = {name: values[inside] for name, values in data.items()}
-
-    result = slip_count(part["time"], part["clk"], part["vdd"],
-                        [part[f"d{k}"] for k in range(1, 5)],
-                        [part[f"dout{k}"] for k in range(3)])
+    part, result = window_slips(data, start, stop)
     # Count wraps on every clock, codes only where judged
     # A ring locked near a half step can leave no clock judged, and the wrap
     # count from the crossings still holds there.

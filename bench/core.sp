@@ -8,7 +8,7 @@ Phase advance of the drawn core on a driven ring supply
 * Supply and bias
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias nbias pbias vdd 0 bias_mirror
+xbias ibias nbias pbias tail_bias vdd 0 bias_mirror
 
 * Drive the ring supply through about the feed's output impedance
 vring ring_drive 0 {vlevel}
@@ -19,7 +19,7 @@ vclock clock_drive 0 pulse(0 {vdd} 10n 0.3n 0.3n 24.7n 50n)
 rclock clock_drive clk 50
 vkick kick_drive 0 pwl(0 0 5n 0 5.3n {vdd} 100n {vdd} 100.3n 0)
 rkick kick_drive kick 200
-xcore clk kick pbias q0 q1 q2 q3 p1 n1 p2 n2 p3 n3 p4 n4 ring vdd 0 vco_core
+xcore clk kick tail_bias q0 q1 q2 q3 p1 n1 p2 n2 p3 n3 p4 n4 ring vdd 0 vco_core
 
 * Load q with the logic inputs
 xload q0 q1 q2 q3 vdd 0 q_load

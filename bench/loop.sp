@@ -12,7 +12,7 @@ Feed loop phase margin, output impedance and supply rejection
 * Supply and bias the feed
 vsupply vdd 0 dc {vdd} ac 0
 ibias vdd ibias 10u
-xbias ibias nbias pbias vdd 0 bias_mirror
+xbias ibias nbias pbias tail_bias vdd 0 bias_mirror
 
 * Drive the input through its source resistance
 vsource source 0 {vlevel}
@@ -38,7 +38,7 @@ vclock clock_source 0 pulse(0 {vdd} 10n 0.3n 0.3n 24.7n 50n)
 rclock clock_source clk 100
 vkick kick_source 0 pwl(0 0 5n 0 5.3n {vdd} 100n {vdd} 100.3n 0)
 rkick kick_source kick 100
-xcore clk kick pbias q0 q1 q2 q3 p1 n1 p2 n2 p3 n3 p4 n4 core_ring vdd 0 vco_core
+xcore clk kick tail_bias q0 q1 q2 q3 p1 n1 p2 n2 p3 n3 p4 n4 core_ring vdd 0 vco_core
 
 * Load q with the logic inputs
 xload q0 q1 q2 q3 vdd 0 q_load

@@ -9,7 +9,7 @@ Sampler threshold and chatter band
 * Supply and bias
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias nbias pbias vdd 0 bias_mirror
+xbias ibias nbias pbias tail_bias vdd 0 bias_mirror
 
 * Inverted clock from the tree into the branch inverter
 vclock clock_drive 0 pulse(0 {vdd} 10n 0.3n 0.3n 24.7n 50n)
@@ -25,7 +25,7 @@ vdiff dp cm pwl(0 {-span / 2} {start} {-span / 2} {start + 2 * span / step * 50n
 edn dn cm dp cm -1
 
 * Sampler with a logic input on q
-xdut dp dn clk pbias q vdd 0 sampler
+xdut dp dn clk tail_bias q vdd 0 sampler
 xloadp qload q vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0
 xloadn qload q 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0
 

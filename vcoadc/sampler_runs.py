@@ -34,7 +34,7 @@ def sampler_lines(count):
     lines = []
     for k in range(count):
         lines += [f"rclock{k} clock_drive clk{k} 100",
-                  f"xsampler{k} dp dn clk{k} pbias q{k} vdd 0 sampler"]
+                  f"xsampler{k} dp dn clk{k} tail_bias q{k} vdd 0 sampler"]
     return "\n".join(lines), " ".join(f"q{k}" for k in range(count))
 
 

@@ -7,7 +7,7 @@ Feed with the ring's stand-in
 * Supply and bias
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias nbias pbias vdd 0 bias_mirror
+xbias ibias nbias pbias tail_bias vdd 0 bias_mirror
 
 * Drive the input through its source resistance
 vsource source 0 dc {vlevel} ac 1

@@ -7,7 +7,7 @@ Sampler offsets and chatter bands
 * Supply, bias and clock
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias ibias nbias pbias vdd 0 bias_mirror
+xbias ibias nbias pbias tail_bias vdd 0 bias_mirror
 vclock clock_drive 0 pulse(0 {vdd} 10n 0.3n 0.3n 24.7n 50n)
 
 * Ramp the input up and back down about the ring's crossing level

@@ -253,3 +253,10 @@ C {devices/lab_pin.sym} 440 -1000 0 0 {name=l246 lab=clkd3}
 C {devices/lab_pin.sym} 480 -1000 0 1 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 480 -970 0 1 {name=l248 lab=vss}
 T {minimum L to buffer the delayed clock, because the long-channel inverters cannot drive the wiring} 300 -1180 0 0 0.2 0.2 {}
+T {cancel the pair's kickback on the ring node, because clkb swings against the tail} 1300 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -360 0 0 {name=C1 model=cap_mim_m3_1 W=1.3 L=1.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -390 0 1 {name=l249 lab=inp}
+C {devices/lab_pin.sym} 1300 -330 0 1 {name=l250 lab=clkb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -360 0 0 {name=C2 model=cap_mim_m3_1 W=1.3 L=1.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -390 0 1 {name=l251 lab=inn}
+C {devices/lab_pin.sym} 1440 -330 0 1 {name=l252 lab=clkb}

@@ -41,13 +41,13 @@ proc stack {x y} {
 # Device kinds
 # Every device is the kit's own generator output with its gate contacts
 # below the channel only, so the source and drain straps can leave upwards.
-proc kind {model w l nf} {
+proc kind {model w l nf args} {
     global kinds current
-    set key "$model/$w/$l/$nf"
+    set key "$model/$w/$l/$nf/$args"
     if {![info exists kinds($key)]} {
         load scratch -silent
         box 0 0 0 0
-        magic::gencell sky130::$model tmp w $w l $l nf $nf guard 0 topc 0 botc 1
+        magic::gencell sky130::$model tmp w $w l $l nf $nf guard 0 topc 0 botc 1 {*}$args
         select cell tmp
         set kinds($key) [instance list celldef tmp]
         delete
@@ -539,6 +539,20 @@ proc sampler {} {
     # The inputs keep a ground spine between them and the latch outputs.
     spine inp 36.9 {ch1} "" $top
     spine inn 49.1 {ch1} "" $top
+
+    # Kickback capacitors from the inputs to clkb
+    # The generator stops at 2 um, twice the minimum of rule capm.1, so its limit
+    # is lowered for these small plates. Each plate lies 0.73 um left of its
+    # cell's origin, and the right one is flipped, so both sit under their input
+    # spines with the bottom-plate contacts facing the axis. The plates hang from
+    # the clkb track, 1.34 um or more from the ground track below (capm.11).
+    set cap [kind sky130_fd_pr__cap_mim_m3_1 1.3 1.3 1 wmin 1.0 lmin 1.0]
+    set cap_y [expr {[track_y ch2 clkb] - 1.02}]
+    foreach {x flip} {37.63 {} 48.37 h} {
+        box [u $x] [u $cap_y] [u $x] [u $cap_y]
+        getcell $cap {*}$flip child 0 0 parent [u $x] [u $cap_y]
+    }
+    reach ch2 clkb 49.75
     reach ch1 xp 41.8
     reach ch1 xn 44.2
 

@@ -95,40 +95,60 @@ def harmonic_distortion_dbc(coefficients, amplitude=AMPLITUDE):
     return 20 * np.log10(np.hypot(second, third) / abs(fundamental))
 
 
-def supply_shift(points):
+def supply_shift(points, decimals=3):
     """Worst frequency and VRING shift between the two supplies.
 
     points holds (vin, vdd, frequency, vring) for every run. The runs fall into
     a low and a high supply. At each input present at both supplies, the shift
     is |f(high) - f(low)| as a percentage of the tuning span f(highest input) -
-    f(lowest input), averaged over the two supplies. Returns the worst shift in
-    percent and the worst VRING shift in mV.
+    f(lowest input), averaged over the two supplies. Inputs are paired after
+    rounding to the given decimals. Returns the worst shift in percent and the
+    worst VRING shift in mV.
     """
     table = np.asarray(points, dtype=float)
     if table.ndim != 2 or table.shape[1] != 4:
         raise MeasurementError("supply points must be (vin, vdd, frequency, vring)")
+    inputs, shifts = supply_shifts(table[:, :3], decimals)
+
+    # Pair VRING as supply_shifts pairs the frequencies
+    vring = {(round(vdd, 2), round(vin, decimals)): level for vin, vdd, _, level in table}
+    low, high = np.unique(np.round(table[:, 1], 2))
+    vring_mv = max(abs(vring[(high, v)] - vring[(low, v)]) * 1e3 for v in inputs)
+    return float(np.max(np.abs(shifts))), vring_mv
+
+
+def supply_shifts(points, decimals=3):
+    """Frequency shift between the two supplies at each input present at both.
+
+    points holds (vin, vdd, frequency) for every run. The runs fall into a low
+    and a high supply, and inputs are paired after rounding to the given
+    decimals. The span is f(highest input) - f(lowest input), averaged over
+    the two supplies. Returns the paired inputs, in rising order, and the
+    signed shift f(high) - f(low) at each as a percentage of the span.
+    """
+    table = np.asarray(points, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise MeasurementError("supply points must be (vin, vdd, frequency)")
     supplies = np.unique(np.round(table[:, 1], 2))
     if supplies.size != 2:
         raise MeasurementError(f"expected two supplies, found {supplies.size}")
 
     # Index each run by supply and input
     runs = {}
-    for vin, vdd, frequency, vring in table:
-        runs[(round(vdd, 2), round(vin, 3))] = (frequency, vring)
+    for vin, vdd, frequency in table:
+        runs[(round(vdd, 2), round(vin, decimals))] = frequency
     low, high = supplies
     inputs = sorted(v for s, v in runs if s == low and (high, v) in runs)
     if len(inputs) < 2:
         raise MeasurementError("fewer than two inputs present at both supplies")
 
     # Take the span from the outermost inputs at both supplies
-    span = np.mean([runs[(s, inputs[-1])][0] - runs[(s, inputs[0])][0] for s in (low, high)])
+    span = np.mean([runs[(s, inputs[-1])] - runs[(s, inputs[0])] for s in (low, high)])
     if span <= 0:
         raise MeasurementError("the ring frequency does not rise with the input")
 
-    # Take the worst shift over the inputs
-    shift_pct = max(abs(runs[(high, v)][0] - runs[(low, v)][0]) / span * 100 for v in inputs)
-    vring_mv = max(abs(runs[(high, v)][1] - runs[(low, v)][1]) * 1e3 for v in inputs)
-    return shift_pct, vring_mv
+    shifts = np.array([(runs[(high, v)] - runs[(low, v)]) / span * 100 for v in inputs])
+    return np.array(inputs), shifts
 
 
 def clock_instants(time, clock, vdd):

@@ -16,7 +16,7 @@ CELLS := bias_mirror feed_amp ring_stage sampler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings limit-step offset sampler-drawn lock drift loop-probe tuning-spread input-sweep wiring-spread flow clean
+.PHONY: all netlist layout picture plots logic logic-reset test signoff sim crossings limit-step offset sampler-drawn lock supply-steps drift loop-probe tuning-spread input-sweep wiring-spread flow clean
 
 all: netlist layout logic
 
@@ -108,6 +108,12 @@ sampler-drawn: netlist layout
 lock: netlist
 	signoff sim bench/lock.toml lock -j 3 --out build/lock; status=$$?; \
 	  $(PYTHON) -m vcoadc.lock build/lock && exit $$status
+
+# Supply shift through the whole-step advances at every corner, run outside CI
+# Each corner runs its points in a pool of SUPPLY_STEPS_JOBS workers.
+SUPPLY_STEPS_JOBS ?= 4
+supply-steps: all
+	SUPPLY_STEPS_JOBS=$(SUPPLY_STEPS_JOBS) signoff sim bench/supply_steps.toml supply --samples 0 --out build/supply-steps
 
 # Calibrated mean at 0 and 70 C with the set calibrated at 27 C, run outside CI
 drift: all

@@ -686,3 +686,39 @@ about 30 uA into the dead zone. VRING does not move (0.018 mV at most), and
 the power row, judged at tt_27C_1v80, is met at 0.646 mW. The waste is not
 mended yet: a smaller mirror ratio or a limit further above the span would
 save it, at the cost of a later or higher limit at 1.98 V.
+
+Ring locked to the clock at 1.98 V near two steps
+-------------------------------------------------
+
+At tt_27C_1v80 process and temperature, with the whole converter at 1.0487 V
+input, the ring advanced 1.99387 steps a clock at 1.62 V and 1.99986 at
+1.98 V, a shift of 0.44% of span against the limit of 0.3%. At 1.98 V it held
+exactly two steps over about 1.3 mV of input and at 1.62 V it did not lock at
+all. The supply bench read the shift at 1.00, 1.15 and 1.30 V only, none of
+them near a whole-step advance, so it never saw the lock.
+
+Diagnostic runs of the converter on the extracted core (ngspice, 25 us with
+the first 5 us dropped, outside the project's benches) separated two paths
+for the clock into the ring:
+
+- The sampler tails took their gate bias from pbias, the diode that also
+  sets nbias. Each clock edge put 52 mV (1.62 V) to 87 mV (1.98 V) of ripple
+  on pbias, which reached the op-amp's tail and output sink through nbias,
+  moved the pass gate and doubled the clock-rate ripple on VRING (32 mV peak
+  to peak at 1.98 V, folded over one clock). A separate tail diode halved
+  that ripple but left the lock in place, 0.33% of span at worst.
+- The samplers' input pairs kick both ring nodes of their stage whenever
+  the tail rises or falls with clkb, and the tail's swing grows with vdd.
+  With the pair's gates driven from ideal copies of the ring nodes, the
+  ripple on VRING fell to 0.6 mV. 2 nF from VRING to ground, which no feed
+  loop could carry, removed the ripple but not the lock, so the kick acts on
+  the ring nodes directly as well as through VRING. Moving the pair's body
+  from the tail to vdd raised the ripple to 26 mV.
+
+The fix keeps both causes off the ring. The bias mirror gives the sampler
+tails their own diode (tail_bias), and each sampler input has a 1.3 um MIM
+capacitor (4.4 fF at typical) to its own clkb, which swings against the
+tail and cancels most of the kick. In the same diagnostic runs, with ideal
+4 fF capacitors, the ripple on VRING was 3 to 4 mV and the worst shift
+across two steps was 0.140% of span. 8 fF over-compensated and raised the
+ripple to 7 mV again.

@@ -1,13 +1,4 @@
-"""Supply shift through the whole-step advances, a command bench.
-
-The supply bench reads the ring's shift between the two ends of the supply
-range at 1.00, 1.15 and 1.30 V only. Near a whole-step advance the samplers'
-kickback can lock the ring to the clock at one supply and not at the other,
-which moves the ring by more than those three inputs show. This bench runs
-the three inputs at both supplies, predicts the input of every whole step
-inside the span, and sweeps 9 inputs 0.3 mV apart about each at both
-supplies. Each point is one ngspice run of the whole converter.
-"""
+"""Supply shift through the whole-step advances."""
 
 import math
 import os

@@ -81,12 +81,12 @@ The analog top (vco_adc, SPICE) exports q[3:0] and takes kick from the logic top
 
 | Cell | View | Contents |
 |---|---|---|
-| bias_mirror | xschem | NMOS diode for ibias, copied into a PMOS diode (pbias) and a second NMOS diode (nbias) |
+| bias_mirror | xschem | NMOS diode for ibias, copied into a PMOS diode for the feed (pbias), a second NMOS diode (nbias), and a PMOS diode of its own for the sampler tails (tail_bias), so that their clock-rate kick stays off the op-amp's bias |
 | feed_amp | xschem | Two-stage Miller op-amp, LVT NMOS pair with a PMOS mirror, PMOS second stage, nulling resistor in series with the Miller capacitor |
 | feed | SPICE | feed_amp, PMOS pass device, an LVT PMOS bleed on VRING whose gate is held by a replica and a low-pass, so it carries a fixed 75 uA and acts as a 1 mS transconductance above 350 kHz, and a limiter that lifts the pass gate through a diode once VRING passes 14/17 of vdd |
 | ring_stage | xschem | LVT NMOS pair with grounded sources, cross-coupled LVT PMOS loads from VRING, a 0.5 pF MIM capacitor and a kick NMOS on each output |
 | ring | SPICE | Four stages with stage 4 crossed into stage 1. The kick devices on the outn of stages 1 and 2 take kick and the six others are dummies |
-| sampler | xschem | StrongARM with a small PMOS pair (W=1.6 L=0.6) and an 80 uA biased PMOS tail, evaluating after each delayed and buffered rising edge, for about 11 ns on the schematic (8 to 16 ns over the corners) and about 19 ns on the drawn core at tt_27C_1v80, and a NOR SR latch that holds q for the rest of the clock |
+| sampler | xschem | StrongARM with a small PMOS pair (W=1.6 L=0.6) and an 80 uA biased PMOS tail, evaluating after each delayed and buffered rising edge, for about 11 ns on the schematic (8 to 16 ns over the corners) and about 19 ns on the drawn core at tt_27C_1v80, a NOR SR latch that holds q for the rest of the clock, and a 1.3 um MIM capacitor (4.4 fF) from each input to the internal clock clkb, which swings against the tail and cancels the pair's kickback on the ring node |
 | vco_core | SPICE and Magic | ring, four samplers and a balanced clock buffer. This is the layout core, drawn by `layout/vco_core.tcl` |
 | vco_adc | SPICE | bias_mirror, feed and vco_core, with estimated wire loads between them |
 | vco_adc_logic | SystemVerilog | Johnson decoder, modulo-8 difference, reset and test synchronizers, kick during reset, the stall watchdog, the test window with its 16-bit shift register (test_window), and the telemetry word path: a sinc3 decimator by 32 (sinc3_decimator), a 1024-clock code sum (code_sum), a cubic corrector with one shared multiplier (cubic_corrector) and its control with the coefficient registers (word_control) |
@@ -101,25 +101,25 @@ The layout core is vco_core: the ring, the four samplers and their clock tree. `
 
 The four stages sit in a row at a 50 um pitch over their four samplers, with the node channel between the two rows. Each node of the ring has one metal3 track across the whole width of the channel, between two ground tracks, and three metal4 risers that each span the whole channel: one from the stage that drives it, one to the stage it drives and one to its sampler. The crossed link is therefore as long as the others, and the eight nodes carry the same wiring (94.9 to 96.5 fF, extracted). Inside a stage the input pair is drawn as six fingers, dummy, A, B, B, A, dummy, between the two kick devices, and the two 0.5 pF MIM loads are mirror images. The stage's own tracks for each differential pair have equal extents, and vring and vss run on wide tracks along the whole row.
 
-Each sampler sits under its stage, with its own clock branch inverter. The inverter's two devices are placed by the core, as in the schematic of vco_core, so the layout's sampler cell holds exactly the sampler's schematic and can be extracted alone. Its StrongARM and latch are mirrored about one axis: every track level near the core holds either a common net or a left and right pair of mirror nets, the cross-coupled nets change sides only on crossing levels at the foot of the cell, and ground tracks and spines separate the pairs, the inputs, the latch outputs and the StrongARM's outputs. The shared clock inverter drives the four branch inverters through a two-level tree, so every sampler sees 75 um of the same wire.
+Each sampler sits under its stage, with its own clock branch inverter. The inverter's two devices are placed by the core, as in the schematic of vco_core, so the layout's sampler cell holds exactly the sampler's schematic and can be extracted alone. Its StrongARM and latch are mirrored about one axis: every track level near the core holds either a common net or a left and right pair of mirror nets, the cross-coupled nets change sides only on crossing levels at the foot of the cell, and ground tracks and spines separate the pairs, the inputs, the latch outputs and the StrongARM's outputs. The two kickback capacitors sit at the top of the cell under the input spines, mirror images of each other, with their bottom plates on the clkb track. The kit's generator stops at a 2 um plate, so the script lowers its limit to the 1 um of the kit's rule capm.1 for them. The shared clock inverter drives the four branch inverters through a two-level tree, so every sampler sees 75 um of the same wire.
 
 | Figure | Value | Run |
 |---|---|---|
 | Area | 26,102 um2 (206.5 by 126.4 um) | `signoff run signoff/vco_core.toml` in the CI run of 2026-12-22 |
 | Devices | 228 MOS (186 in the schematic, plus 8 grounded dummies and 34 fingers drawn apart), 8 MIM | the same run's extracted netlist |
 | Wiring per ring node | 94.9 to 96.5 fF, a spread of 1.6% of the mean, and 3.1 fF between the two outputs of each stage | the core's `wiring` bench on its extracted netlist (rows ring_node_spread, at most 3%, and complement_coupling, at most 6 fF), the same before and after the sampler's ground spines |
-| Sampler offset and chatter band | 0.70 and 0.10 mV at tt_27C_1v80, 0.40 to 0.80 mV and at most 0.10 mV over the five corners (schematic 0.00 and 0.16 mV at every corner) | the sampler cell extracted alone, ramps of 0.1 mV a clock up and down, `make sampler-drawn` and `signoff sim signoff/vco_adc.toml sampler_band` at each corner |
+| Sampler offset and chatter band | 0.70 and 0.10 mV at tt_27C_1v80, 0.40 to 0.80 mV and at most 0.10 mV over the five corners (schematic 0.00 and 0.16 mV at every corner) | the sampler cell extracted alone, ramps of 0.1 mV a clock up and down, `make sampler-drawn` and `signoff sim signoff/vco_adc.toml sampler_band` at each corner, before the kickback capacitors |
 | Sampler decision after its clock edge | 0.50 to 1.25 ns over the five corners (schematic 0.14 to 0.28 ns) | one extracted sampler, see the design failures |
 
 `signoff run signoff/vco_core.toml` checks the drawn core alone. It requires zero errors in the kit's KLayout DRC deck and in Magic's full rules, an LVS match against the schematic of vco_core (the hand-written levels with the xschem leaves beneath them), and holds `core_advance` and `core_q_timing` on the extracted core at the five corners and the wiring rows at tt_27C_1v80 (the extracted netlist is the same at every corner). One planted fault ties the gate of stage 3's kick dummy to the kick line, and LVS must catch it.
 
-Magic's wiring capacitance does not move with the rc corners, so `make wiring-spread` scales every extracted capacitance of the core by 0.85 and 1.15 and runs the span and tuning benches at the corners that bound each row (extracted core with the feed's limit and the sampler's spines, 2026-12-23, outside CI). Every row keeps its margin:
+Magic's wiring capacitance does not move with the rc corners, so `make wiring-spread` scales every extracted capacitance of the core by 0.85 and 1.15 and runs the span and tuning benches at the corners that bound each row (extracted core with the feed's limit and the sampler's spines, before the sampler's kickback capacitors, 2026-12-23, outside CI). Every row keeps its margin:
 
-| Row (corner) | Wiring times 0.85 | Wiring as drawn (CI) | Wiring times 1.15 | Limit |
+| Row (corner) | Wiring times 0.85 | Wiring as drawn (CI run of commit fb80073) | Wiring times 1.15 | Limit |
 |---|---|---|---|---|
-| advance_min (sf_0C_1v62) | 1.271 steps | WIREMIN | 1.222 steps | at least 0.5 |
-| advance_max (ff_0C_1v98) | 4.247 steps | WIREMAX | 4.058 steps | at most 6.5 |
-| distortion (sf_0C_1v62) | -44.23 dBc | WIREHD | -44.29 dBc | at most -38 |
+| advance_min (sf_0C_1v62) | 1.271 steps | 1.25 steps | 1.222 steps | at least 0.5 |
+| advance_max (ff_0C_1v98) | 4.247 steps | 4.15 steps | 4.058 steps | at most 6.5 |
+| distortion (sf_0C_1v62) | -44.23 dBc | -44.2 dBc | -44.29 dBc | at most -38 |
 
 ## Using it
 
@@ -192,7 +192,8 @@ Most benches are plain ngspice decks under `bench/`. The whole-converter benches
 | sampler_band | one sampler (schematic) behind its clock branch inverter on a differential ramp of 0.1 mV a clock from -3 to +3 mV, up and back down, at a relative tolerance of 1e-5 | sampler_band.band_mv, with both 50% points and the offset beside it |
 | wiring (core's configuration) | the extracted netlist of vco_core, read for the wiring capacitance on each ring node and between the two outputs of each stage | wiring.node_spread_pct, wiring.complement_ff_max |
 | core | the drawn core alone, its ring supply driven at 1.00 and 1.30 V through 5 ohm, clocked through 50 ohm, q loaded by logic inputs | core.advance_steps, core.hold_ok with the clock-to-q of each sampler |
-| lock | vco_adc at inputs 0.5 mV apart over 8 mV around whole and half advances, outside CI | lock.residual_pct |
+| lock | vco_adc at inputs 0.5 mV apart over 8 mV around whole and half advances, and around 2 steps at both ends of the supply range, outside CI | lock.residual_pct |
+| supply steps | vco_adc at 1.00, 1.15 and 1.30 V and at 9 inputs 0.3 mV apart about each whole-step advance inside the span, each for 25 us with the first 5 us dropped, at 1.62 and 1.98 V, outside CI (`make supply-steps`) | supply.shift_pct, judged by the locked supply_shift row, with each step's shift and worst input beside it |
 | model | the model's block runs at the corner (the drawn core on a driven ring supply at 9 levels with a 5 MHz probe, the feed with the ring's stand-in, one sampler on a differential input ramp of 1 mV a clock up and down for its offset and chatter band, .noise of one ring stage balanced where its outputs cross), the model's spectra of 65,536 clocks, the whole converter for 100 clocks at each of 1.00, 1.15 and 1.30 V, and the RTL in Icarus on the model's own codes: test-mode frames at 1.00, 1.10, 1.20 and 1.30 V, their calibration, then the -6 dBFS sine and the DC levels in word mode | model.sndr_db, model.sndr_cubic_db, model.agreement_pct from whole ring cycles, model.slips on the converter's own q, with the samplers' instant fitted after the clk pin (model.sampling_delay_ns), model.word_sndr_db, model.mean_error_pct, model.word_error_pct, model.word_mismatches and the calibrated set (model.cal_c0 to model.cal_c3) |
 | model_offsets | the same block runs with four samplers under mismatch, the model's spectrum, and the calibrated words of the sine | model_offsets.sndr_db, model_offsets.offset_spread_mv, model_offsets.word_sndr_db |
 | logic | the whole converter at 1.00 and 1.30 V for the tuning secant, the model's q through the tester's procedure into the RTL in Icarus, the reset test at both levels of test, and the transistors' q through the word path against the reference arithmetic | logic.failures (word mismatches included), logic.unknowns, logic.word_mismatches |

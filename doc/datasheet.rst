@@ -256,12 +256,19 @@ its corner.
      - 1.77 to 3.16
      -
      - extracted
-   * - Ring frequency shift over 1.62 to 1.98 V
+   * - Ring frequency shift over 1.62 to 1.98 V, at 1.00, 1.15 and 1.30 V
      - at most 0.3 % of span
-     - 0.024
-     - 0.052
-     - 0.061 (sf_0C_1v62)
-     - extracted
+     - 0.045
+     - 0.072
+     - 0.072 (tt_27C_1v80)
+     - extracted, CI run of commit 7d9956a
+   * - Ring frequency shift over 1.62 to 1.98 V, through each whole-step
+       advance inside the span
+     - at most 0.3 % of span
+     - 0.060
+     - 0.145
+     - 0.145 (tt_27C_1v80)
+     - extracted, ``make supply-steps`` on commit 7d9956a, outside CI
    * - Feed loop phase margin
      - at least 55 deg
      - 82.9
@@ -1371,13 +1378,27 @@ Lock to the clock
 -----------------
 
 Near a rational ratio of ring and clock frequency, the samplers' kickback
-can pull the ring, so a steady input could read a sticky code. ``make lock``
-sweeps the input in 0.5 mV steps over 8 mV around whole and half advances
-and prints the largest residual from a straight line, referred to the input.
-On the extracted core (2026-12-22) the residuals were 0.039% of span at 2.5
-steps, 0.129% at 3 steps (tt_27C_1v80) and 0.072% at 4 steps
-(ff_0C_1v98), all below the 0.3% that the bench allows. The point of 3.5
-steps falls at 1.3748 V, above the input span, and was not swept.
+can pull the ring, so a steady input could read a sticky code. The kick grows
+with vdd, so a lock at one end of the supply range would also move the ring
+with the supply. Each sampler cancels most of its kick with a 4.4 fF
+capacitor from each input to its internal clock, and the sampler tails have
+a bias diode of their own.
+
+``make lock`` sweeps the input in 0.5 mV steps over 8 mV around whole and
+half advances and prints the largest residual from a straight line,
+referred to the input. At 2 steps, with tt_27C_1v80 process and temperature,
+the residual is 0.012% of span with vdd at 1.62 V and 0.058% at 1.98 V
+(extracted, 2026-12-23, commit 7d9956a). Before the kickback capacitors
+(extracted, 2026-12-22) the residuals were 0.039% of span at 2.5 steps,
+0.129% at 3 steps (tt_27C_1v80) and 0.072% at 4 steps (ff_0C_1v98). The
+point of 3.5 steps falls at 1.3748 V, above the input span, and was not
+swept.
+
+``make supply-steps`` reads the shift between 1.62 and 1.98 V at 9 inputs
+0.3 mV apart about every whole-step advance inside the span, where a lock
+at one end of the supply range would show. Its worst figure is
+0.145% of span, at tt_27C_1v80 near 2 steps (extracted, 2026-12-23,
+commit 7d9956a).
 
 Delivered views
 ---------------

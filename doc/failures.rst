@@ -690,12 +690,14 @@ save it, at the cost of a later or higher limit at 1.98 V.
 Ring locked to the clock at 1.98 V near two steps
 -------------------------------------------------
 
-At tt_27C_1v80 process and temperature, with the whole converter at 1.0487 V
-input, the ring advanced 1.99387 steps a clock at 1.62 V and 1.99986 at
-1.98 V, a shift of 0.44% of span against the limit of 0.3%. At 1.98 V it held
-exactly two steps over about 1.3 mV of input and at 1.62 V it did not lock at
-all. The supply bench read the shift at 1.00, 1.15 and 1.30 V only, none of
-them near a whole-step advance, so it never saw the lock.
+At tt_27C_1v80 process and temperature, with the whole converter at 1.0488 V
+input, the ring advanced 1.99416 steps a clock at 1.62 V and 1.99993 at
+1.98 V, a shift of 0.42% of span against the limit of 0.3% (``signoff sim
+bench/supply_steps.toml supply --corner tt_27C_1v80`` on the design of
+commit 11165d2, extracted core). At 1.98 V it held exactly two steps from 1.0491 to 1.0506 V,
+and at 1.62 V it did not lock. The supply bench read the shift at 1.00, 1.15
+and 1.30 V only, none of them near a whole-step advance, so it never saw the
+lock.
 
 Diagnostic runs of the converter on the extracted core (ngspice, 25 us with
 the first 5 us dropped, outside the project's benches) separated two paths
@@ -721,4 +723,4 @@ capacitor (4.4 fF at typical) to its own clkb, which swings against the
 tail and cancels most of the kick. In the same diagnostic runs, with ideal
 4 fF capacitors, the ripple on VRING was 3 to 4 mV and the worst shift
 across two steps was 0.140% of span. 8 fF over-compensated and raised the
-ripple to 7 mV again.
+ripple to 7 mV again. With the drawn capacitors, ``make supply-steps`` at the five corners (extracted, commit 7d9956a) gives at most 0.145% of span, at tt_27C_1v80.

@@ -19,47 +19,48 @@ Four StrongARM samplers capture the ring's state on every rising clock edge as a
 
 ## Results
 
-The extracted and model figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-23 (commit fb80073), whose last lines were `SIGNOFF PASS` for both configurations, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
+The extracted and model figures come from `signoff run signoff/vco_adc.toml` and `signoff run signoff/vco_core.toml`, run by `.ci/run` on a clean clone on 2026-12-23 (commit 7d9956a, with the sampler's kickback capacitors and the separate tail bias), whose last lines were `SIGNOFF PASS` for both configurations, at the five locked corners (tt_27C_1v80, ss_70C_1v62, ff_0C_1v98, sf_0C_1v62 and fs_0C_1v62) and the mismatch samples at tt_27C_1v80. Every bench that includes the core simulated the netlist extracted from its layout (capacitance only), which each run's netlist shows, while bias_mirror and the feed are schematics. signoff's values table labels these rows "schematic", because the configuration is of kind models. The schematic column is the CI run of 2026-12-21, before the core was drawn, with estimated wire loads in the core.
 
 | Row | Limit | Schematic, tt_27C_1v80 | Extracted, tt_27C_1v80 | Extracted, worst | Where |
 |---|---|---|---|---|---|
-| distortion (HD2 and HD3, -6 dBFS) | at most -38 dBc | -44.4 | -45.1 | -44.2 | sf_0C_1v62 |
-| advance_min | at least 0.5 steps | 2.11 | 1.78 | 1.25 | sf_0C_1v62 |
-| advance_max | at most 6.5 steps | 3.74 | 3.15 | 4.15 | ff_0C_1v98 |
-| advance_min_mismatch (10 samples) | at least 0.5 steps | 2.08 | | 1.77 | tt_27C_1v80 sample 2 |
-| advance_max_mismatch (10 samples) | at most 6.5 steps | 3.77 | | 3.16 | tt_27C_1v80 sample 3 |
-| supply_shift | at most 0.3 % of span | 0.054 | 0.052 | 0.061 | sf_0C_1v62 |
+| distortion (HD2 and HD3, -6 dBFS) | at most -38 dBc | -44.4 | -45.2 | -44.2 | sf_0C_1v62 |
+| advance_min | at least 0.5 steps | 2.11 | 1.77 | 1.24 | sf_0C_1v62 |
+| advance_max | at most 6.5 steps | 3.74 | 3.13 | 4.13 | ff_0C_1v98 |
+| advance_min_mismatch (10 samples) | at least 0.5 steps | 2.08 | | 1.74 | tt_27C_1v80 sample 3 |
+| advance_max_mismatch (10 samples) | at most 6.5 steps | 3.77 | | 3.15 | tt_27C_1v80 sample 5 |
+| supply_shift (1.00, 1.15 and 1.30 V) | at most 0.3 % of span | 0.054 | 0.072 | 0.072 | tt_27C_1v80 |
+| supply_shift through the whole steps (`make supply-steps`, outside CI) | at most 0.3 % of span | | 0.145 | 0.145 | tt_27C_1v80, 1.0525 V |
 | loop_phase_margin | at least 55 deg | 75.3 | 74.2 | 64.7 | ff_0C_1v98 |
 | feed_impedance (100 kHz) | at most 20 ohm | 8.3 | 8.4 | 12.2 | ss_70C_1v62 |
-| ring_startup | at most 5 us | 0.122 | 0.131 | 0.151 | ss_70C_1v62 |
-| analog_power (1.30 V input) | at most 0.8 mW | 0.548 (bias counted twice) | 0.646 | 0.646 | tt_27C_1v80 |
+| ring_startup | at most 5 us | 0.122 | 0.132 | 0.152 | ss_70C_1v62 |
+| analog_power (1.30 V input) | at most 0.8 mW | 0.548 (bias counted twice) | 0.666 | 0.666 | tt_27C_1v80 |
 | conversion_dc | at most 0 clocks | 0 | 0 | 0 | every corner |
 | conversion_dc_mismatch (5 samples) | at most 0 clocks | 0 | | 0 | every sample |
 | conversion_ramp | at most 0 blocks | 0 | 0 | 0 | tt_27C_1v80 |
-| startup_scenarios (project row, five scenarios with both supply dips) | at most 5 us | 0.268 | 0.324 | 0.707 | sf_0C_1v62, input drop |
+| startup_scenarios (project row, five scenarios with both supply dips) | at most 5 us | 0.268 | 0.332 | 0.707 | sf_0C_1v62, input drop |
 | sampler_hold (project row, sampler schematic) | at least 1 | 1 | 1 | 1 | every corner, 1.62 and 1.98 V |
 | sampler_band (project row, sampler schematic) | at most 3 mV | | 0.16 | 0.16 | every corner |
-| range_advance (project row, input at vdd) | at most 7 steps | | 4.38 | 6.51 | ff_0C_1v98 |
+| range_advance (project row, input at vdd) | at most 7 steps | | 4.35 | 6.47 | ff_0C_1v98 |
 | range_wraps (project row, input at vdd) | at most 0 clocks | | 0 | 0 | every corner |
 | logic_reset | at most 0 bits | 0 | 0 | 0 | RTL, Icarus |
-| core_advance (drawn core alone) | 0.5 to 6.5 steps | | 1.78 and 3.15 | 1.24 and 4.15 | sf_0C_1v62 and ff_0C_1v98 |
-| core_q_timing (project row, drawn core alone) | at least 1 | | 1 (q 7.1 to 9.5 ns after clk) | 1 (q 4.9 to 16.6 ns after clk) | every corner |
+| core_advance (drawn core alone) | 0.5 to 6.5 steps | | 1.77 and 3.13 | 1.23 and 4.13 | sf_0C_1v62 and ff_0C_1v98 |
+| core_q_timing (project row, drawn core alone) | at least 1 | | 1 (q 7.1 to 10.3 ns after clk) | 1 (q 4.9 to 14.8 ns after clk) | every corner |
 | ring_node_spread, complement_coupling (project rows, drawn core alone) | at most 3 %, at most 6 fF | | 1.6 %, 3.1 fF | | the extracted netlist |
-| sndr (model) | at least 36 dB | | 44.5 | 42.7 | sf_0C_1v62 |
-| sndr_cubic (model, stretch) | at least 45 dB | | 58.7 | 51.3 | ss_70C_1v62 |
-| model_agreement (model against the whole converter, from whole ring cycles) | at most 1.5 % of span | | 0.18 | 0.38 | fs_0C_1v62 |
+| sndr (model) | at least 36 dB | | 44.5 | 42.5 | ss_70C_1v62 |
+| sndr_cubic (model, stretch) | at least 45 dB | | 58.3 | 52.6 | ss_70C_1v62 |
+| model_agreement (model against the whole converter, from whole ring cycles) | at most 1.5 % of span | | 0.21 | 0.45 | fs_0C_1v62 |
 | model_slips (project row, whole converter in the model bench) | at most 0 clocks | | 0 | 0 | every corner |
-| model_offsets (project row, model, 4 samples) | at least 36 dB | | | 44.4 | tt_27C_1v80 sample 2 |
-| model_offset_spread (project row, 4 samples) | at least 1 mV | | | 4.6 | tt_27C_1v80 sample 2 |
-| word_sndr (project row, model codes through the RTL, calibrated) | at least 45 dB | | 58.9 | 51.4 | ss_70C_1v62 |
-| word_sndr_offsets (project row, 4 samples) | at least 45 dB | | | 58.6 | tt_27C_1v80 sample 4 |
-| mean_error (project row, calibrated 1024-clock mean) | at most 0.5 % of span | | 0.045 | 0.091 | ss_70C_1v62 |
+| model_offsets (project row, model, 4 samples) | at least 36 dB | | | 43.6 | tt_27C_1v80 sample 1 |
+| model_offset_spread (project row, 4 samples) | at least 1 mV | | | 7.1 | tt_27C_1v80 sample 1 |
+| word_sndr (project row, model codes through the RTL, calibrated) | at least 45 dB | | 59.0 | 53.2 | ss_70C_1v62 |
+| word_sndr_offsets (project row, 4 samples) | at least 45 dB | | | 58.4 | tt_27C_1v80 sample 1 |
+| mean_error (project row, calibrated 1024-clock mean) | at most 0.5 % of span | | 0.068 | 0.088 | ss_70C_1v62 |
 | word_mismatches (project row, RTL against the reference arithmetic) | at most 0 edges | | 0 | 0 | every corner |
 | logic_bench (with the transistors' q through the word path) | at most 0 failures | | 0 | 0 | RTL around the model |
 | flow_violations | 0 | | 0 | 0 | OpenROAD flow |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | | 0.85, 0.19 | 0.19 | fast library |
 
-The routed logic holds 49,741 um2 of cells (flow.area_um2 in the same run), most of it the corrector's multiplier, and the datasheet gives the word's accuracy at each corner and its drift over temperature. The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rise to 0.595 mW in the CI run of c045ece came with the extracted wiring and the sampler's clock buffer, which were not measured apart, and the feed's limit adds the rest, 0.051 mW at 1.30 V input (its divider and its bias copy). The model figures moved from the CI run of c045ece because the model's sampler run now reads no chatter band (see the design failures).
+The routed logic holds 49,741 um2 of cells (flow.area_um2 in the same run), most of it the corrector's multiplier, and the datasheet gives the word's accuracy at each corner and its drift over temperature. The drawn core loads each ring node with 95 fF of wiring, so the ring runs about 16% slower than on the schematic. The power row counts the bias current once since 2026-12-22; the schematic with that count gave 0.530 mW (`signoff sim`, tt_27C_1v80). The rise to 0.595 mW in the CI run of c045ece came with the extracted wiring and the sampler's clock buffer, which were not measured apart, and the feed's limit adds the rest, 0.051 mW at 1.30 V input (its divider and its bias copy). The model figures moved from the CI run of c045ece because the model's sampler run now reads no chatter band (see the design failures). Against the CI run of commit fb80073, the sampler tails' own bias diode adds 0.020 mW (0.646 to 0.666 mW), and the kickback capacitors, 4.4 fF more on each ring node, slow the ring by about 0.6% (3.15 to 3.13 steps at 1.30 V, tt_27C_1v80).
 
 The slip count leaves a clock unjudged where a stage is within 50 mV of its crossing, so a sampler's input offset must stay inside 50 mV. `make offset` runs one sampler behind its clock branch inverter through a ramp of 1 mV a clock up and back down at 24 mismatch samples, and takes the offset as the mean of the two 50% points (schematic, tt_27C_1v80, outside CI, 2026-12-23). It gives a mean of -3.4 mV and 13.9 mV rms, so the mean plus and minus three sigma lies between -45.2 and 38.4 mV, and the samples range from -27.0 to 27.0 mV. No sample shows a chatter band. The run of 2026-12-22, which took the last turn of q on a rising ramp of 2.5 mV a clock, gave a mean of 0.0 mV and 12.5 mV rms (-37.6 to 37.5 mV). The bench now holds more devices and its fixed seeds give other mismatch draws, so the two runs differ as two sets of 24 samples, which know the rms to about 15%. The drawn sampler adds 0.40 to 0.80 mV of offset over the five corners, with a chatter band of at most 0.10 mV (`make sampler-drawn`, ramps of 0.1 mV a clock).
 
@@ -249,16 +250,30 @@ The loop bench takes the ring's average conductance and capacitance from a trans
 
 ## Lock to the clock
 
-Near a rational ratio of ring and clock frequency, the samplers' kickback pulls the ring, so a steady input can read a sticky code that no other bench sees. `make lock` sweeps the input in 0.5 mV steps over 8 mV around the points where the advance is 2.5, 3 and 3.5 steps at tt_27C_1v80 and 4 steps at ff_0C_1v98, fits a straight line to the ring frequency, and prints the largest residual referred to the input as a share of the 300 mV span. The bench holds each sweep to 0.3% of span.
+Near a rational ratio of ring and clock frequency, the samplers' kickback can pull the ring, so a steady input can read a sticky code that no other bench sees. The kick grows with vdd, so the ring can lock at one end of the supply range and not at the other, which moves the ring frequency with the supply. Each sampler therefore has a 4.4 fF MIM capacitor from each input to its internal clock, which swings against the pair's tail and cancels most of the kick, and the sampler tails take their bias from a diode of their own, so that their clock-rate current stays off the op-amp's bias.
+
+`make lock` sweeps the input in 0.5 mV steps over 8 mV around the points where the advance is 2.5, 3 and 3.5 steps at tt_27C_1v80, 4 steps at ff_0C_1v98, and 2 steps at tt_27C_1v80 process and temperature with vdd at each end of its range. It fits a straight line to the ring frequency and prints the largest residual referred to the input as a share of the 300 mV span. The bench holds each sweep to 0.3% of span.
 
 | Sweep | Schematic: centre (V), slope (kHz/mV), residual (% of span) | Extracted: centre (V), slope (kHz/mV), residual (% of span) |
 |---|---|---|
+| tt_27C_1v80, 2 steps, vdd 1.62 V | | 1.0529 V, 10.96, 0.012 |
+| tt_27C_1v80, 2 steps, vdd 1.98 V | | 1.0526 V, 10.89, 0.058 |
 | tt_27C_1v80, 2.5 steps | 1.0751 V, 13.31, 0.007 | 1.1609 V, 11.47, 0.038 |
 | tt_27C_1v80, 3 steps | 1.1676 V, 13.15, 0.278 | 1.2690 V, 11.45, 0.131 |
 | tt_27C_1v80, 3.5 steps | 1.2567 V, 13.98, 0.028 | 1.3749 V, above the span, no figure |
 | ff_0C_1v98, 4 steps | 1.1609 V, 17.36, 0.185 | 1.2755 V, 15.03, 0.074 |
 
-The schematic sweeps ran on 2026-12-22 before the core was drawn (70 CPU-minutes, 36.5 minutes on three cores). The extracted sweeps ran on 2026-12-23 on the drawn core with the sampler's ground spines and the feed's limit (`make lock` from commit 7599bee, and the sweep at ff_0C_1v98 again alone with `signoff sim bench/lock.toml lock --corner ff_0C_1v98 --at advance=4`, because beside the crossing runs it passed signoff's 30-minute time-out). They moved by at most 0.002% of span from the run of 2026-12-22 before those changes. The extracted ring is slower, so its whole and half advances sit at higher inputs. Every residual is below 0.3% of span, so the samplers' kickback was not changed. The largest, 0.278% at 3 steps on the schematic, is 0.131% on the extracted core. On the extracted core 3.5 steps at tt_27C_1v80 falls at 1.3748 V, and the bench refuses a sweep outside the input span, so that point has no figure.
+The two sweeps at 2 steps ran on 2026-12-23 on the core with the kickback capacitors and the separate tail bias (`signoff sim bench/lock.toml lock --corner tt_27C_1v80 --at advance=2 --at vdd_level=1.62,1.98` from commit 7d9956a). The other extracted sweeps ran on 2026-12-23 before those two changes (`make lock` from commit 7599bee, and the sweep at ff_0C_1v98 again alone with `signoff sim bench/lock.toml lock --corner ff_0C_1v98 --at advance=4`, because beside the crossing runs it passed signoff's 30-minute time-out), and the schematic sweeps on 2026-12-22 before the core was drawn. On the extracted core 3.5 steps at tt_27C_1v80 falls at 1.3748 V, and the bench refuses a sweep outside the input span, so that point has no figure.
+
+`make supply-steps` reads the supply shift where a lock would show it: at 9 inputs 0.3 mV apart about every whole-step advance inside each corner's span, at 1.62 and 1.98 V, each run for 25 us with the first 5 us dropped, and judges the locked supply_shift row on those points and the supply bench's three. On the core with the kickback capacitors and the separate tail bias (2026-12-23, commit 7d9956a, `signoff sim bench/supply_steps.toml supply --corner NAME` at each of the five corners), the row is met at every corner. The worst shift is 0.145% of span at tt_27C_1v80, at 1.0525 V near 2 steps, where the ring at 1.98 V is pulled toward the whole step, against 0.42% at tt_27C_1v80 at 1.0488 V on the core before the change (the same bench on the design of commit 11165d2, where the ring held exactly 2 steps at 1.98 V from 1.0491 to 1.0506 V and not at 1.62 V). The 174 runs took 527 CPU-minutes of ngspice, so the bench runs outside CI, and CI's supply bench keeps its three inputs.
+
+| Corner | Shift at 1.00, 1.15 and 1.30 V (% of span) | Worst shift through each whole step (% of span, at the input) | Worst of all (% of span) |
+|---|---|---|---|
+| tt_27C_1v80 | 0.072 | 2 steps: 0.145 at 1.0525 V, 3 steps: 0.098 at 1.2731 V | 0.145 |
+| ss_70C_1v62 | 0.060 | 2 steps: 0.052 at 1.2008 V | 0.060 |
+| ff_0C_1v98 | 0.069 | 3 steps: 0.087 at 1.1095 V, 4 steps: 0.036 at 1.2789 V | 0.087 |
+| sf_0C_1v62 | 0.053 | 2 steps: 0.060 at 1.1835 V | 0.060 |
+| fs_0C_1v62 | 0.045 | 2 steps: 0.088 at 1.0357 V, 3 steps: 0.063 at 1.2491 V | 0.088 |
 
 ## Datasheet
 

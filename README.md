@@ -154,7 +154,7 @@ Run the tests (the measurement package, the logic's Icarus benches and the co-si
 make test
 ```
 
-`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-23 (commit fb80073) on eight cores its rows took 21.3 minutes and its five planted faults 4.5 minutes. The core's own configuration runs beside it and took 3.3 minutes. The whole `.ci/run` took 184.9 CPU-minutes and 25.9 minutes, which misses the budget of 170 CPU-minutes, and the next run, of commit 62f735e with documents and plots alone changed, took 177.3 CPU-minutes and 24.9 minutes. Against the run of commit c045ece (152.2 CPU-minutes) the two supply dips add 12.8 CPU-minutes over the five corners, the range bench and its planted fault 5.3 and the sampler's band 1.6, while small_mim's move to advance_max saves about 14. The same machine was slower that day: the unchanged power bench took 26.5 s against 24.6 s in the run of c045ece. The start-up bench is now the largest at 25.5 CPU-minutes (the two dips 12.8 of them), then the model bench at about 6.6 CPU-minutes a corner (3.5 of them in its whole-converter run) and the top bench at 14.4. Each model_offsets sample costs about 4.1 CPU-minutes, because its four samplers each ramp both ways. The logic's flow costs about 10.4 CPU-minutes, most of it in detailed routing of the corrector's multiplier. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
+`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-23 (commit fb80073) on eight cores its rows took 21.3 minutes and its five planted faults 4.5 minutes. The core's own configuration runs beside it and took 3.3 minutes. The whole `.ci/run` took 184.9 CPU-minutes and 25.9 minutes, which misses the budget of 170 CPU-minutes, and the next run, of commit 62f735e with documents and plots alone changed, took 177.3 CPU-minutes and 24.9 minutes. The run of commit dfc9c31, with the sampler's kickback capacitors and the separate tail bias, took 187.4 CPU-minutes and 26.3 minutes and added no bench, so the budget is still missed. Against the run of commit c045ece (152.2 CPU-minutes) the two supply dips add 12.8 CPU-minutes over the five corners, the range bench and its planted fault 5.3 and the sampler's band 1.6, while small_mim's move to advance_max saves about 14. The same machine was slower that day: the unchanged power bench took 26.5 s against 24.6 s in the run of c045ece. The start-up bench is now the largest at 25.5 CPU-minutes (the two dips 12.8 of them), then the model bench at about 6.6 CPU-minutes a corner (3.5 of them in its whole-converter run) and the top bench at 14.4. Each model_offsets sample costs about 4.1 CPU-minutes, because its four samplers each ramp both ways. The logic's flow costs about 10.4 CPU-minutes, most of it in detailed routing of the corrector's multiplier. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
 
 These targets run outside CI and print their results:
 

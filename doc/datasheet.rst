@@ -791,6 +791,16 @@ every other level by 0.32% of span or less. Read the mean for DC telemetry.
 With four sampler offsets drawn from mismatch, the four samples of the same
 CI run at tt_27C_1v80 gave word SNDRs from 58.6 to 59.8 dB.
 
+These figures come from the model, which has no pulling. On the extracted
+core the samplers' kickback still pulls the ring toward a whole-step
+advance, so near one a DC reading changes less with the input over a
+small band. At tt_27C_1v80 process and temperature with vdd at 1.98 V the
+advance reads 1.99997, 2.00013 and 2.00059 steps at 1.05245, 1.05275 and
+1.05305 V, where at 1.62 V it rises by about 0.0013 steps every 0.3 mV
+(supply steps bench, extracted, 2026-12-23, commit 7d9956a). Over those
+0.6 mV a reading at 1.98 V moves at about a quarter of its usual rate. See
+Lock to the clock.
+
 The calibration holds at the temperature at which it was made. ``make
 drift`` calibrates the model at tt_27C_1v80 and reads the mean at nine
 levels at 0 and 70 C with that set (model, 2026-12-23, commit 0a7925a). The
@@ -1389,10 +1399,10 @@ half advances and prints the largest residual from a straight line,
 referred to the input. At 2 steps, with tt_27C_1v80 process and temperature,
 the residual is 0.012% of span with vdd at 1.62 V and 0.058% at 1.98 V
 (extracted, 2026-12-23, commit 7d9956a). Before the kickback capacitors
-(extracted, 2026-12-22) the residuals were 0.039% of span at 2.5 steps,
-0.129% at 3 steps (tt_27C_1v80) and 0.072% at 4 steps (ff_0C_1v98). The
-point of 3.5 steps falls at 1.3748 V, above the input span, and was not
-swept.
+and the tail bias diode (extracted, 2026-12-23, commit 7599bee) the
+residuals were 0.038% of span at 2.5 steps, 0.131% at 3 steps
+(tt_27C_1v80) and 0.074% at 4 steps (ff_0C_1v98). The point of 3.5 steps
+falls at 1.3749 V, above the input span, and was not swept.
 
 ``make supply-steps`` reads the shift between 1.62 and 1.98 V at 9 inputs
 0.3 mV apart about every whole-step advance inside the span, where a lock

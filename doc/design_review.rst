@@ -8,7 +8,7 @@ added cases C1 to C3, and a reading of the converter as first landed added
 D1 to D9. The floorplan of the drawn core was reviewed by reading its script
 and the capacitance extracted from its first cut, which had already been
 drawn, and that review added L1 to L7. A reading of the converter as built,
-with its drawn core, model, test mode, flow and documents, added E1 to E19.
+with its drawn core, model, test mode, flow and documents, added E1 to E20.
 A reading of the plan for the calibrated telemetry word and the behaviour
 outside the span added F1 to F5.
 Each finding below names its failing case, its severity, the fix and the
@@ -517,6 +517,12 @@ test or run that covers it.
      - major
      - Separate tail bias diode, 4.4 fF from each sampler input to clkb.
      - ``make supply-steps``, lock bench at both supply ends.
+   * - E20
+     - The datasheet's DC accuracy came from the model alone and left out
+       the extracted ring's pull toward a whole-step advance.
+     - minor
+     - Accuracy gives the advances near 2 steps at 1.98 V.
+     - Supply steps run of commit 7d9956a.
    * - F1
      - At 0 V the ring stops in its latch, where stages 1 and 3 have both
        outputs low and their samplers decide on offset and noise. With one

@@ -263,7 +263,7 @@ Near a rational ratio of ring and clock frequency, the samplers' kickback can pu
 | tt_27C_1v80, 3.5 steps | 1.2567 V, 13.98, 0.028 | 1.3749 V, above the span, no figure |
 | ff_0C_1v98, 4 steps | 1.1609 V, 17.36, 0.185 | 1.2755 V, 15.03, 0.074 |
 
-The two sweeps at 2 steps ran on 2026-12-23 on the core with the kickback capacitors and the separate tail bias (`signoff sim bench/lock.toml lock --corner tt_27C_1v80 --at advance=2 --at vdd_level=1.62,1.98` from commit 7d9956a). The other extracted sweeps ran on 2026-12-23 before those two changes (`make lock` from commit 7599bee, and the sweep at ff_0C_1v98 again alone with `signoff sim bench/lock.toml lock --corner ff_0C_1v98 --at advance=4`, because beside the crossing runs it passed signoff's 30-minute time-out), and the schematic sweeps on 2026-12-22 before the core was drawn. On the extracted core 3.5 steps at tt_27C_1v80 falls at 1.3748 V, and the bench refuses a sweep outside the input span, so that point has no figure.
+The two sweeps at 2 steps ran on 2026-12-23 on the core with the kickback capacitors and the separate tail bias (`signoff sim bench/lock.toml lock --corner tt_27C_1v80 --at advance=2 --at vdd_level=1.62,1.98` from commit 7d9956a). The other extracted sweeps ran on 2026-12-23 before those two changes (`make lock` from commit 7599bee, and the sweep at ff_0C_1v98 again alone with `signoff sim bench/lock.toml lock --corner ff_0C_1v98 --at advance=4`, because beside the crossing runs it passed signoff's 30-minute time-out), and the schematic sweeps on 2026-12-22 before the core was drawn. On the extracted core 3.5 steps at tt_27C_1v80 falls at 1.3749 V, and the bench refuses a sweep outside the input span, so that point has no figure.
 
 `make supply-steps` reads the supply shift where a lock would show it: at 9 inputs 0.3 mV apart about every whole-step advance inside each corner's span, at 1.62 and 1.98 V, each run for 25 us with the first 5 us dropped, and judges the locked supply_shift row on those points and the supply bench's three. On the core with the kickback capacitors and the separate tail bias (2026-12-23, commit 7d9956a, `signoff sim bench/supply_steps.toml supply --corner NAME` at each of the five corners), the row is met at every corner. The worst shift is 0.145% of span at tt_27C_1v80, at 1.0525 V near 2 steps, where the ring at 1.98 V is pulled toward the whole step, against 0.42% at tt_27C_1v80 at 1.0488 V on the core before the change (the same bench on the design of commit 11165d2, where the ring held exactly 2 steps at 1.98 V from 1.0491 to 1.0506 V and not at 1.62 V). The 174 runs took 527 CPU-minutes of ngspice, so the bench runs outside CI, and CI's supply bench keeps its three inputs.
 

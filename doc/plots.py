@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from vcoadc import model, word
 from vcoadc.calibration import reading_volts
+from vcoadc.console import progress
 from vcoadc.measure import (
     AMPLITUDE,
     CLOCK_HZ,
@@ -40,10 +41,6 @@ SCENARIO_ZERO = re.compile(r"^(.+)_scenario_0(?:\.0+)?$")
 
 class PlotError(Exception):
     """A run folder that lacks what a plot needs."""
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
 
 
 def need(path):

@@ -8,16 +8,13 @@ import numpy as np
 
 from vcoadc import model, word
 from vcoadc.calibration import reading_volts
+from vcoadc.console import progress
 from vcoadc.measure import SPAN_HIGH, SPAN_LOW, MeasurementError
 from vcoadc.word_bench import span_levels
 
 CALIBRATED_AT = "tt_27C_1v80"
 MEANS = 4
 COEFFICIENT_LINE = re.compile(r"^cal_c([0-3]) = (-?\d+)$", re.M)
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
 
 
 def read_coefficients(log):

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from vcoadc.console import progress, report
+
 STAGE = Path("sky130hd") / "vco_adc_logic" / "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("max", "min")
@@ -20,14 +22,6 @@ GROUP = re.compile(r"^[A-Za-z_]\w*(?: [A-Za-z_]\w*)*\s+(-?\d+(?:\.\d*)?(?:[eE][-
 
 class ReportError(ValueError):
     """A flow report or log that is missing, incomplete or garbled."""
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def read_text(path):

@@ -9,6 +9,7 @@ import numpy as np
 
 from vcoadc import word
 from vcoadc.calibration import calibrate, reading_volts
+from vcoadc.console import progress
 from vcoadc.drift import read_coefficients
 from vcoadc.logic_session import WINDOW_CLOCKS
 from vcoadc.measure import (
@@ -47,10 +48,6 @@ class Level:
     kicks: int
     wrapped: int
     code_mean: float
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
 
 
 def level_spans(time, source):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from vcoadc.console import progress, report
 from vcoadc.measure import SPAN_HIGH, SPAN_LOW, MeasurementError, advance_steps, ring_frequency
 from vcoadc.wrdata import DataError, read_wrdata, require
 
@@ -15,14 +16,6 @@ SWEEP_STEP_V = 0.5e-3
 SWEEP_WIDTH_V = 8e-3
 MIN_POINTS = 5
 INPUT_TOLERANCE_V = 1e-6
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def line_residuals(vin, frequency):

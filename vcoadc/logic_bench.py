@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from vcoadc.console import progress, report
 from vcoadc.logic_icarus import run_reset, run_test_mode
-from vcoadc.logic_report import BenchError, progress, report
+from vcoadc.logic_report import BenchError
 from vcoadc.logic_secant import agreement_limit, gain_offset, secant_failures, tolerances
 from vcoadc.logic_session import (
     LEVELS,

@@ -5,7 +5,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from vcoadc.logic_report import BenchError, progress
+from vcoadc.console import progress
+from vcoadc.logic_report import BenchError
 
 BENCHES = Path("tests") / "logic"
 

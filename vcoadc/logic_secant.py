@@ -3,7 +3,8 @@
 import tomllib
 from pathlib import Path
 
-from vcoadc.logic_report import BenchError, progress
+from vcoadc.console import progress
+from vcoadc.logic_report import BenchError
 from vcoadc.logic_session import WINDOW_CLOCKS
 
 

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from vcoadc import ngspice
-from vcoadc.logic_report import BenchError, progress
+from vcoadc.console import progress
+from vcoadc.logic_report import BenchError
 from vcoadc.logic_session import LEVELS
 from vcoadc.agreement import sampled_q
 from vcoadc.measure import advance_steps, clock_instants, ring_frequency

@@ -3,7 +3,7 @@
 import numpy as np
 
 from vcoadc import calibration, model
-from vcoadc.logic_report import progress
+from vcoadc.console import progress
 from vcoadc.logic_session import WINDOW_CLOCKS
 from vcoadc.word_bench import CALIBRATION_LEVELS
 from vcoadc.word_stream import Schedule, mismatches, run_stream

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from vcoadc import agreement, blocks, model, word_bench
+from vcoadc.console import progress, report
 from vcoadc.converter_runs import AGREEMENT_CLOCKS, AGREEMENT_LEVELS, run_converter
 from vcoadc.decks import Corner, supply
 from vcoadc.logic_report import BenchError
@@ -16,14 +17,6 @@ from vcoadc.wrdata import DataError, require
 
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def describe(parameters):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from vcoadc.console import progress, report
 from vcoadc.measure import (
     MeasurementError,
     advance_steps,
@@ -27,14 +28,6 @@ from vcoadc.wrdata import DataError, read_wrdata, require
 
 ROOT = Path(__file__).resolve().parents[1]
 SDC = ROOT / "flow" / "constraint.sdc"
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def numbered(folder, prefix):

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from vcoadc import ngspice
+from vcoadc.console import progress, report
 from vcoadc.decks import DECKS, Corner, common_paths, fill
 from vcoadc.measure import (
     SPAN_HIGH,
@@ -50,14 +51,6 @@ class Point:
     supply: float
     start: float
     stop: float
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def set_level(value):

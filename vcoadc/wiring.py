@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from vcoadc.console import progress
 from vcoadc.measure import MeasurementError
 
 CELL = "vco_core"
@@ -12,10 +13,6 @@ STAGES = 4
 RING_NODES = [f"{side}{k}" for k in range(1, STAGES + 1) for side in "pn"]
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
 
 
 def parse_value(text):

@@ -3,7 +3,8 @@
 import numpy as np
 
 from vcoadc import calibration, model, word
-from vcoadc.logic_report import BenchError, progress
+from vcoadc.console import progress
+from vcoadc.logic_report import BenchError
 from vcoadc.logic_session import ENTRY_LATENCY, FRAME_BITS, WINDOW_CLOCKS
 from vcoadc.measure import AMPLITUDE, CLOCK_HZ, SPAN_HIGH, SPAN_LOW, SPAN_MID, MeasurementError
 from vcoadc.word_stream import Schedule, mismatches, run_stream

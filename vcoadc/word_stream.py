@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from vcoadc import word
+from vcoadc.console import progress
 from vcoadc.logic_icarus import compile_bench, run_image
-from vcoadc.logic_report import BenchError, progress
+from vcoadc.logic_report import BenchError
 from vcoadc.measure import code_increments, decode_phase
 
 FIELDS = (

@@ -154,7 +154,7 @@ Run the tests (the measurement package, the logic's Icarus benches and the co-si
 make test
 ```
 
-`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-23 (commit fb80073) on eight cores its rows took 21.3 minutes and its five planted faults 4.5 minutes. The core's own configuration runs beside it and took 3.3 minutes. The whole `.ci/run` took 184.9 CPU-minutes and 25.9 minutes, which misses the budget of 170 CPU-minutes, and the next run, of commit 62f735e with documents and plots alone changed, took 177.3 CPU-minutes and 24.9 minutes. The run of commit dfc9c31, with the sampler's kickback capacitors and the separate tail bias, took 187.4 CPU-minutes and 26.3 minutes and added no bench, so the budget is still missed. Against the run of commit c045ece (152.2 CPU-minutes) the two supply dips add 12.8 CPU-minutes over the five corners, the range bench and its planted fault 5.3 and the sampler's band 1.6, while small_mim's move to advance_max saves about 14. The same machine was slower that day: the unchanged power bench took 26.5 s against 24.6 s in the run of c045ece. The start-up bench is now the largest at 25.5 CPU-minutes (the two dips 12.8 of them), then the model bench at about 6.6 CPU-minutes a corner (3.5 of them in its whole-converter run) and the top bench at 14.4. Each model_offsets sample costs about 4.1 CPU-minutes, because its four samplers each ramp both ways. The logic's flow costs about 10.4 CPU-minutes, most of it in detailed routing of the corrector's multiplier. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
+`make layout` draws the core into `build/layout/vco_core.gds`, and `make all` builds the netlists, the layout and the logic. `make signoff` runs `signoff run signoff/vco_adc.toml`, every bench at the five locked corners with the mismatch samples and the planted faults, on the extracted core. In the CI run of 2026-12-23 (commit fb80073) on eight cores its rows took 21.3 minutes and its five planted faults 4.5 minutes. The core's own configuration runs beside it and took 3.3 minutes. The whole `.ci/run` took 184.9 CPU-minutes and 25.9 minutes, which misses the budget of 170 CPU-minutes, and the next run, of commit 62f735e with documents and plots alone changed, took 177.3 CPU-minutes and 24.9 minutes. The run of commit dfc9c31, with the sampler's kickback capacitors and the separate tail bias, took 187.4 CPU-minutes and 26.3 minutes and added no bench, so the budget is still missed. The run of commit 8e5bd3c, with documents alone changed since dfc9c31, took 194.1 CPU-minutes and 27.3 minutes. Against the run of commit c045ece (152.2 CPU-minutes) the two supply dips add 12.8 CPU-minutes over the five corners, the range bench and its planted fault 5.3 and the sampler's band 1.6, while small_mim's move to advance_max saves about 14. The same machine was slower that day: the unchanged power bench took 26.5 s against 24.6 s in the run of c045ece. The start-up bench is now the largest at 25.5 CPU-minutes (the two dips 12.8 of them), then the model bench at about 6.6 CPU-minutes a corner (3.5 of them in its whole-converter run) and the top bench at 14.4. Each model_offsets sample costs about 4.1 CPU-minutes, because its four samplers each ramp both ways. The logic's flow costs about 10.4 CPU-minutes, most of it in detailed routing of the corrector's multiplier. `.ci/run` builds everything, runs the tests, signs off every configuration (the converter and the drawn core), prints `signoff/pending`, the list of rows and parts that are not met or not built yet, and ends with its CPU and wall time.
 
 These targets run outside CI and print their results:
 
@@ -265,7 +265,7 @@ Near a rational ratio of ring and clock frequency, the samplers' kickback can pu
 
 The two sweeps at 2 steps ran on 2026-12-23 on the core with the kickback capacitors and the separate tail bias (`signoff sim bench/lock.toml lock --corner tt_27C_1v80 --at advance=2 --at vdd_level=1.62,1.98` from commit 7d9956a). The other extracted sweeps ran on 2026-12-23 before those two changes (`make lock` from commit 7599bee, and the sweep at ff_0C_1v98 again alone with `signoff sim bench/lock.toml lock --corner ff_0C_1v98 --at advance=4`, because beside the crossing runs it passed signoff's 30-minute time-out), and the schematic sweeps on 2026-12-22 before the core was drawn. On the extracted core 3.5 steps at tt_27C_1v80 falls at 1.3749 V, and the bench refuses a sweep outside the input span, so that point has no figure.
 
-`make supply-steps` reads the supply shift where a lock would show it: at 9 inputs 0.3 mV apart about every whole-step advance inside each corner's span, at 1.62 and 1.98 V, each run for 25 us with the first 5 us dropped, and judges the locked supply_shift row on those points and the supply bench's three. On the core with the kickback capacitors and the separate tail bias (2026-12-23, commit 7d9956a, `signoff sim bench/supply_steps.toml supply --corner NAME` at each of the five corners), the row is met at every corner. The worst shift is 0.145% of span at tt_27C_1v80, at 1.0525 V near 2 steps, where the ring at 1.98 V is pulled toward the whole step, against 0.42% at tt_27C_1v80 at 1.0488 V on the core before the change (the same bench on the design of commit 11165d2, where the ring held exactly 2 steps at 1.98 V from 1.0491 to 1.0506 V and not at 1.62 V). The 174 runs took 527 CPU-minutes of ngspice, so the bench runs outside CI, and CI's supply bench keeps its three inputs.
+`make supply-steps` reads the supply shift where a lock would show it: at 9 inputs 0.3 mV apart about every whole-step advance inside each corner's span, at 1.62 and 1.98 V, each run for 25 us with the first 5 us dropped, and judges the locked supply_shift row on those points and the supply bench's three. On the extracted core with the kickback capacitors and the separate tail bias, with the feed and the bias mirror as schematics (2026-12-23, commit 7d9956a, `signoff sim bench/supply_steps.toml supply --corner NAME` at each of the five corners), the row is met at every corner. The worst shift is 0.145% of span at tt_27C_1v80, at 1.0525 V near 2 steps, where the ring at 1.98 V is pulled toward the whole step, against 0.42% at tt_27C_1v80 at 1.0488 V on the core before the change (the same bench on the design of commit 11165d2, where the ring held exactly 2 steps at 1.98 V from 1.0491 to 1.0506 V and not at 1.62 V). The 174 runs took 527 CPU-minutes of ngspice, so the bench runs outside CI, and CI's supply bench keeps its three inputs.
 
 | Corner | Shift at 1.00, 1.15 and 1.30 V (% of span) | Worst shift through each whole step (% of span, at the input) | Worst of all (% of span) |
 |---|---|---|---|
